@@ -1,0 +1,3 @@
+"""The drawn variants that make builds and that signoff judges."""
+
+from rastercells.build import variant  # noqa: F401
