@@ -9,6 +9,10 @@ from rastercells.draw import write_gds
 VARIANTS = {}
 
 
+class BuildError(ValueError):
+    pass
+
+
 def variant(name):
     def register(function):
         VARIANTS[name] = function
@@ -20,7 +24,9 @@ def variant(name):
 def build(name, folder):
     drawn = VARIANTS[name]()
     if drawn.cell.name != name:
-        raise ValueError(f"variant {name} drew a cell named {drawn.cell.name}")
+        raise BuildError(f"variant {name} drew a cell named {drawn.cell.name}")
+    if drawn.netlist.name != name:
+        raise BuildError(f"variant {name} wrote a subcircuit named {drawn.netlist.name}")
     gds = pathlib.Path(folder) / "gds"
     spice = pathlib.Path(folder) / "spice"
     gds.mkdir(parents=True, exist_ok=True)
@@ -39,15 +45,26 @@ def main(argv=None):
     from rastercells import variants  # noqa: F401  registers every variant
 
     names = args.names or sorted(VARIANTS)
+    if not names:
+        print("no variant is registered", file=sys.stderr)
+        return 2
     unknown = [name for name in names if name not in VARIANTS]
     if unknown:
         print(f"unknown variant {', '.join(unknown)}", file=sys.stderr)
         return 2
     for name in names:
-        build(name, args.folder)
+        try:
+            build(name, args.folder)
+        except BuildError as error:
+            print(error, file=sys.stderr)
+            return 1
         print(f"built {name}")
     return 0
 
 
+# Under python -m this file runs as __main__, while the variants register in the
+# imported rastercells.build. Call that module's main so both see one registry.
 if __name__ == "__main__":
-    sys.exit(main())
+    from rastercells.build import main as imported_main
+
+    sys.exit(imported_main())
