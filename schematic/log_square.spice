@@ -1,0 +1,20 @@
+* log_square: input and reference stacks of two body-tied thick-oxide nfets
+* each, with the reference current mirrored from IBIAS
+
+.subckt log_square IN REF IBIAS VDD VSS
+
+* input stack
+XMI1 IN IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6
+XMI2 MID MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6
+
+* reference stack
+XMR1 REF REF RMID RMID sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6
+XMR2 RMID RMID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6
+
+* reference mirror
+XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 m=4
+XMB2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 m=4
+XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 m=4
+XMP2 REF PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 m=4
+
+.ends log_square
