@@ -8,58 +8,84 @@ from rastercells.draw import Drawn, cuts, label, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
+from rastercells.primitives.mos import footprint, island, mos
 
 
 # wells and rings
 
 @variant("guard_ring_p")
 def guard_ring_p():
-    return guard_ring(6.0, 4.0, kind="p", net="VSS", name="guard_ring_p")
+    """A p-tap guard ring around a small nfet whose source and body are the ring's net.
+
+    signoff's lvs judges only cells that hold a device, so the ring is signed
+    off around the kind of device it guards.
+    """
+    name = "guard_ring_p"
+    device = mos("nfet_g5v0d10v5", 2, 0.5, fingers=2, body="source", labels=False)
+    # The margin keeps the device's own body tap implant clear of the ring's.
+    margin = tech.IMPLANT_SPACING
+    x0, y0, x1, y1 = footprint("nfet_g5v0d10v5", 2, 0.5, fingers=2, body="source")
+    x0, y0, x1, y1 = x0 - margin, y0 - margin, x1 + margin, y1 + margin
+    guard = guard_ring(tech.snap(x1 - x0), tech.snap(y1 - y0), kind="p", net="VSS")
+
+    cell = gdstk.Cell(name)
+    cell.add(gdstk.Reference(device.cell, origin=(-x0, -y0)))
+    cell.add(gdstk.Reference(guard.cell))
+    cell.flatten()
+
+    pins = {"VSS": guard.pins["VSS"]}
+    for terminal in ("D", "G"):
+        box = _shift(device.pin(terminal), -x0, -y0)
+        label(cell, "met1", terminal, box)
+        pins[terminal] = [("met1", box)]
+    source = _shift(device.pin("S"), -x0, -y0)
+    rect(cell, "met1", source[0], guard.pin("VSS")[1], source[0] + 0.5, source[3])
+    netlist = Subcircuit(name, ["D", "G", "VSS"])
+    netlist.add("M1", tech.DEVICES["nfet_g5v0d10v5"]["model"], ["D", "G", "VSS", "VSS"], W=2, L=0.5, m=2)
+    return Drawn(cell, netlist, pins)
 
 
 @variant("dnw_ring_islands")
 def dnw_ring_islands():
     """A deep n-well ring with two islands, inside a p-tap guard ring tied to VSS.
 
-    The first island sits in a corner of the interior and the second, at the
-    smallest size, keeps only the n-well width from it. Each holds a p-tap
-    labelled as its own net.
+    Each island holds a small nfet with its body tied to its source, which is
+    labelled as the island's net. The drain and gate of each are strapped and
+    labelled too, so that lvs sees each island through a device.
     """
     name = "dnw_ring_islands"
-    islands = [(0.0, 0.0, 2.5, 2.5), (3.34, 0.0, 5.34, 2.0)]
-    ring = dnw_ring(6.0, 3.0, islands=islands, net="VDD")
+    device = mos("nfet_g5v0d10v5", 1, 0.5, body="source", labels=False)
+    box = island("nfet_g5v0d10v5", 1, 0.5, body="source")
+    width = tech.snap(box[2] - box[0])
+    height = tech.snap(box[3] - box[1])
+    gap = tech.NWELL_WIDTH
+    islands = [(0.0, 0.0, width, height), (tech.snap(width + gap), 0.0, tech.snap(2 * width + gap), height)]
+    ring = dnw_ring(tech.snap(2 * width + gap), height, islands=islands, net="VDD")
     (x0, y0), (x1, y1) = ring.cell.bounding_box()
     guard = guard_ring(tech.snap(x1 - x0), tech.snap(y1 - y0), kind="p", net="VSS")
 
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(ring.cell))
     cell.add(gdstk.Reference(guard.cell, origin=(tech.snap(x0), tech.snap(y0))))
-    cell.flatten()
-
+    netlist = Subcircuit(name, ["VDD", "VSS", "ISO1", "GATE1", "ISO2", "GATE2"])
     pins = dict(ring.pins)
-    pins["VSS"] = [(layer_name, _shift(box, x0, y0)) for layer_name, box in guard.pins["VSS"]]
-    ports = ["VDD", "VSS"]
-    for index, box in enumerate(islands, start=1):
-        net = f"ISO{index}"
-        pins[net] = [("met1", _island_tap(cell, box, net))]
-        ports.append(net)
-    return Drawn(cell, Subcircuit(name, ports), pins)
-
-
-def _island_tap(cell, island, net):
-    """Draw a contacted thick-oxide p-tap in the middle of an island and label it."""
-    size = tech.snap(tech.LICON_SIZE + 2 * tech.TAP_LICON_ENCLOSURE)
-    x = tech.snap((island[0] + island[2] - size) / 2)
-    y = tech.snap((island[1] + island[3] - size) / 2)
-    tap = rect(cell, "tap", x, y, x + size, y + size)
-    grow = tech.IMPLANT_TAP_ENCLOSURE
-    rect(cell, "psdm", tap[0] - grow, tap[1] - grow, tap[2] + grow, tap[3] + grow)
-    rect(cell, "li", *tap)
-    metal = rect(cell, "met1", *tap)
-    cuts(cell, "licon", tap, tech.LICON_SIZE, tech.LICON_SPACING, tech.TAP_LICON_ENCLOSURE)
-    cuts(cell, "mcon", tap, tech.MCON_SIZE, tech.MCON_SPACING, tech.MET1_MCON_ENCLOSURE_ADJACENT)
-    label(cell, "met1", net, metal)
-    return metal
+    pins["VSS"] = [(layer_name, _shift(side, x0, y0)) for layer_name, side in guard.pins["VSS"]]
+    for index, (left, bottom, _, _) in enumerate(islands, start=1):
+        dx = tech.snap(left - box[0])
+        dy = tech.snap(bottom - box[1])
+        cell.add(gdstk.Reference(device.cell, origin=(dx, dy)))
+        gate = _shift(device.pin("G"), dx, dy)
+        drain = _shift(device.pin("D"), dx, dy)
+        strap = rect(cell, "met1", gate[0], gate[1], drain[2], drain[3])
+        source = _shift(device.pin("S"), dx, dy)
+        label(cell, "met1", f"ISO{index}", source)
+        label(cell, "met1", f"GATE{index}", strap)
+        pins[f"ISO{index}"] = [("met1", source)]
+        pins[f"GATE{index}"] = [("met1", strap)]
+        netlist.add(f"M{index}", tech.DEVICES["nfet_g5v0d10v5"]["model"],
+                    [f"GATE{index}", f"GATE{index}", f"ISO{index}", f"ISO{index}"], W=1, L=0.5, m=1)
+    cell.flatten()
+    return Drawn(cell, netlist, pins)
 
 
 def _shift(box, dx, dy):
@@ -67,7 +93,6 @@ def _shift(box, dx, dy):
 
 
 # thick-oxide MOS
-from rastercells.primitives.mos import mos  # noqa: E402
 
 
 @variant("nfet_g5v0d10v5_w5_l1_f4_tap")

@@ -155,7 +155,7 @@ def test_wrong_kit_fails():
 
 
 # the signed-off variant
-def test_variant_puts_each_island_tap_in_its_own_island(tmp_path):
+def test_variant_puts_each_island_device_in_its_own_island(tmp_path):
     from rastercells.variants import dnw_ring_islands
 
     drawn = dnw_ring_islands()
@@ -163,11 +163,13 @@ def test_variant_puts_each_island_tap_in_its_own_island(tmp_path):
     wells = list((region(layout, "dnwell") - region(layout, "nwell")).each())
     texts = kdb.Texts(layout.top_cell().begin_shapes_rec(layout.find_layer(*tech.layer("met1_label"))))
     places = {text.string: text.position() for text in texts.each()}
-    assert sorted(places) == ["ISO1", "ISO2", "VDD", "VSS"]
+    assert sorted(places) == ["GATE1", "GATE2", "ISO1", "ISO2", "VDD", "VSS"]
     assert len(wells) == 2
-    for well, net in zip(sorted(wells, key=lambda polygon: polygon.bbox().left), ["ISO1", "ISO2"]):
-        assert well.inside(places[net])
-    assert drawn.netlist.ports == ["VDD", "VSS", "ISO1", "ISO2"]
+    ordered = sorted(wells, key=lambda polygon: polygon.bbox().left)
+    for well, nets in zip(ordered, [("ISO1", "GATE1"), ("ISO2", "GATE2")]):
+        for net in nets:
+            assert well.inside(places[net])
+    assert drawn.netlist.ports == ["VDD", "VSS", "ISO1", "GATE1", "ISO2", "GATE2"]
 
 
 def test_variant_encloses_the_deep_well_ring_in_a_closed_guard_ring(tmp_path):
