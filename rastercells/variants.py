@@ -108,3 +108,9 @@ def pfet_w5_l1_f2_tap():
 @variant("nfet_g5v0d10v5_w10_l1_f6_source")
 def nfet_w10_l1_f6_source():
     return mos("nfet_g5v0d10v5", 10, 1, fingers=6, body="source")
+
+
+# cells
+from rastercells.cells.log_square import log_square  # noqa: E402
+
+variant("log_square")(log_square)

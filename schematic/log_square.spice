@@ -12,9 +12,9 @@ XMR1 REF REF RMID RMID sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6
 XMR2 RMID RMID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=6
 
 * reference mirror
-XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 m=4
-XMB2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=4 m=4
-XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 m=4
-XMP2 REF PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=4 m=4
+XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=1
+XMB2 PBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=1
+XMP1 PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=1
+XMP2 REF PBIAS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=1
 
 .ends log_square
