@@ -2,6 +2,7 @@ import pathlib
 import subprocess
 import sys
 import textwrap
+import tomllib
 
 import gdstk
 import pytest
@@ -102,3 +103,16 @@ def test_command_builds_every_variant(tmp_path):
         assert f"built {name}\n" in result.stdout
         assert (tmp_path / "gds" / f"{name}.gds").is_file()
         assert (tmp_path / "spice" / f"{name}.spice").is_file()
+
+
+def test_every_variant_is_signed_off():
+    # signoff judges only the cells that a configuration lists.
+    listed = set()
+    for config in sorted((ROOT / "signoff").glob("*.toml")):
+        if config.name.endswith(".limits.toml"):
+            continue
+        data = tomllib.loads(config.read_text())
+        listed.update(data.get("library", {}).get("cells", []))
+        listed.update(cell["name"] for cell in data.get("cell", []))
+    unlisted = sorted(set(build.VARIANTS) - listed)
+    assert not unlisted, f"no sign-off configuration lists {', '.join(unlisted)}"

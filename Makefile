@@ -1,0 +1,75 @@
+PYTHON3 ?= python3
+SIGNOFF ?= signoff
+
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BUILD := build
+LOGS := $(BUILD)/logs
+
+# sign-off configurations, each run whole
+CONFIGS := primitives rms_detector
+
+# steps of make test, in order
+TEST_STEPS := unit signoff
+
+.PHONY: all test layouts unit signoff
+
+# One job at a time, in the order the prerequisites are listed.
+.NOTPARALLEL:
+
+all: signoff
+
+# Every step runs even when an earlier one fails, so that one run reports all.
+test:
+	@status=0; \
+	for step in $(TEST_STEPS); do \
+		$(MAKE) --no-print-directory $$step || status=1; \
+	done; \
+	exit $$status
+
+# virtual environment
+$(PYTHON):
+	$(PYTHON3) -m venv $(VENV)
+
+# Python packages
+# pip keeps no cache and skips its version check, also in the build step it
+# starts itself, so that nothing depends on HOME.
+$(VENV)/installed: pyproject.toml | $(PYTHON)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --editable '.[test]'
+	touch $@
+
+# layouts and netlists
+# Stale files of a variant that no longer builds must not reach the sign-off.
+layouts: $(VENV)/installed
+	rm -rf $(BUILD)/gds $(BUILD)/spice
+	$(PYTHON) -m rastercells.build $(BUILD)
+
+# unit tests
+unit: $(VENV)/installed
+	$(PYTHON) -m pytest
+
+# sign-off
+# Every configuration runs even when an earlier one fails. A run passes only with
+# exit 0 and a last line of SIGNOFF PASS or SIGNOFF OPEN.
+signoff: layouts
+	@mkdir -p $(LOGS); \
+	status=0; \
+	for config in $(CONFIGS); do \
+		log=$(LOGS)/signoff-$$config.log; \
+		echo "$(SIGNOFF) run signoff/$$config.toml > $$log"; \
+		if [ ! -f signoff/$$config.toml ]; then \
+			echo "signoff/$$config.toml is missing" | tee $$log; \
+			status=1; \
+			continue; \
+		fi; \
+		start=$$(date +%s); \
+		$(SIGNOFF) run signoff/$$config.toml > $$log 2>&1 < /dev/null; \
+		code=$$?; \
+		verdict=$$(tail -n 1 $$log); \
+		echo "$$verdict (exit $$code, $$(( $$(date +%s) - start )) s)"; \
+		case "$$code:$$verdict" in \
+			"0:SIGNOFF PASS"*|"0:SIGNOFF OPEN"*) ;; \
+			*) status=1 ;; \
+		esac; \
+	done; \
+	exit $$status

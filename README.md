@@ -1,0 +1,56 @@
+# rastercells
+
+rastercells is a Python library of layout primitives for SKY130 thick-oxide analog
+design. It draws the 5 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with gdstk and
+writes each cell's SPICE netlist beside its layout. The primitives cover single
+devices, matched pairs, common-centroid mirrors, MiM capacitor arrays and guard
+rings.
+
+The first block built from them is a log-domain RMS-to-DC converter that runs
+from 3.3 V. It takes a rectified input current at IN and gives its RMS value as a
+current at OUT. The log_square stage takes twice the log of the input, lowpass2
+averages it in a second-order log-domain lowpass, and root_exp halves and
+exponentiates the result. The squared signal never exists as a current, so the
+input range is not halved.
+
+## Tools
+
+| tool | use |
+|---|---|
+| Python 3 | the library, the build and the unit tests |
+| ngspice | the benches |
+| Magic, Netgen | extraction and LVS |
+| KLayout | design rule checks |
+| SkyWater sky130A kit under PDK_ROOT | models, rules and tool set-up |
+| signoff | the project's sign-off |
+
+The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is a sign-off.
+SIGNOFF OPEN means that everything that fails is on the pending list,
+signoff/pending, which lists what is not met yet.
+
+## Building and testing
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist from source into build/ and runs the sign-off |
+| `make test` | runs the unit tests and the whole sign-off |
+
+Both commands first make the virtual environment .venv and install the Python
+packages into it. The sign-off runs signoff/primitives.toml and
+signoff/rms_detector.toml, keeps each run's output in build/logs/ and prints its
+last line.
+
+## Repository
+
+| path | contents |
+|---|---|
+| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, build.py, variants.py |
+| rastercells/primitives/ | the layout primitives |
+| rastercells/cells/ | the detector's cells |
+| rastercells/views/ | hand-over views |
+| schematic/ | hand-written SPICE of every cell, the LVS reference |
+| benches/ | ngspice decks that the sign-off runs |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| docs/ | design notes |
+| tests/ | unit tests, with cases/ (inputs we wrote), fixtures/ (files from elsewhere) and faults/ (deliberate test bugs) |
+| build/ | everything generated, never committed |
