@@ -15,12 +15,20 @@ dc Iin 1n 1.3u 1n
 meas dc in_low find v(in) at=3n
 meas dc in_high find v(in) at=1.2u
 meas dc mid_low find v(xdut.mid) at=3n
+meas dc mid_decade find v(xdut.mid) at=30n
+meas dc mid_top find v(xdut.mid) at=120n
 meas dc mid_high find v(xdut.mid) at=1.2u
 let slope_ratio = (in_high - in_low) / (mid_high - mid_low)
-meas dc ut find v(ut) at=3n
-let junction_n = (mid_high - mid_low) / (ut * ln(1.2u / 3n))
 print slope_ratio
+
+* slope factor of one junction, bottom and top decades
+meas dc ut find v(ut) at=3n
+let junction_n = (mid_decade - mid_low) / (ut * ln(10))
+let junction_n_top = (mid_high - mid_top) / (ut * ln(10))
+let n_change_pct = abs(junction_n_top / junction_n - 1) * 100
 print junction_n
+print junction_n_top
+print n_change_pct
 
 * reference stack against IBIAS
 meas dc in_cross when v(in)=v(ref)
