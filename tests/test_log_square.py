@@ -1,0 +1,105 @@
+import pathlib
+import re
+
+import klayout.db as kdb
+import pytest
+
+from rastercells import tech
+from rastercells.cells import log_square as cell_module
+from rastercells.draw import write_gds
+
+SCHEMATIC = pathlib.Path(__file__).parent.parent / "schematic" / "log_square.spice"
+
+
+@pytest.fixture(scope="module")
+def layout(tmp_path_factory):
+    path = tmp_path_factory.mktemp("log_square") / "log_square.gds"
+    write_gds(cell_module.log_square().cell, path)
+    result = kdb.Layout()
+    result.read(str(path))
+    return result
+
+
+def region(layout, name):
+    index = layout.find_layer(*tech.layer(name))
+    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+
+
+def schematic_devices():
+    devices = {}
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("XM"):
+            continue
+        params = dict(re.match(r"(\w+)=(\S+)", word).groups() for word in words if "=" in word)
+        devices[words[0][1:]] = (words[1:5], words[5], {key: float(value) for key, value in params.items()})
+    return devices
+
+
+# ports
+def test_every_port_is_labelled_on_metal(layout):
+    names = set()
+    for purpose in ("met1_label", "met2_label"):
+        index = layout.find_layer(*tech.layer(purpose))
+        if index is not None:
+            names |= {text.string for text in kdb.Texts(layout.top_cell().begin_shapes_rec(index)).each()}
+    assert names == set(cell_module.PORTS)
+
+
+def test_schematic_ports_match_the_generator():
+    header = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == cell_module.PORTS
+
+
+# devices
+def test_schematic_sizes_match_the_generator():
+    devices = schematic_devices()
+    stacks = [name for name in devices if name.startswith(("MI", "MR"))]
+    mirrors = [name for name in devices if name.startswith(("MB", "MP"))]
+    assert len(stacks) == 4 and len(mirrors) == 4
+    for name in stacks:
+        assert devices[name][2] == {"W": cell_module.STACK["w"], "L": cell_module.STACK["l"], "m": cell_module.STACK["fingers"]}
+    for name in mirrors:
+        assert devices[name][2] == {"W": cell_module.MIRROR["w"], "L": cell_module.MIRROR["l"], "m": cell_module.MIRROR["fingers"]}
+
+
+def test_every_stack_device_has_its_body_on_its_source():
+    for name, (nets, _, _) in schematic_devices().items():
+        if name.startswith(("MI", "MR")):
+            drain, gate, source, body = nets
+            assert drain == gate and body == source, name
+
+
+def test_gate_count_matches_the_fingers(layout):
+    gates = region(layout, "poly") & region(layout, "diff")
+    expected = 4 * cell_module.STACK["fingers"] + 4 * cell_module.MIRROR["fingers"]
+    assert gates.count() == expected
+
+
+# islands
+def test_each_nfet_sits_alone_in_its_own_island(layout):
+    islands = region(layout, "dnwell") - region(layout, "nwell")
+    assert islands.count() == 6
+    nfet_gates = (region(layout, "poly") & region(layout, "diff")) - region(layout, "nwell")
+    for island in islands.each():
+        inside = nfet_gates & kdb.Region(island)
+        assert inside.count() in (cell_module.STACK["fingers"], cell_module.MIRROR["fingers"])
+
+
+def test_pfets_sit_in_the_deep_n_well(layout):
+    pfet_gates = (region(layout, "poly") & region(layout, "diff")) & region(layout, "nwell")
+    assert pfet_gates.count() == 2
+    assert (pfet_gates - region(layout, "dnwell")).is_empty()
+
+
+def test_guard_ring_encloses_the_deep_n_well(layout):
+    taps = region(layout, "tap") & region(layout, "psdm")
+    outer = max(taps.each(), key=lambda polygon: polygon.area())
+    assert outer.holes() == 1
+    hole = kdb.Region(kdb.Polygon(list(outer.each_point_hole(0))))
+    assert (region(layout, "dnwell") - hole).is_empty()
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(tech.TechError, match="nokit"):
+        cell_module.log_square(kit="nokit")

@@ -2,16 +2,18 @@
 
 rastercells is a Python library of layout primitives for SKY130 thick-oxide analog
 design. It draws the 5 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with gdstk and
-writes each cell's SPICE netlist beside its layout. The primitives cover single
-devices, matched pairs, common-centroid mirrors, MiM capacitor arrays and guard
-rings.
+writes each cell's SPICE netlist beside its layout. The primitives drawn so far
+are the transistor with its fingers and body tie, the tap guard ring and the deep
+n-well ring with isolated p-well islands. Matched pairs, common-centroid mirrors
+and MiM capacitor arrays come next.
 
 The first block built from them is a log-domain RMS-to-DC converter that runs
 from 3.3 V. It takes a rectified input current at IN and gives its RMS value as a
 current at OUT. The log_square stage takes twice the log of the input, lowpass2
 averages it in a second-order log-domain lowpass, and root_exp halves and
 exponentiates the result. The squared signal never exists as a current, so the
-input range is not halved.
+input range is not halved. Of the three cells, log_square is built and signed
+off so far.
 
 ## Tools
 
@@ -52,5 +54,6 @@ last line.
 | benches/ | ngspice decks that the sign-off runs |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | docs/ | design notes |
+| doc/ | the design review cases |
 | tests/ | unit tests, with cases/ (inputs we wrote), fixtures/ (files from elsewhere) and faults/ (deliberate test bugs) |
 | build/ | everything generated, never committed |
