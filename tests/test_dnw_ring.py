@@ -2,29 +2,11 @@ import klayout.db as kdb
 import pytest
 
 from rastercells import tech
-from rastercells.draw import write_gds
 from rastercells.primitives.dnw_ring import dnw_ring
 
+from layouts import region, um, written
+
 ISLANDS = [(0.0, 0.0, 2.5, 2.5), (3.34, 0.0, 5.34, 2.0), (3.34, 2.84, 8.0, 5.0)]
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def written(drawn, tmp_path):
-    path = tmp_path / f"{drawn.cell.name}.gds"
-    write_gds(drawn.cell, path)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def region(layout, name):
-    index = layout.find_layer(*tech.layer(name))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
 def boxes(values):

@@ -2,27 +2,9 @@ import klayout.db as kdb
 import pytest
 
 from rastercells import tech
-from rastercells.draw import write_gds
 from rastercells.primitives.guard_ring import guard_ring
 
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def written(drawn, tmp_path):
-    path = tmp_path / f"{drawn.cell.name}.gds"
-    write_gds(drawn.cell, path)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def region(layout, name):
-    index = layout.find_layer(*tech.layer(name))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
+from layouts import region, um, written
 
 
 def inner_box(width, height):

@@ -8,6 +8,8 @@ from rastercells import tech
 from rastercells.cells import log_square as cell_module
 from rastercells.draw import write_gds
 
+from layouts import region
+
 SCHEMATIC = pathlib.Path(__file__).parent.parent / "schematic" / "log_square.spice"
 
 
@@ -18,11 +20,6 @@ def layout(tmp_path_factory):
     result = kdb.Layout()
     result.read(str(path))
     return result
-
-
-def region(layout, name):
-    index = layout.find_layer(*tech.layer(name))
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
 
 
 def schematic_devices():

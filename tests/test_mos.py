@@ -2,31 +2,12 @@ import klayout.db as kdb
 import pytest
 
 from rastercells import tech
-from rastercells.draw import write_gds
 from rastercells.primitives.mos import cell_name, footprint, island, mos
+
+from layouts import region, um, written
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
-
-
-def region(layout, name):
-    layer, datatype = tech.layer(name)
-    index = layout.find_layer(layer, datatype)
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index))
-
-
-def written(drawn, tmp_path):
-    path = tmp_path / f"{drawn.cell.name}.gds"
-    write_gds(drawn.cell, path)
-    layout = kdb.Layout()
-    layout.read(str(path))
-    return layout
-
-
-def um(value):
-    return round(value * 1000)
 
 
 # netlist
@@ -68,7 +49,7 @@ def test_body_source_gives_three_ports():
 ])
 def test_gate_regions_equal_fingers(tmp_path, device, w, l, fingers, body):
     layout = written(mos(device, w, l, fingers=fingers, body=body), tmp_path)
-    gates = (region(layout, "poly") & region(layout, "diff")).merged()
+    gates = (region(layout, "poly", merged=False) & region(layout, "diff", merged=False)).merged()
     assert gates.count() == fingers
     for gate in gates.each():
         box = gate.bbox()
@@ -78,7 +59,7 @@ def test_gate_regions_equal_fingers(tmp_path, device, w, l, fingers, body):
 def test_every_pin_is_met1_under_its_label(tmp_path):
     drawn = mos(PFET, 5, 1, fingers=2)
     layout = written(drawn, tmp_path)
-    metal = region(layout, "met1")
+    metal = region(layout, "met1", merged=False)
     layer, datatype = tech.layer("met1_label")
     texts = {}
     for shape in layout.top_cell().shapes(layout.find_layer(layer, datatype)).each():
@@ -93,20 +74,20 @@ def test_every_pin_is_met1_under_its_label(tmp_path):
 
 def test_pfet_sits_in_its_own_well_under_the_marker(tmp_path):
     layout = written(mos(PFET, 5, 1, fingers=2), tmp_path)
-    well = region(layout, "nwell")
+    well = region(layout, "nwell", merged=False)
     assert well.count() == 1
-    assert (region(layout, "diff").sized(um(tech.HV_NWELL_PDIFF_ENCLOSURE)) - well).is_empty()
-    assert (region(layout, "tap").sized(um(tech.HV_NWELL_NTAP_ENCLOSURE)) - well).is_empty()
-    assert (well - region(layout, "hvi")).is_empty()
+    assert (region(layout, "diff", merged=False).sized(um(tech.HV_NWELL_PDIFF_ENCLOSURE)) - well).is_empty()
+    assert (region(layout, "tap", merged=False).sized(um(tech.HV_NWELL_NTAP_ENCLOSURE)) - well).is_empty()
+    assert (well - region(layout, "hvi", merged=False)).is_empty()
 
 
 def test_nfet_draws_no_well_and_fits_its_island(tmp_path):
     drawn = mos(NFET, 5, 1, fingers=4)
     layout = written(drawn, tmp_path)
-    assert region(layout, "nwell").is_empty()
+    assert region(layout, "nwell", merged=False).is_empty()
     keep_out = kdb.Region(kdb.Box(*(um(value) for value in island(NFET, 5, 1, fingers=4))))
-    assert (region(layout, "diff").sized(um(tech.HV_NDIFF_NWELL_SPACING)) - keep_out).is_empty()
-    assert (region(layout, "tap").sized(um(tech.HV_PTAP_NWELL_SPACING)) - keep_out).is_empty()
+    assert (region(layout, "diff", merged=False).sized(um(tech.HV_NDIFF_NWELL_SPACING)) - keep_out).is_empty()
+    assert (region(layout, "tap", merged=False).sized(um(tech.HV_PTAP_NWELL_SPACING)) - keep_out).is_empty()
     (x0, y0), (x1, y1) = drawn.cell.bounding_box()
     box = footprint(NFET, 5, 1, fingers=4)
     assert [um(value) for value in box] == [um(x0), um(y0), um(x1), um(y1)]
