@@ -70,14 +70,16 @@ needs n-taps of its own.
 
 ## Sign-off
 
-signoff/primitives.toml signs off one variant of each primitive. The ring
-variants hold small nfets, because signoff's lvs judges only a cell with a
-device. The guard ring needs no bench of its own, since signoff accepts a cell
-that only drc, lvs and pex judge.
+signoff/primitives.toml signs off one variant of each primitive, and the device
+of the log stacks as a second nfet. The ring variants hold small nfets, because
+signoff's lvs judges only a cell with a device. The guard ring and the log stack
+device need no bench of their own, since signoff accepts a cell that only drc,
+lvs and pex judge.
 
 | cell | ports | area (um²) | wiring (fF) |
 |---|---|---|---|
 | nfet_g5v0d10v5_w5_l1_f4_tap | D G S B | 39.57 | 6.97 |
+| nfet_g5v0d10v5_w10_l1_f6_source | D G S | 98.86 | 13.24 |
 | pfet_g5v0d10v5_w5_l1_f2_tap | D G S B | 24.48 | 7.18 |
 | guard_ring_p | D G VSS | 34.52 | 1.50 |
 | dnw_ring_islands | VDD VSS ISO1 GATE1 ISO2 GATE2 | 81.84 | 12.54 |
@@ -152,12 +154,14 @@ junction, sky130_fd_pr__model__parasitic__diode_pw2dn, in a plain ngspice deck
 with each island's area of 7.005 um² and perimeter of 10.99 um, at the bench's
 reverse bias of 2.8 V. It also runs the junction with no perimeter, to give the
 area term alone. The kit gives the diode's area in um² and its perimeter in um.
+The figures below are from a run of the script on 2026-12-22. Its tests hold the
+tt figure to a calculation from the model's own junction parameters.
 
-| island | Magic (fF) | kit junction, tt 27 °C (fF) | kit junction, ff 85 °C (fF) |
-|---|---|---|---|
-| ISO1 | 1.266 | 4.160 | 3.301 |
-| ISO2 | 1.208 | 4.160 | 3.301 |
-| area term of either | 0.841 | 1.477 | 1.174 |
+| island | Magic (fF) | kit, tt 27 °C (fF) | kit, ss −40 °C (fF) | kit, ff 85 °C (fF) |
+|---|---|---|---|---|
+| ISO1 | 1.266 | 4.160 | 4.899 | 3.301 |
+| ISO2 | 1.208 | 4.160 | 4.899 | 3.301 |
+| area term of either | 0.841 | 1.477 | 1.709 | 1.174 |
 
 Magic's extracted capacitance is 29% to 30% of the kit junction's at tt and 27 °C,
 and 37% to 38% at ff and 85 °C. Magic has no perimeter term for this junction,
