@@ -173,6 +173,8 @@ def log_square(kit=tech.KIT):
     label(cell, "met1", "VDD", ring_sides["top"])
     label(cell, "met1", "VSS", _shift(guard.pin("VSS", "met1"), ring_x0, ring_y0))
 
+    # The hand-written schematic is the cell's LVS reference, so the generator
+    # gives only the ports.
     cell.flatten()
     netlist = Subcircuit(NAME, PORTS)
     pins = {
@@ -217,7 +219,7 @@ def _via_array(cell, box):
 
 
 def _wire(cell, points, layer="met2"):
-    """Draw an orthogonal met2 path of the wire width and return its segments."""
+    """Draw an orthogonal path of the wire width and return its segments."""
     half = WIRE / 2
     segments = []
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
