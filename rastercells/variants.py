@@ -3,8 +3,9 @@
 import gdstk
 
 from rastercells import tech
-from rastercells.build import variant  # noqa: F401
-from rastercells.draw import Drawn, cuts, label, rect
+from rastercells.build import variant
+from rastercells.cells.log_square import log_square
+from rastercells.draw import Drawn, label, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
@@ -111,6 +112,4 @@ def nfet_w10_l1_f6_source():
 
 
 # cells
-from rastercells.cells.log_square import log_square  # noqa: E402
-
 variant("log_square")(log_square)
