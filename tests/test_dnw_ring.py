@@ -163,3 +163,10 @@ def test_variant_encloses_the_deep_well_ring_in_a_closed_guard_ring(tmp_path):
     guard = kdb.Region(rings[1]).holes()
     assert (region(layout, "nwell") - guard).is_empty()
     assert (kdb.Region(rings[1]) - region(layout, "psdm")).is_empty()
+
+
+def test_island_pins_name_a_layer_of_the_table():
+    drawn = dnw_ring(8.0, 5.0, islands=ISLANDS)
+    for index in range(1, len(ISLANDS) + 1):
+        layer_name, _ = drawn.pins[f"island{index}"][0]
+        assert tech.layer(layer_name) == (64, 44)

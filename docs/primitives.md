@@ -129,7 +129,7 @@ printed 1.266 fF for ISO1, 1.208 fF for ISO2 and 1.7e-40 nA between them.
 ### Results
 
 The figures come from the whole run `signoff run signoff/primitives.toml`
-(signoff 1.6c), which ended with SIGNOFF PASS. The current errors are at most a
+of 2026-12-22 (signoff 1.6c), which ended with SIGNOFF PASS. The current errors are at most a
 few thousandths of a percent at every corner. The island figures are the same at
 every corner, because Magic's capacitances do not change with it.
 
