@@ -10,9 +10,16 @@ LOGS := $(BUILD)/logs
 CONFIGS := primitives rms_detector
 
 # steps of make test, in order
-TEST_STEPS := unit signoff
+TEST_STEPS := sizing unit signoff
 
-.PHONY: all test layouts unit signoff
+# what the sizing reads
+SIZING_INPUTS := rastercells/sizing.py rastercells/ideal.py rastercells/primitives/mos.py signoff/rms_detector.limits.toml \
+	benches/characterise/devices.csv benches/characterise/leakage.csv
+
+.PHONY: all test layouts unit signoff characterise sizing ideal study
+
+# A sizing whose budgets fail is written but must not count as made.
+.DELETE_ON_ERROR:
 
 # One job at a time, in the order the prerequisites are listed.
 .NOTPARALLEL:
@@ -40,13 +47,33 @@ $(VENV)/installed: pyproject.toml | $(PYTHON)
 
 # layouts and netlists
 # Stale files of a variant that no longer builds must not reach the sign-off.
-layouts: $(VENV)/installed
+layouts: $(VENV)/installed $(BUILD)/sizing.json
 	rm -rf $(BUILD)/gds $(BUILD)/spice
 	$(PYTHON) -m rastercells.build $(BUILD)
 
 # unit tests
-unit: $(VENV)/installed
+unit: $(VENV)/installed $(BUILD)/sizing.json
 	$(PYTHON) -m pytest
+
+# device figures for the sizing script
+# The run rewrites the committed tables in benches/characterise.
+characterise: $(VENV)/installed
+	$(PYTHON) -m rastercells.characterise $(BUILD)/characterise
+
+# sizing and the ideal detector
+sizing: $(VENV)/installed
+	rm -f $(BUILD)/sizing.json
+	$(MAKE) --no-print-directory $(BUILD)/sizing.json
+
+$(BUILD)/sizing.json: $(SIZING_INPUTS) | $(VENV)/installed
+	$(PYTHON) -m rastercells.sizing $@
+
+ideal: $(VENV)/installed
+	$(PYTHON) -m rastercells.ideal $(BUILD)/ideal.json
+
+# The study rewrites its committed table in docs.
+study: $(VENV)/installed
+	$(PYTHON) -m rastercells.capacitor_study docs/filter_cap_open.md
 
 # sign-off
 # Every configuration runs even when an earlier one fails. A run passes only with

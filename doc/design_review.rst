@@ -1,8 +1,98 @@
 Design review cases
 ===================
 
-These are the cases from the second review of the plan that held for it, each
-with what we ran to show it and where it stands.
+The first review of the plan raised findings R1 to R10, and a second review
+raised the cases numbered from 1. Each row says in our words what the finding
+is, what we ran to show where it stands, and what will close it where it is
+still open.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - what we found
+     - status
+     - shown by
+   * - R1
+     - A 10% pulse burst through the ideal 200 us filter dips close to the 1 dB
+       band, and with a constant IBIAS the cold corners run fast enough to
+       break it.
+     - closed in the sizing, open in the detector
+     - The sizing's corner check runs the ideal model at the slowest and
+       fastest ω0 over the corners, the fastest with its tails 8.3% high. The
+       pulse burst settles in 0.777 windows at the slowest and dips 0.361 dB at
+       the fastest, against 1.3 windows and 0.8 dB (`make sizing`,
+       2026-12-22). The settling_pulse row stays pending until the burst bench
+       runs on the detector.
+   * - R2
+     - The log stack could leave weak inversion at the 949 nA pulse peak, while
+       a large stack recovers slowly after a 0 A gap.
+     - closed in the sizing, open in the detector
+     - The sizing holds every loop device to an inversion coefficient of 0.1
+       from the kit's own sweeps (0.025 for MI1 at ss_cold) and the log node's
+       recovery to a tenth of the pulse bench's pulse (0.90 us against 1 us).
+       The stack went from six fingers to three for the recovery, and
+       log_square's rows still pass after extraction. The crest_error row
+       stays pending until the pulse bench.
+   * - R3
+     - A filter capacitor on the source of a substrate-bodied nfet integrates
+       with UT instead of n·UT.
+     - open
+     - The sizing's device table puts every nfet of the translinear loop in
+       its own island with its body on its source, and log_slope holds
+       log_square to it. lowpass2's ω0 row and root_exp's exponent row will
+       show it for the other cells.
+   * - R4
+     - signoff measures no stretch row under a fault, so a fault aimed at the
+       ripple row can never be caught.
+     - open
+     - The binding output_ripple row and the filter_cap_open_ripple entry land
+       with the detector's sine bench.
+   * - R5
+     - Opening one filter capacitor may leave a first-order filter that still
+       settles, and opening the other may latch the state.
+     - study done, faults open
+     - The filter capacitor study runs the log-domain node model with each
+       capacitor opened down to its node's wiring. Its generated table is
+       the filter capacitor study document, and the filter_cap_open entries
+       name the capacitor from it.
+   * - R6
+     - The model comparison needs figures at tt, rising and falling envelope
+       samples, and an end to each burst.
+     - model built, comparison open
+     - The ideal model writes the envelope 0.25, 0.5, 1 and 1.5 windows after a
+       burst starts and after it stops, for every burst condition
+       (`make ideal`). The comparison against spec/values.csv comes with the
+       burst bench.
+   * - R7
+     - A fault or cell may join the configuration only where its target passes.
+     - kept
+     - This change drops only unbuilt:sizing and unbuilt:model:ideal from the
+       pending list and adds no fault.
+   * - R8
+     - The whole sign-off must fit CI's hour, also on two cores.
+     - open
+     - The sizing adds about 5 s to `make test`. docs/budget.md and the timed
+       extracted sine run come before the detector's benches.
+   * - R9 (not adopted)
+     - The legacy mismatch file would need very large devices.
+     - budgeted, stretch unmet
+     - With the combined library's σVth the sizing predicts a 3σ gain spread
+       of 1.741 dB against the 1.5 dB stretch row. MC, the feedback copy mirror
+       and the other filter devices carry most of it. The 40-sample run will
+       show the real figure.
+   * - R10 (not adopted)
+     - The slope factor of 2.2 looked inflated against the model's NFACTOR.
+     - closed
+     - The characterisation run of 2026-12-22 gives n between 2.156 and 2.181
+       for the filter device at I0 over the seven corners, and log_stack gives
+       2.154 to 2.181 after extraction.
+
+Cases of the second review
+--------------------------
 
 .. list-table::
    :header-rows: 1
@@ -32,12 +122,14 @@ MR1. The island bench of the primitives holds each island of dnw_ring_islands
 to at least half of Magic's value, so a deep n-well ring whose islands lose
 their well path in the simulated netlist fails the build. The kit junction run
 of the primitives document gives about three times Magic's capacitance for the same islands at tt, most
-of it from the perimeter, which Magic leaves out. The kit's junction model gives
-no reverse current, so the hot leakage of the islands is not in any simulation.
+of it from the perimeter, which Magic leaves out. Extraction draws no
+junction diode, so the hot leakage of the islands is not in any simulation.
 
 The coupling is therefore in every simulation of the extracted netlist, but at
-about a third of the kit junction's value, and without leakage. The psrr and
+40% to 60% of the kit junction's value, and without leakage. The psrr and
 crest rows of the detector are not built yet and stand on the pending list. The
-sizing script has to take the island capacitance from the kit junction, with
-area and perimeter, when it budgets the log node's recovery and the supply
-coupling, and has to add its own estimate of the island leakage at ff and 85 °C.
+sizing now takes each island's capacitance from the kit junction's area and
+perimeter coefficients when it budgets the log node's recovery and the filter
+nodes, and adds its own estimate of the island leakage at 85 °C, 0.13% of I0 on
+the worse filter node. The junction elements in the detector's benches are
+still to come.

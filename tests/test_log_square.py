@@ -7,10 +7,17 @@ import pytest
 from rastercells import tech
 from rastercells.cells import log_square as cell_module
 from rastercells.draw import write_gds
+from rastercells.sizing import SizingError, load
 
 from layouts import region
 
 SCHEMATIC = pathlib.Path(__file__).parent.parent / "schematic" / "log_square.spice"
+
+
+@pytest.fixture(scope="module")
+def sized():
+    stack, mirror = cell_module.sizes()
+    return {"stack": stack, "mirror": mirror}
 
 
 @pytest.fixture(scope="module")
@@ -49,15 +56,40 @@ def test_schematic_ports_match_the_generator():
 
 
 # devices
-def test_schematic_sizes_match_the_generator():
+def test_schematic_carries_the_sizing():
     devices = schematic_devices()
-    stacks = [name for name in devices if name.startswith(("MI", "MR"))]
-    mirrors = [name for name in devices if name.startswith(("MB", "MP"))]
-    assert len(stacks) == 4 and len(mirrors) == 4
-    for name in stacks:
-        assert devices[name][2] == {"W": cell_module.STACK["w"], "L": cell_module.STACK["l"], "m": cell_module.STACK["fingers"]}
-    for name in mirrors:
-        assert devices[name][2] == {"W": cell_module.MIRROR["w"], "L": cell_module.MIRROR["l"], "m": cell_module.MIRROR["fingers"]}
+    sizing = load()["log_square"]
+    assert sorted(devices) == sorted(sizing)
+    for name, (_, _, params) in devices.items():
+        expected = sizing[name]
+        assert params == {"W": expected["w"], "L": expected["l"], "m": expected["fingers"]}, name
+
+
+def test_generator_draws_the_sizing(sized):
+    sizing = load()["log_square"]
+    for name in cell_module.STACKS:
+        assert (sizing[name]["w"], sizing[name]["l"], sizing[name]["fingers"]) == tuple(sized["stack"].values())
+    for name in cell_module.MIRRORS:
+        assert (sizing[name]["w"], sizing[name]["l"], sizing[name]["fingers"]) == tuple(sized["mirror"].values())
+
+
+def test_unequal_stack_sizes_fail():
+    cells = load()
+    cells["log_square"] = {**cells["log_square"], "MR2": {**cells["log_square"]["MR2"], "fingers": 99}}
+    with pytest.raises(SizingError, match="unequal sizes"):
+        cell_module.sizes(cells)
+
+
+def test_missing_device_fails():
+    cells = load()
+    cells["log_square"] = {name: entry for name, entry in cells["log_square"].items() if name != "MB2"}
+    with pytest.raises(SizingError, match="no MB2"):
+        cell_module.sizes(cells)
+
+
+def test_missing_sizing_fails(tmp_path):
+    with pytest.raises(SizingError, match="run make sizing"):
+        load(tmp_path / "sizing.json")
 
 
 def test_every_stack_device_has_its_body_on_its_source():
@@ -67,20 +99,20 @@ def test_every_stack_device_has_its_body_on_its_source():
             assert drain == gate and body == source, name
 
 
-def test_gate_count_matches_the_fingers(layout):
+def test_gate_count_matches_the_fingers(layout, sized):
     gates = region(layout, "poly") & region(layout, "diff")
-    expected = 4 * cell_module.STACK["fingers"] + 4 * cell_module.MIRROR["fingers"]
+    expected = 4 * sized["stack"]["fingers"] + 4 * sized["mirror"]["fingers"]
     assert gates.count() == expected
 
 
 # islands
-def test_each_nfet_sits_alone_in_its_own_island(layout):
+def test_each_nfet_sits_alone_in_its_own_island(layout, sized):
     islands = region(layout, "dnwell") - region(layout, "nwell")
     assert islands.count() == 6
     nfet_gates = (region(layout, "poly") & region(layout, "diff")) - region(layout, "nwell")
     for island in islands.each():
         inside = nfet_gates & kdb.Region(island)
-        assert inside.count() in (cell_module.STACK["fingers"], cell_module.MIRROR["fingers"])
+        assert inside.count() in (sized["stack"]["fingers"], sized["mirror"]["fingers"])
 
 
 def test_pfets_sit_in_the_deep_n_well(layout):

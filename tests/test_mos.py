@@ -2,7 +2,7 @@ import klayout.db as kdb
 import pytest
 
 from rastercells import tech
-from rastercells.primitives.mos import cell_name, footprint, island, mos
+from rastercells.primitives.mos import cell_name, footprint, island, junctions, mos
 
 from layouts import region, um, written
 
@@ -152,3 +152,23 @@ def test_wrong_kit_fails():
 def test_wrong_device_fails():
     with pytest.raises(tech.TechError, match="nfet_01v8"):
         mos("nfet_01v8", 5, 1)
+
+
+# junctions
+
+def test_junctions_by_hand():
+    # One finger of W = 10 um, L = 1 um has end columns 0.265 um long, the
+    # contact's gate spacing, size and diffusion enclosure. Two fingers share
+    # a drain column 0.28 um long between the gates, with no outer edge.
+    single = junctions("nfet_g5v0d10v5", 10, 1, fingers=1)
+    double = junctions("nfet_g5v0d10v5", 10, 1, fingers=2)
+
+    assert single["source"] == pytest.approx({"area": 2.65, "perimeter": 2 * 0.265 + 10})
+    assert single["drain"] == pytest.approx({"area": 2.65, "perimeter": 2 * 0.265 + 10})
+    assert double["drain"] == pytest.approx({"area": 2.8, "perimeter": 0.56})
+    assert double["source"] == pytest.approx({"area": 5.3, "perimeter": 2 * (2 * 0.265 + 10)})
+
+
+def test_junctions_refuse_a_short_gate():
+    with pytest.raises(tech.TechError, match="below"):
+        junctions("nfet_g5v0d10v5", 10, 0.3)

@@ -15,14 +15,15 @@ from rastercells.netlist import Subcircuit
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.mos import footprint, island, mos
+from rastercells.sizing import SizingError, load
 
 NAME = "log_square"
 PORTS = ["IN", "REF", "IBIAS", "VDD", "VSS"]
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
-STACK = {"w": 10, "l": 1, "fingers": 6}
-MIRROR = {"w": 8, "l": 8, "fingers": 1}
+STACKS = ("MI1", "MI2", "MR1", "MR2")
+MIRRORS = ("MB1", "MB2", "MP1", "MP2")
 
 # Columns keep more than the n-well width apart to leave room for met2.
 GAP = 1.6
@@ -47,16 +48,37 @@ class Placed:
         return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
 
 
-def log_square(kit=tech.KIT):
+def sizes(cells=None):
+    """The stack and mirror sizes that the sizing gives, each as w, l and fingers."""
+    devices = (load() if cells is None else cells).get(NAME, {})
+    found = []
+    for group in (STACKS, MIRRORS):
+        shapes = set()
+        for name in group:
+            if name not in devices:
+                raise SizingError(f"the sizing gives no {name} for {NAME}")
+            entry = devices[name]
+            if entry.get("units", 1) != 1:
+                raise SizingError(f"the sizing gives {name} of {NAME} {entry['units']} units, and the layout draws one")
+            shapes.add((entry["w"], entry["l"], entry["fingers"]))
+        if len(shapes) != 1:
+            raise SizingError(f"the sizing gives {', '.join(group)} of {NAME} unequal sizes {sorted(shapes)}")
+        w, l, fingers = shapes.pop()
+        found.append({"w": w, "l": l, "fingers": fingers})
+    return tuple(found)
+
+
+def log_square(kit=tech.KIT, cells=None):
     tech.check_kit(kit)
     cell = gdstk.Cell(NAME)
+    stack_size, mirror_size = sizes(cells)
 
-    stack = mos(NFET, STACK["w"], STACK["l"], STACK["fingers"], body="source", labels=False)
-    stack_island = island(NFET, STACK["w"], STACK["l"], STACK["fingers"], body="source")
-    nmirror = mos(NFET, MIRROR["w"], MIRROR["l"], MIRROR["fingers"], body="source", labels=False)
-    nmirror_island = island(NFET, MIRROR["w"], MIRROR["l"], MIRROR["fingers"], body="source")
-    pmirror = mos(PFET, MIRROR["w"], MIRROR["l"], MIRROR["fingers"], body="source", labels=False)
-    pmirror_box = footprint(PFET, MIRROR["w"], MIRROR["l"], MIRROR["fingers"], body="source")
+    stack = mos(NFET, stack_size["w"], stack_size["l"], stack_size["fingers"], body="source", labels=False)
+    stack_island = island(NFET, stack_size["w"], stack_size["l"], stack_size["fingers"], body="source")
+    nmirror = mos(NFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source", labels=False)
+    nmirror_island = island(NFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source")
+    pmirror = mos(PFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source", labels=False)
+    pmirror_box = footprint(PFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source")
 
     # floorplan
     stack_width, stack_height = _size(stack_island)

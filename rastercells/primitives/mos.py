@@ -76,6 +76,31 @@ def island(device, w, l, fingers=1, body="tap", kit=tech.KIT):
     ])
 
 
+def junctions(device, w, l, fingers=1, body="tap", kit=tech.KIT):
+    """Area in um2 and perimeter in um of the drawn source and drain diffusion.
+
+    The perimeter leaves out the edges under the gates, as the kit's models
+    count them. It is what a netlist's as, ad, ps and pd would carry.
+    """
+    check(device, w, l, fingers, body, kit)
+    plan = _plan(device, w, l, fingers, body)
+    diff = plan["diff"]
+    gates = sorted(box[0] for layer_name, box in plan["shapes"] if layer_name == "poly" and box[3] - box[1] > w)
+    edges = [diff[0]]
+    for left in gates:
+        edges += [left, tech.snap(left + l)]
+    edges.append(diff[2])
+    widths = [tech.snap(edges[index + 1] - edges[index]) for index in range(0, len(edges), 2)]
+    last = len(widths) - 1
+    result = {"source": {"area": 0.0, "perimeter": 0.0}, "drain": {"area": 0.0, "perimeter": 0.0}}
+    for index, width in enumerate(widths):
+        terminal = result["source" if index % 2 == 0 else "drain"]
+        terminal["area"] = round(terminal["area"] + width * w, 6)
+        outer = (index == 0) + (index == last)
+        terminal["perimeter"] = round(terminal["perimeter"] + 2 * width + outer * w, 6)
+    return result
+
+
 def check(device, w, l, fingers, body, kit):
     """Check the arguments against the kit and return the device table entry."""
     entry = tech.device(device, kit)

@@ -13,7 +13,9 @@ current at OUT. The log_square stage takes twice the log of the input, lowpass2
 averages it in a second-order log-domain lowpass, and root_exp halves and
 exponentiates the result. The squared signal never exists as a current, so the
 input range is not halved. Of the three cells, log_square is built and signed
-off so far.
+off so far. The sizing script gives every capacitor, current and device size of
+the detector from the averaging function and the kit's devices, and an ODE model
+of the ideal detector gives the readings that the benches will be held to.
 
 ## Tools
 
@@ -35,10 +37,15 @@ signoff/pending, which lists what is not met yet.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ and runs the sign-off |
-| `make test` | runs the unit tests and the whole sign-off |
+| `make test` | runs the sizing, the unit tests and the whole sign-off |
+| `make sizing` | sizes the detector, checks its budgets and writes build/sizing.json |
+| `make ideal` | runs the ideal detector for every condition of the specification into build/ideal.json |
+| `make characterise` | sweeps the kit's devices at every corner and rewrites the tables in benches/characterise |
+| `make study` | runs the filter with each capacitor opened and rewrites docs/filter_cap_open.md |
 
-Both commands first make the virtual environment .venv and install the Python
-packages into it. The sign-off runs signoff/primitives.toml and
+Every command first makes the virtual environment .venv and installs the Python
+packages into it. The layouts take their sizes from build/sizing.json, so a
+build runs the sizing first when its inputs have changed. The sign-off runs signoff/primitives.toml and
 signoff/rms_detector.toml, keeps each run's output in build/logs/ and prints its
 last line.
 
@@ -46,12 +53,12 @@ last line.
 
 | path | contents |
 |---|---|
-| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, build.py, variants.py |
+| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, build.py, variants.py, sizing.py, ideal.py, characterise.py, capacitor_study.py |
 | rastercells/primitives/ | the layout primitives |
 | rastercells/cells/ | the detector's cells |
 | rastercells/views/ | hand-over views |
 | schematic/ | hand-written SPICE of every cell, the LVS reference |
-| benches/ | ngspice decks that the sign-off runs |
+| benches/ | ngspice decks that the sign-off runs, and in characterise/ the device sweeps with their generated tables |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | docs/ | design notes |
 | doc/ | the design review cases |

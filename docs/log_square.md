@@ -23,10 +23,10 @@ device's drop (1 + n) times the lower one's rather than equal to it.
 
 | device | W (um) | L (um) | m | drain | gate | source and body |
 |---|---|---|---|---|---|---|
-| MI1 | 10 | 1 | 6 | IN | IN | MID |
-| MI2 | 10 | 1 | 6 | MID | MID | VSS |
-| MR1 | 10 | 1 | 6 | REF | REF | RMID |
-| MR2 | 10 | 1 | 6 | RMID | RMID | VSS |
+| MI1 | 10 | 1 | 3 | IN | IN | MID |
+| MI2 | 10 | 1 | 3 | MID | MID | VSS |
+| MR1 | 10 | 1 | 3 | REF | REF | RMID |
+| MR2 | 10 | 1 | 3 | RMID | RMID | VSS |
 | MB1 | 8 | 8 | 1 | IBIAS | IBIAS | VSS |
 | MB2 | 8 | 8 | 1 | PBIAS | IBIAS | VSS |
 | MP1 (pfet) | 8 | 8 | 1 | PBIAS | PBIAS | VDD |
@@ -38,25 +38,23 @@ hand-written netlist that LVS holds the layout to.
 
 ## Sizing
 
-The stack devices must stay in weak inversion up to the 949 nA peak of a 300 nA
-rms pulse, so that the drop stays logarithmic. We chose W/L = 60 (six fingers of
-W = 10 um and L = 1 um) and checked it with the log_stack bench, which sweeps Iin
-and measures the slope of one junction's drop against ln Iin over the bottom
-decade (3 nA to 30 nA) and the top decade (120 nA to 1.2 uA). In weak inversion
-the two slopes agree. In moderate inversion the top one would grow. The slope
-factor n comes out between 2.14 and 2.18, and the top decade's slope lies within
-1.8% of the bottom one's at every corner, so the device is still in weak
-inversion at 1.2 uA. A gate area of 60 um² gives a threshold spread of about
-1.1 mV per device from the combined library's 8.2 mV·um/√(WL), which is about
-0.16 dB of input-referred offset between the two stacks.
+The generator takes every size from build/sizing.json, which `make sizing`
+writes, and a unit test holds the hand-written schematic to the same sizes.
+The sizing document gives the reasons. In short, the stack devices must stay
+in weak inversion up to the 949 nA peak of a 300 nA rms pulse, and the kit's
+model keeps a W/L of 30 (three fingers of W = 10 um and L = 1 um) at an
+inversion coefficient of 0.025 there. A larger stack slows the log node's
+recovery after a 0 A gap. With six fingers per device the sizing gave 1.14 us
+against the 1 us budget, and with three it gives 0.90 us. The log_stack bench
+checks the logarithm itself. It sweeps Iin and measures the slope of one
+junction's drop against ln Iin over the bottom decade (3 nA to 30 nA) and the
+top decade (120 nA to 1.2 uA). The two agree within 2.85% at every corner.
 
-The mirror devices have W = L = 8 um, for 64 um² of gate each. Taking the same
-library figures (12 mV·um/√(WL) for the pfet) and the stack's slope factor for
-both, the current spread of a mirror pair comes to about 2.6% for the nfets and
-3.8% for the pfets, one sigma. The mirror output devices work at a larger
-drain voltage than their diodes, so the reference stack receives 6% to 8% more
-than IBIAS at every corner. That is the log_reference figure below. It is a gain
-error that a detector built from this cell has to budget or cancel.
+The mirror devices have W = L = 8 um. Their output devices work at a larger
+drain voltage than their diodes, so the reference stack receives 5% to 8% more
+than IBIAS at every corner. That is the log_reference figure below. The
+reference stack serves this cell's bench, and the detector's reading does not
+depend on it.
 
 ## Layout
 
@@ -69,30 +67,44 @@ leave on met2 to the left, REF on met2 to the right, and VDD and VSS are the
 rings' met1.
 
 Each isolated p-well couples to the deep n-well, and so to VDD. The extracted
-netlist carries this as a linear capacitance, 15.5 fF for the island of MI1 (net
-MID), which is about a third of the kit junction's capacitance for the same
-area and perimeter (see the island comparison in the primitives document). The
-kit's junction model gives no reverse current, and extraction draws no junction
-diode, so island leakage is not simulated.
+netlist carries this as a linear capacitance, 9.5 fF for the island of MI1 (net
+MID) in `signoff extract` of the three-finger cell. The kit junction of the same
+area and perimeter (62.4 um² and 34.8 um) gives 17.7 fF at ff and 85 °C and
+26.0 fF at ss and −40 °C at 2.5 V reverse bias, from the characterisation run
+of 2026-12-22, so Magic's value is 40% to 55% of it. Extraction draws no
+junction diode, so island leakage is not simulated, and the sizing carries it
+as its own estimate.
 
 ## Sign-off
 
 The rows below are in signoff/rms_detector.toml. Each holds at all seven corners
 of the specification on the extracted netlist. The figures come from the whole
-run `signoff run signoff/rms_detector.toml` of 2026-12-22 with signoff 1.6c,
-which ended SIGNOFF OPEN with only the detector's rows open.
+run `signoff run signoff/rms_detector.toml` of 2026-12-22 with signoff 1.6c
+under `make test`, after the stack went to three fingers. It ended SIGNOFF OPEN
+with only the detector's rows open.
 
 | row | figure | limit | least | greatest | worst corner |
 |---|---|---|---|---|---|
-| log_slope | log_stack.slope_ratio | 1.98 to 2.02 | 1.999999 | 2.000003 | tt_cold |
-| log_reference | log_stack.ref_error_db | at most 1 dB | 0.491 | 0.692 | ff_hot |
-| log_weak_inversion | log_stack.n_change_pct | at most 5% | 0.26 | 1.75 | ss_cold |
-| log_slope_factor (stretch) | log_stack.junction_n | 1.5 to 3 | 2.141 | 2.182 | |
+| log_slope | log_stack.slope_ratio | 1.98 to 2.02 | 1.999997 | 2.000002 | ss_cold |
+| log_reference | log_stack.ref_error_db | at most 1 dB | 0.458 | 0.660 | ff_hot |
+| log_weak_inversion | log_stack.n_change_pct | at most 5% | 1.90 | 2.85 | ss_cold |
+| log_slope_factor (stretch) | log_stack.junction_n | 1.5 to 3 | 2.154 | 2.181 | |
 
-The cell passes drc, lvs and pex, and its area with both rings is 1595.8 um².
+The cell passes drc, lvs and pex, and its area with both rings is 1431.1 um².
+With six fingers per stack device it was 1595.8 um², and log_weak_inversion
+reached 1.75%.
+
+We also ran the bench once outside CI at the two crossing corners, from the
+decks that this run wrote. At ss and −40 °C with the resistor and capacitor
+corners low, every figure equals the ss_cold one, because the extracted cell
+holds no kit resistor or capacitor. At ff and 85 °C with 3.0 V and the
+resistor and capacitor corners high, log_reference is 0.536 dB and the other
+figures equal the ff_hot ones. Both runs used signoff's own ngspice start-up
+file. A deck's last lines set vdd again, so the 3.0 V run changed both places.
+
 The log_slope row catches a lost body tie. In a plain ngspice run of the
 schematic at tt with MI1's body moved to VSS, the same bench gave a slope ratio
-of 2.26.
+of 2.26 when the stack had six fingers per device.
 
 Two faults guard the cell. gate_short straps MP2's gate to its drain in the layout
 generator only, and lvs fails. well_spacing_cut draws the first island of the deep

@@ -35,6 +35,8 @@ refused, and needs more fingers instead.
 
 `footprint()` gives the bounding box of the device, and `island()` the box that an
 isolated p-well must give an nfet, both with the same arguments.
+`junctions()` gives the area and perimeter of the source and drain diffusion,
+without the edges under the gates, as a netlist's as, ad, ps and pd carry them.
 
 ## Guard ring
 
