@@ -10,7 +10,7 @@ LOGS := $(BUILD)/logs
 CONFIGS := primitives rms_detector
 
 # steps of make test, in order
-TEST_STEPS := sizing unit signoff
+TEST_STEPS := sizing ideal unit signoff
 
 # what the sizing reads
 SIZING_INPUTS := rastercells/sizing.py rastercells/ideal.py rastercells/primitives/mos.py signoff/rms_detector.limits.toml \

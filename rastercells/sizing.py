@@ -699,34 +699,30 @@ class Sizing:
         below = between + island_capacitance
         return between, into + INPUT_WIRING, below
 
-    def check_recovery(self):
-        """R2: the log node recovers within a share of the narrowest pulse after a 0 A gap."""
+    def recoveries(self, row):
+        """Recovery of the log node for each level of a pulse row at each corner, and the pulse width."""
         stack = self._device("log_square", "MI1")
-        row = self.rows["crest_error"]
         duty = self.ideal.pulse(1.0, 1.0).duty
         width = duty / frequency(row)
         figures = []
         for corner in self.corners:
+            curve = self.table.curve(corner.name, NFET, stack.w, stack.l, stack.fingers)
             for irms in levels(row):
                 peak = irms / math.sqrt(duty)
-                curve = self.table.curve(corner.name, NFET, stack.w, stack.l, stack.fingers)
                 time = stack_recovery(curve, *self.stack_capacitance(corner, peak), peak, width * (1 - duty) / duty)
                 figures.append((f"{irms * 1e9:g} nA rms at {corner.name}", time))
+        return figures, width
+
+    def check_recovery(self):
+        """R2: the log node recovers within a share of the pulse bench's pulse after a 0 A gap."""
+        figures, width = self.recoveries(self.rows["crest_error"])
         place, value = worst(figures)
         self.checks.append(Check("log node recovery after a 0 A gap", value * 1e6, RECOVERY_SHARE * width * 1e6, "us", "max", place))
 
-        burst_row = self.rows["settling_pulse"]
-        burst_width = duty / frequency(burst_row)
-        burst = []
-        for corner in self.corners:
-            for irms in levels(burst_row):
-                peak = irms / math.sqrt(duty)
-                curve = self.table.curve(corner.name, NFET, stack.w, stack.l, stack.fingers)
-                time = stack_recovery(curve, *self.stack_capacitance(corner, peak), peak, burst_width * (1 - duty) / duty)
-                burst.append((f"{irms * 1e9:g} nA rms at {corner.name}", time))
+        burst, width = self.recoveries(self.rows["settling_pulse"])
         place, value = worst(burst)
         self.checks.append(Check(
-            "log node recovery in a pulse burst", value * 1e6, RECOVERY_SHARE * burst_width * 1e6, "us", "max", place,
+            "log node recovery in a pulse burst", value * 1e6, RECOVERY_SHARE * width * 1e6, "us", "max", place,
             gating=False, note="held to its own reading by the settling rows, so a slow recovery costs that burst's gain only"))
         return figures, burst
 

@@ -9,6 +9,8 @@ import pytest
 from rastercells import characterise
 from rastercells.characterise import CURRENTS, DEVICES, JUNCTIONS, LEAKAGE_FIGURES, CharacteriseError, Run
 
+from spice import Parameters, statements
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 DEVICE_LOG = CASES / "characterise_nfet_diode_tt_l1.txt"
@@ -17,7 +19,6 @@ OPERATING_POINT_DECK = CASES / "characterise_operating_point.sp"
 CHARGE_DECK = CASES / "characterise_charge.sp"
 NFET = "nfet_g5v0d10v5"
 PW2DN = "sky130_fd_pr__model__parasitic__diode_pw2dn"
-ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
 TABLES = ("devices.csv", "leakage.csv")
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
@@ -56,29 +57,6 @@ def leakage_row(name):
 
 
 # kit parameters
-
-def statements(path):
-    """The file's SPICE statements, with continuation lines joined and comments dropped."""
-    joined = []
-    for line in Path(path).read_text().splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
-class Parameters(dict):
-    """SPICE parameters by lower-case name, each expression evaluated when looked up."""
-
-    def __getitem__(self, name):
-        return float(eval(super().__getitem__(name.lower()).strip("{}"), {"__builtins__": {}}, self))
-
-    def assign(self, statement):
-        self.update((name.lower(), value) for name, value in ASSIGNMENT.findall(statement))
-
 
 @functools.cache
 def kit_statements(name):
@@ -154,7 +132,7 @@ def parse(text, run, tmp_path):
 
 
 def sweep_points(text):
-    """{exponent: gate voltage} of the sweep rows, read by hand."""
+    """{exponent: gate voltage} of the sweep rows, read apart from the runner's parser."""
     rows = [match.groups() for match in re.finditer(r"(?m)^\d+\t(\S+)\t(\S+)\t(\S+)\t$", text)]
     return {round(float(exponent), 2): float(gate) for swept, exponent, gate in rows if swept == exponent}
 

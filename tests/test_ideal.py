@@ -121,6 +121,36 @@ def test_log_form_runs_with_an_opened_capacitor():
     assert floor <= trace.x1.min() and trace.x1.max() <= ceiling
 
 
+def test_log_form_releases_a_fast_node_at_a_burst_edge():
+    # Both states rest at the floor when the burst starts, and node 1 is fast,
+    # as with C1 opened. The release of node 1 lies within rounding of the
+    # burst edge.
+    irms = 100e-9
+    floor, ceiling = 1e-4 * irms**2, 1e3 * irms**2
+    _, t2 = ideal.time_constants(OMEGA0, Q)
+    t1 = t2 / 300
+    start, _, _ = ideal.burst_timing()
+    burst = ideal.Burst(ideal.pulse(irms, 20e3), start, start + WINDOW)
+    held = ideal.simulate_log(burst, start + WINDOW, (floor, floor), t1=t1, t2=t2, floor=floor, ceiling=ceiling)
+    free = ideal.simulate(ideal.pulse(irms, 20e3), WINDOW, t1=t1, t2=t2, initial=(floor, floor))
+
+    before = held.time < start
+    np.testing.assert_allclose(held.x1[before], floor, rtol=1e-12)
+    np.testing.assert_allclose(held.x2[before], floor, rtol=1e-12)
+    assert held.x1[-1] == pytest.approx(free.x1[-1], rel=1e-5)
+    assert held.x2[-1] == pytest.approx(free.x2[-1], rel=1e-5)
+
+
+def test_guarded_event_keeps_its_first_value_at_a_time():
+    values = iter([-1.0, 2.0, 3.0, 4.0])
+    event = ideal._guard(lambda time, x: next(values))
+    assert event(0.0, None) == -1.0
+    assert event(1.0, None) == 2.0
+    assert event(0.0, None) == -1.0
+    assert event(1.0, None) == 2.0
+    assert event(0.5, None) == 3.0
+
+
 def test_diverging_state_raises():
     t1, _ = ideal.time_constants(OMEGA0, Q)
     with pytest.raises(ideal.IdealError, match="diverge"):

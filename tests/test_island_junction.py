@@ -1,11 +1,12 @@
 import math
 import os
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from spice import Parameters, statements
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "primitives" / "island_junction.sh"
@@ -13,7 +14,6 @@ DECK = ROOT / "benches" / "primitives" / "island_junction.sp"
 RUN_LOG = ROOT / "tests" / "cases" / "island_junction_tt_27.txt"
 DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 FIGURES = ["iso1_dnw_ff", "iso2_dnw_ff", "iso1_area_ff", "iso2_area_ff"]
-ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|[^\s{}]+)")
 
 
 def run(*args, env=None):
@@ -27,32 +27,6 @@ def table(stdout):
     lines = stdout.splitlines()
     assert lines[0].split() == ["corner", "temp", *FIGURES]
     return {(words[0], words[1]): dict(zip(FIGURES, map(float, words[2:]))) for words in map(str.split, lines[1:])}
-
-
-def statements(path):
-    """The file's SPICE statements, with continuation lines joined and comments dropped."""
-    joined = []
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return joined
-
-
-class Parameters(dict):
-    """SPICE parameters by lower-case name, each expression evaluated when looked up."""
-
-    def __getitem__(self, name):
-        return self.evaluate(super().__getitem__(name.lower()))
-
-    def evaluate(self, expression):
-        return float(eval(expression.strip("{}"), {"__builtins__": {}}, self))
-
-    def assign(self, statement):
-        self.update((name.lower(), value) for name, value in ASSIGNMENT.findall(statement))
 
 
 def diode_model(corner):

@@ -430,3 +430,11 @@ def test_command_fails_when_a_budget_fails(tmp_path):
 
     assert run.returncode == 1
     assert "FAIL  area of the detector" in run.stdout
+
+
+def test_corner_order_does_not_change_the_extremes(design, result, monkeypatch):
+    monkeypatch.setattr(design, "corners", list(reversed(design.corners)))
+    design.checks = []
+    figures, runs = design.check_corners(result["capacitors"])
+
+    assert list(runs) == list(result["model"])
