@@ -55,10 +55,12 @@ Findings of the first review
      - Opening one filter capacitor may leave a first-order filter that still
        settles, and opening the other may latch the state.
      - study done, faults open
-     - The filter capacitor study runs the log-domain node model with each
-       capacitor opened down to its node's wiring. Its generated table is
-       the filter capacitor study document, and the filter_cap_open entries
-       name the capacitor from it.
+     - The filter capacitor study (`make study`, 2026-12-22) runs the
+       log-domain node model with each capacitor opened down to its node's
+       wiring. Opening C1 takes ω0 from the rise time to 0.573 of the design,
+       the ripple to 3.15% and pulse burst settling to 1.75 windows, while a
+       sine burst still settles in 1.05. Opening C2 drives node 2 between its
+       rails. The filter_cap_open entries will open C1.
    * - R6
      - The model comparison needs figures at tt, rising and falling envelope
        samples, and an end to each burst.

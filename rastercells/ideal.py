@@ -236,12 +236,12 @@ def _outward(state, derivative, low, high):
 
 def _guard(function):
     """The event function, giving at each time the value it first gave there."""
-    # solve_ivp brackets an event with the values at the step's states, but
-    # brentq evaluates the step's interpolant at the same ends. LSODA's
-    # interpolant misses the state at the step's start by up to about 1e-10,
-    # enough to flip the sign of an event that sits at zero there, such as
-    # a state just released from a stiff node. Returning the first value
-    # keeps the bracket that solve_ivp saw.
+    # Give back the value first taken at a time, so that brentq keeps the
+    # bracket that solve_ivp found from the step's states. brentq evaluates
+    # LSODA's interpolant instead, which misses the state at the step's start
+    # by some 1e-11 in ln units. That flips the sign of an event resting at
+    # zero, such as the release of a fast node at a burst edge. Two times
+    # suffice, because brentq evaluates the step's ends first.
     seen = {}
 
     def event(time, x):

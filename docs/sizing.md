@@ -135,8 +135,8 @@ The recovery budget models the log stack's two nodes with their capacitance
 kit's coefficients and 15 fF of wiring, as Magic gives log_square's IN net
 11 fF). The stack sits at the pulse peak, is left at 0 A for the gap and is then
 driven again, and the figure is the time until MI1 carries 90% of the peak.
-It must lie within a tenth of the pulse bench's 10 us pulse. With six fingers
-per stack device the recovery was 1.14 us, which is why the stack now has
+It must lie within a tenth of the pulse bench's 10 us pulse. A sizing run with
+six fingers per stack device gave 1.14 us, which is why the stack now has
 three. The drain junctions of MI1 and MI2 are not in the model. In a 10 nA rms
 burst of 5 us pulses the log node needs 2.1 us, which costs that burst's
 reading but not its settling figure, since the settling rows measure each burst
@@ -163,3 +163,11 @@ holds small.
 
 docs/filter_cap_open.md is the generated table of the model run with each
 capacitor opened down to its node's wiring, for the filter_cap_open faults.
+Opening C1 leaves a first-order lowpass with T2 = 126 us. Its ω0 read from the
+rise time falls to 0.573 of the design, its ripple at 100 nA and 20 kHz rises
+to 3.15%, and a pulse burst settles in 1.75 windows, while a sine burst still
+settles in 1.05. Opening C2 sends node 2 between its rails, which breaks every
+row but leaves figures that depend on where the rails are. The faults
+therefore open C1, the output node's capacitor, and aim at lowpass2's ω0 row,
+at settling_pulse and at output_ripple, which holds the ripple row's figure to
+the same 2%.
