@@ -1,10 +1,4 @@
-"""Sizing of the RMS detector from the averaging function and the kit's devices.
-
-The script reads the locked limits, the characterisation tables that the
-benches in benches/characterise write, and the kit's MiM coefficients. It
-chooses the filter capacitors and currents, budgets every device and writes
-build/sizing.json, from which the cell generators take their sizes.
-"""
+"""Sizing of the RMS detector from the averaging function and the kit's devices."""
 
 import argparse
 import csv
@@ -632,7 +626,7 @@ class Sizing:
     # budgets
 
     def check_corners(self, capacitors):
-        """R1: settling and ripple dips at the extremes of ω0 over the corners."""
+        """Settling and ripple dips at the extremes of ω0 over the corners."""
         figures = {corner.name: self.filter_at(corner, capacitors["unit_side_um"], capacitors["units"]) for corner in self.corners}
         slow_name, slow = min(figures.items(), key=lambda item: item[1]["omega0"])
         fast_name, fast = max(figures.items(), key=lambda item: item[1]["omega0"])
@@ -675,7 +669,7 @@ class Sizing:
         }
 
     def check_inversion(self, runs):
-        """R2: every translinear device in weak inversion at its largest current."""
+        """Every translinear device in weak inversion at its largest current."""
         figures = []
         for corner in self.corners:
             peaks = self.peak_currents(corner, runs)
@@ -714,7 +708,7 @@ class Sizing:
         return figures, width
 
     def check_recovery(self):
-        """R2: the log node recovers within a share of the pulse bench's pulse after a 0 A gap."""
+        """The log node recovers within a share of the pulse bench's pulse after a 0 A gap."""
         figures, width = self.recoveries(self.rows["crest_error"])
         place, value = worst(figures)
         self.checks.append(Check("log node recovery after a 0 A gap", value * 1e6, RECOVERY_SHARE * width * 1e6, "us", "max", place))
@@ -745,7 +739,7 @@ class Sizing:
         return figures
 
     def check_mismatch(self):
-        """R9: 3σ of the reading's gain from the threshold mismatch of every device."""
+        """3σ of the reading's gain from the threshold mismatch of every device."""
         corner = self.typical
         level = levels(self.rows["mismatch_spread"])[0]
         nominal = {"input": level, "reference": corner.ibias, "bias": corner.ibias, "level": self.i0(corner),
