@@ -33,7 +33,8 @@ Findings of the first review
      - closed in the sizing, open in the detector
      - The sizing holds every loop device to an inversion coefficient of 0.1
        from the kit's own sweeps (0.025 for MI1 at ss_cold) and the log node's
-       recovery to a tenth of the pulse bench's pulse (0.90 us against 1 us).
+       recovery to a tenth of the pulse bench's pulse (0.90 us against 1 us),
+       both from `make sizing` of 2026-12-22.
        The stack went from six fingers to three for the recovery, and
        log_square's rows still pass after extraction. The crest_error row
        stays pending until the pulse bench.
@@ -77,7 +78,8 @@ Findings of the first review
    * - R8
      - The whole sign-off must fit CI's hour, also on two cores.
      - open
-     - The sizing adds about 5 s to `make test`. docs/budget.md and the timed
+     - The sizing adds about 5 s to `make test`, and the whole .ci/run took 85 s
+       on a clean clone of 2026-12-22. docs/budget.md and the timed
        extracted sine run come before the detector's benches.
    * - R9 (not adopted)
      - The legacy mismatch file would need very large devices.
@@ -91,7 +93,8 @@ Findings of the first review
      - closed
      - The characterisation run of 2026-12-22 gives n between 2.156 and 2.181
        for the filter device at I0 over the seven corners, and log_stack gives
-       2.154 to 2.181 after extraction.
+       2.154 to 2.181 after extraction in the whole sign-off run of
+       2026-12-22 under `make test`.
 
 Cases of the second review
 --------------------------

@@ -58,9 +58,10 @@ SPECIFIC_SHARE = 2 / (1 + math.sqrt(5))
 COPY_ERROR = 10 ** (0.692 / 20) - 1
 
 # Wiring capacitance that each filter node keeps when its capacitor is opened,
-# and that adds to it otherwise. Magic gives log_square's IN net 11 fF and its
-# MID net 33 fF with the island, and a filter node also carries its capacitor
-# array's bottom-plate wiring, so we allow more there.
+# and that adds to it otherwise. signoff extract of the six-finger log_square
+# on 2026-12-22 gave its IN net 11 fF and its MID net 33 fF with the island,
+# and a filter node also carries its capacitor array's wiring, so we allow more
+# there.
 WIRING = 50e-15
 INPUT_WIRING = 15e-15
 

@@ -43,12 +43,14 @@ writes, and a unit test holds the hand-written schematic to the same sizes.
 The sizing document gives the reasons. In short, the stack devices must stay
 in weak inversion up to the 949 nA peak of a 300 nA rms pulse, and the kit's
 model keeps a W/L of 30 (three fingers of W = 10 um and L = 1 um) at an
-inversion coefficient of 0.025 there. A larger stack slows the log node's
-recovery after a 0 A gap. With six fingers per device the sizing gave 1.14 us
-against the 1 us budget, and with three it gives 0.90 us. The log_stack bench
+inversion coefficient of 0.025 there in `make sizing` of 2026-12-22. A larger
+stack slows the log node's recovery after a 0 A gap. With six fingers per
+device a sizing run of the same day gave 1.14 us against the 1 us budget, and
+with three `make sizing` gives 0.90 us. The log_stack bench
 checks the logarithm itself. It sweeps Iin and measures the slope of one
 junction's drop against ln Iin over the bottom decade (3 nA to 30 nA) and the
-top decade (120 nA to 1.2 uA). The two agree within 2.85% at every corner.
+top decade (120 nA to 1.2 uA). The two agree within 2.85% at every corner in
+the sign-off run below.
 
 The mirror devices have W = L = 8 um. Their output devices work at a larger
 drain voltage than their diodes, so the reference stack receives 5% to 8% more

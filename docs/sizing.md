@@ -132,8 +132,8 @@ so that part is left out of the weak-inversion value.
 
 The recovery budget models the log stack's two nodes with their capacitance
 (the gates of MI1, MI2 and MU from the sweeps, MI1's island junction from the
-kit's coefficients and 15 fF of wiring, as Magic gives log_square's IN net
-11 fF). The stack sits at the pulse peak, is left at 0 A for the gap and is then
+kit's coefficients and 15 fF of wiring, as `signoff extract` of the six-finger
+log_square on 2026-12-22 gave its IN net 11 fF). The stack sits at the pulse peak, is left at 0 A for the gap and is then
 driven again, and the figure is the time until MI1 carries 90% of the peak.
 It must lie within a tenth of the pulse bench's 10 us pulse. A sizing run with
 six fingers per stack device gave 1.14 us, which is why the stack now has
