@@ -10,13 +10,13 @@ LOGS := $(BUILD)/logs
 CONFIGS := primitives rms_detector
 
 # steps of make test, in order
-TEST_STEPS := sizing ideal unit signoff
+TEST_STEPS := sizing ideal unit check-rings signoff
 
 # what the sizing reads
 SIZING_INPUTS := rastercells/sizing.py rastercells/ideal.py rastercells/primitives/mos.py signoff/rms_detector.limits.toml \
 	benches/characterise/devices.csv benches/characterise/leakage.csv
 
-.PHONY: all test layouts unit signoff characterise sizing ideal study
+.PHONY: all test layouts unit check-rings signoff characterise sizing ideal study pictures
 
 # A sizing whose budgets fail is written but must not count as made.
 .DELETE_ON_ERROR:
@@ -55,6 +55,10 @@ layouts: $(VENV)/installed $(BUILD)/sizing.json
 unit: $(VENV)/installed $(BUILD)/sizing.json
 	$(PYTHON) -m pytest
 
+# guard ring and deep n-well ring check
+check-rings: layouts
+	$(PYTHON) rules/rings.py --config signoff/rms_detector.toml
+
 # device figures for the sizing script
 # The run rewrites the committed tables in benches/characterise.
 characterise: $(VENV)/installed
@@ -74,6 +78,12 @@ ideal: $(VENV)/installed
 # The study rewrites its committed table in docs.
 study: $(VENV)/installed
 	$(PYTHON) -m rastercells.capacitor_study docs/filter_cap_open.md
+
+# pictures for docs/primitives.md
+PICTURES := matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1 mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 mim_array_s5_u4
+
+pictures: layouts
+	$(PYTHON) -m rastercells.views.pictures $(BUILD)/gds docs/images $(PICTURES)
 
 # sign-off
 # Every configuration runs even when an earlier one fails. A run passes only with

@@ -73,8 +73,12 @@ Findings of the first review
    * - R7
      - A fault or cell may join the configuration only where its target passes.
      - kept
-     - This change drops only unbuilt:sizing and unbuilt:model:ideal from the
-       pending list and adds no fault.
+     - The sizing change dropped only unbuilt:sizing and unbuilt:model:ideal.
+       The primitives change lists the matched pair, mirror and MiM array
+       variants only with drc, lvs and pex passing, and enters
+       ring_segment_deleted only with the ring check passing on log_square.
+       It drops exactly the five rows of those primitives, the ring check and
+       that fault.
    * - R8
      - The whole sign-off must fit CI's hour, also on two cores.
      - open

@@ -937,16 +937,16 @@ def report(result, stream=sys.stdout):
               f"at {check['where']}" + (f"; {check['note']}" if check["note"] else ""), file=stream)
 
 
-def load(path=OUTPUT):
-    """The sizes that make sizing wrote, for the cell generators."""
+def load(path=OUTPUT, part="cells"):
+    """One part of what make sizing wrote, by default the cells' devices, for the cell generators."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise SizingError(f"no sizing at {path}; run make sizing")
     try:
         result = json.loads(path.read_text())
-        return result["cells"]
+        return result[part]
     except (json.JSONDecodeError, KeyError, TypeError) as error:
-        raise SizingError(f"{path} is not a sizing result: {error}") from None
+        raise SizingError(f"{path} is not a sizing result with {part}: {error!r}") from None
 
 
 def main(argv=None):

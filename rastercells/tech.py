@@ -55,6 +55,10 @@ DEVICES = {
         "polarity": "p",
         "params": ("W", "L"),
     },
+    "cap_mim_m3_1": {
+        "model": "sky130_fd_pr__cap_mim_m3_1",
+        "params": ("W", "L"),
+    },
 }
 
 
@@ -183,6 +187,31 @@ NWELL_DNWELL_ENCLOSURE = 0.40  # Periphery Rules (nwell.5)
 # Magic wants n-well over the band from this far inside the deep n-well edge to
 # the enclosure above outside it, so the value also sets the n-well ring's width.
 DNWELL_NWELL_HOLE_ENCLOSURE = 1.03  # Periphery Rules (nwell.6)
+
+# MiM capacitor, met3, via3 and met4
+#
+# Magic reads each via3 0.06 um larger on every side and states its via3 and capm
+# rules 0.06 um smaller to match, so its checks agree with these values, which are
+# those of the drawn via3.
+CAPM_WIDTH = 1.0  # Periphery Rules (capm.1)
+CAPM_SPACING = 0.84  # Periphery Rules (capm.2a)
+MET3_CAPM_ENCLOSURE = 0.14  # Periphery Rules (capm.3)
+CAPM_VIA3_ENCLOSURE = 0.14  # Periphery Rules (capm.4)
+CAPM_VIA3_SPACING = 0.14  # Periphery Rules (capm.5)
+MET3_WIDTH = 0.30  # Periphery Rules (m3.1)
+MET3_SPACING = 0.30  # Periphery Rules (m3.2)
+MET3_WIDE_SPACING = 0.40  # Periphery Rules (m3.3d)
+VIA3_SIZE = 0.20  # Periphery Rules (via3.1)
+VIA3_SPACING = 0.20  # Periphery Rules (via3.2)
+MET3_VIA3_ENCLOSURE = 0.06  # Periphery Rules (via3.4)
+MET3_VIA3_ENCLOSURE_ADJACENT = 0.09  # Periphery Rules (via3.5)
+MET4_WIDTH = 0.30  # Periphery Rules (m4.1)
+MET4_SPACING = 0.30  # Periphery Rules (m4.2)
+MET4_VIA3_ENCLOSURE = 0.065  # Periphery Rules (m4.3)
+# The kit's models of cap_mim_m3_1 state no range of W and L. We keep to the range
+# that the kit's Magic device generator draws.
+MIM_SIDE_MIN = 2.0  # Magic device generator (sky130_fd_pr__cap_mim_m3_1)
+MIM_SIDE_MAX = 30.0  # Magic device generator (sky130_fd_pr__cap_mim_m3_1)
 
 
 class TechError(ValueError):

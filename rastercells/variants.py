@@ -9,7 +9,12 @@ from rastercells.draw import Drawn, label, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
+from rastercells.primitives.matched_pair import matched_pair
+from rastercells.primitives.mim_array import mim_array
+from rastercells.primitives.mirror import mirror
+from rastercells.primitives.mirror import sizes as mirror_sizes
 from rastercells.primitives.mos import footprint, island, mos
+from rastercells.sizing import OUTPUT, SizingError, load
 
 
 # wells and rings
@@ -109,6 +114,84 @@ def pfet_w5_l1_f2_tap():
 @variant("nfet_g5v0d10v5_w10_l1_f6_source")
 def nfet_w10_l1_f6_source():
     return mos("nfet_g5v0d10v5", 10, 1, fingers=6, body="source")
+
+
+# MiM arrays
+
+@variant("mim_array_s5_u4")
+def mim_array_s5_u4():
+    return mim_array(5, 4)
+
+
+@variant("mim_array_lowpass2")
+def mim_array_lowpass2():
+    """The two capacitors of lowpass2 on one bottom plate, as the sizing gives them."""
+    side, units = sized_capacitors()
+    return mim_array(side, units, name="mim_array_lowpass2")
+
+
+def sized_capacitors(path=OUTPUT):
+    """The MiM unit side in um and the unit counts that the sizing gives lowpass2."""
+    capacitors = load(path, "capacitors")
+    try:
+        return capacitors["unit_side_um"], capacitors["units"]
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"{path} gives no capacitors: {error!r}") from None
+
+
+# matched pairs
+
+@variant("matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1")
+def matched_pair_nfet_w10_l1_f2_u1():
+    return matched_pair("nfet_g5v0d10v5", 10, 1, fingers=2, units=1)
+
+
+@variant("matched_pair_pfet_g5v0d10v5_w5_l1_f1_u2_rows2")
+def matched_pair_pfet_w5_l1_f1_u2_rows2():
+    return matched_pair("pfet_g5v0d10v5", 5, 1, fingers=1, units=2, rows=2)
+
+
+# mirrors
+
+@variant("mirror_nfet_g5v0d10v5_w5_l1_f2_1x1")
+def mirror_nfet_w5_l1_f2_1x1():
+    return mirror("nfet_g5v0d10v5", 5, 1, (1, 1), fingers=2)
+
+
+@variant("mirror_pfet_g5v0d10v5_w5_l2_f2_1x4")
+def mirror_pfet_w5_l2_f2_1x4():
+    return mirror("pfet_g5v0d10v5", 5, 2, (1, 4), fingers=2)
+
+
+def sized_mirror(name, cell, group):
+    """A mirror of the sizing's devices, the reference first."""
+    size = mirror_sizes(cell, group)
+    return mirror(size["device"], size["w"], size["l"], size["ratios"], fingers=size["fingers"], name=name)
+
+
+@variant("mirror_lowpass2_bias")
+def mirror_lowpass2_bias():
+    return sized_mirror("mirror_lowpass2_bias", "lowpass2", ("MN0", "MN1", "MNT"))
+
+
+@variant("mirror_lowpass2_level")
+def mirror_lowpass2_level():
+    return sized_mirror("mirror_lowpass2_level", "lowpass2", ("MP0", "MP1", "MP2"))
+
+
+@variant("mirror_lowpass2_copy")
+def mirror_lowpass2_copy():
+    return sized_mirror("mirror_lowpass2_copy", "lowpass2", ("MPC0", "MPC1"))
+
+
+@variant("mirror_lowpass2_sink")
+def mirror_lowpass2_sink():
+    return sized_mirror("mirror_lowpass2_sink", "lowpass2", ("MNC0", "MNC1"))
+
+
+@variant("mirror_root_exp_output")
+def mirror_root_exp_output():
+    return sized_mirror("mirror_root_exp_output", "root_exp", ("MPO0", "MPO1"))
 
 
 # cells

@@ -172,3 +172,8 @@ def test_junctions_by_hand():
 def test_junctions_refuse_a_short_gate():
     with pytest.raises(tech.TechError, match="below"):
         junctions("nfet_g5v0d10v5", 10, 0.3)
+
+
+def test_a_device_that_is_no_transistor_fails():
+    with pytest.raises(tech.TechError, match="not a transistor"):
+        mos("cap_mim_m3_1", 5, 5)

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from rastercells import variants
+from rastercells.sizing import load
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "primitives"
@@ -104,3 +105,61 @@ def test_junction_deck_has_the_island_sizes():
         assert math.isclose(junctions[f"xjunction{index}"]["perim"], perimeter, abs_tol=1e-6)
         assert math.isclose(junctions[f"xjunction{index}_area"]["area"], area, abs_tol=1e-6)
         assert junctions[f"xjunction{index}_area"]["perim"] == 0
+
+
+# mirror benches
+
+NET_NAMES = {"S": "source"}
+
+@pytest.mark.parametrize("deck, variant", [
+    ("mirror_ratio.sp", variants.mirror_pfet_w5_l2_f2_1x4),
+    ("bias_mirror.sp", variants.mirror_lowpass2_bias),
+])
+def test_mirror_benches_follow_the_ports(deck, variant):
+    drawn = variant()
+    copies = instances(deck, drawn.cell.name)
+
+    assert [name for name, _, _ in copies] == ["xequal", "xmid"]
+    for name, nets, _ in copies:
+        assert nets == [f"{NET_NAMES.get(port, port.lower())}_{name[1:]}" for port in drawn.netlist.ports]
+
+
+@pytest.mark.parametrize("deck, variant, divisors", [
+    ("mirror_ratio.sp", variants.mirror_pfet_w5_l2_f2_1x4, {"out": 1 / 4}),
+    ("bias_mirror.sp", variants.mirror_lowpass2_bias, {"level": 16, "tail": 8}),
+])
+def test_mirror_benches_expect_the_drawn_ratios(deck, variant, divisors):
+    # The reference current over each output's expected current is the ratio of m.
+    fingers = [params["m"] for _, _, _, params in variant().netlist.instances]
+    text = (BENCHES / deck).read_text()
+    expected = sorted(fingers[0] / count for count in fingers[1:])
+    assert sorted(divisors.values()) == expected
+    for output, divisor in divisors.items():
+        factor = f"/ 100n / {round(1 / divisor)} - 1" if divisor < 1 else f"* {divisor} / 100n - 1"
+        assert factor in text, f"{deck} does not scale {output} by {divisor}"
+
+
+# MiM array bench
+
+def test_mim_bench_follows_the_ports():
+    drawn = variants.mim_array_lowpass2()
+    copies = instances("mim_capacitance.sp", drawn.cell.name)
+
+    assert len(copies) == 2
+    for name, nets, _ in copies:
+        assert nets == [f"{name[1:]}_{port.lower()}" for port in drawn.netlist.ports]
+
+
+def test_mim_bounds_are_centred_on_the_sizing():
+    capacitors = load(part="capacitors")
+    rows = spec_rows()
+    c1 = capacitors["c1"] * 1e12
+    c2 = capacitors["c2"] * 1e12
+
+    for row, value, share in (
+        (rows["mim_top1_capacitance"], c1, 0.15),
+        (rows["mim_top2_capacitance"], c2, 0.15),
+        (rows["mim_plate_ratio"], c2 / c1, 0.01),
+    ):
+        assert row["min"] == pytest.approx(value * (1 - share), abs=0.01)
+        assert row["max"] == pytest.approx(value * (1 + share), abs=0.01)

@@ -403,6 +403,20 @@ def test_load_of_a_garbled_file_fails(tmp_path):
         sizing.load(path)
 
 
+def test_load_gives_the_part_asked_for(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"cells": {"log_square": {}}, "capacitors": {"unit_side_um": 13.205}}')
+    assert sizing.load(path) == {"log_square": {}}
+    assert sizing.load(path, "capacitors") == {"unit_side_um": 13.205}
+
+
+def test_load_of_a_missing_part_fails(tmp_path):
+    path = tmp_path / "sizing.json"
+    path.write_text('{"cells": {}}')
+    with pytest.raises(sizing.SizingError, match="with capacitors"):
+        sizing.load(path, "capacitors")
+
+
 def test_command_writes_the_result_and_prints_every_check(tmp_path):
     output = tmp_path / "sizing.json"
     run = subprocess.run([sys.executable, "-m", "rastercells.sizing", str(output)], capture_output=True, text=True, timeout=300, cwd=ROOT)

@@ -104,6 +104,8 @@ def junctions(device, w, l, fingers=1, body="tap", kit=tech.KIT):
 def check(device, w, l, fingers, body, kit):
     """Check the arguments against the kit and return the device table entry."""
     entry = tech.device(device, kit)
+    if "polarity" not in entry:
+        raise tech.TechError(f"device {device!r} is not a transistor")
     for argument, value, limit in (
         ("w", w, tech.CHANNEL_WIDTH_MIN),
         ("l", l, tech.HV_GATE_LENGTH_MIN),

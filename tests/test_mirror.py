@@ -1,0 +1,303 @@
+import klayout.db as kdb
+import pytest
+
+from rastercells import tech
+from rastercells.primitives import mirror as module
+from rastercells.primitives.mirror import cell_name, footprint, island, mirror, sizes
+from rastercells.sizing import SizingError
+
+from layouts import region, um, written
+
+NFET = "nfet_g5v0d10v5"
+PFET = "pfet_g5v0d10v5"
+
+# device, w, l, ratios, fingers, rows, halves
+PLACEMENTS = [
+    (NFET, 5, 1, (1, 1), 2, None, True),
+    (PFET, 5, 2, (1, 4), 2, None, False),
+    (PFET, 5, 2, (1, 4), 2, 2, True),
+    (NFET, 2, 1, (16, 1, 2), 4, None, False),
+    (PFET, 2, 1, (1, 1, 1), 4, None, True),
+    (NFET, 2, 1, (1, 3), 2, None, True),
+    (NFET, 2, 1, (2, 2), 1, None, False),
+    (PFET, 1, 0.5, (2, 2, 3), 1, 5, False),
+]
+
+
+def plan(device, w, l, ratios, fingers, rows, diode=True):
+    return module._array(device, w, l, ratios, fingers, rows, diode)
+
+
+def centre(box):
+    return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+
+def met1_net(layout, point):
+    """The merged met1 polygon under a point, as a region."""
+    metal = region(layout, "met1")
+    probe = kdb.Region(kdb.Box(um(point[0]) - 1, um(point[1]) - 1, um(point[0]) + 1, um(point[1]) + 1))
+    return metal.interacting(probe)
+
+
+# placement
+@pytest.mark.parametrize("device, w, l, ratios, fingers, rows, halves", PLACEMENTS)
+def test_each_device_is_point_symmetric_about_the_grid_centre(device, w, l, ratios, fingers, rows, halves):
+    grid = plan(device, w, l, ratios, fingers, rows).placement.grid
+    count = len(grid)
+    columns = len(grid[0])
+    for row in range(count):
+        for column in range(columns):
+            assert grid[row][column] == grid[count - 1 - row][columns - 1 - column]
+
+
+@pytest.mark.parametrize("device, w, l, ratios, fingers, rows, halves", PLACEMENTS)
+def test_each_device_has_its_units_and_its_centroid_at_the_centre(device, w, l, ratios, fingers, rows, halves):
+    array = plan(device, w, l, ratios, fingers, rows)
+    places = {index: [] for index in range(len(ratios))}
+    for x, y, slot in array.units:
+        if slot is not None:
+            places[slot].append((x, y))
+    units = [x for x, _, _ in array.units]
+    rows_y = [y for _, y, _ in array.units]
+    middle = ((min(units) + max(units)) / 2, (min(rows_y) + max(rows_y)) / 2)
+    for index, ratio in enumerate(ratios):
+        assert len(places[index]) == ratio * (2 if halves else 1)
+        x = sum(point[0] for point in places[index]) / len(places[index])
+        y = sum(point[1] for point in places[index]) / len(places[index])
+        assert (x, y) == pytest.approx(middle)
+
+
+@pytest.mark.parametrize("device, w, l, ratios, fingers, rows, halves", PLACEMENTS)
+def test_half_units_appear_exactly_when_needed(device, w, l, ratios, fingers, rows, halves):
+    placement = plan(device, w, l, ratios, fingers, rows).placement
+    assert placement.halves == halves
+    assert placement.fingers == (fingers // 2 if halves else fingers)
+
+
+def test_units_interleave():
+    assert plan(NFET, 2, 1, (1, 1), 2, 1).placement.grid == ((0, 1, 1, 0),)
+    assert plan(NFET, 2, 1, (1, 1), 2, 2).placement.grid == ((0, 1), (1, 0))
+    assert plan(NFET, 2, 1, (2, 2), 1, 1).placement.grid == ((0, 1, 1, 0),)
+    grid = plan(NFET, 2, 1, (16, 1, 2), 4, 7).placement.grid
+    assert grid[3] == (0, 1, 0)
+    assert grid[0] == (None, 0, 0) and grid[6] == (0, 0, None)
+    assert [row.count(2) for row in grid] == [0, 1, 0, 0, 0, 1, 0]
+
+
+def test_spares_are_dummies_in_symmetric_pairs():
+    grid = plan(NFET, 2, 1, (6, 1), 1, 3).placement.grid
+    spares = [(row, column) for row, slots in enumerate(grid) for column, slot in enumerate(slots) if slot is None]
+    assert spares == [(0, 0), (2, 2)]
+
+
+def test_default_rows_give_the_shortest_longer_side():
+    best = plan(NFET, 8, 8, (16, 1, 2), 4, None)
+    x0, y0, x1, y1 = best.footprint()
+    for rows in (1, 3, 5, 9):
+        other = footprint(NFET, 8, 8, (16, 1, 2), fingers=4, rows=rows)
+        assert max(x1 - x0, y1 - y0) <= max(other[2] - other[0], other[3] - other[1])
+
+
+# layout
+@pytest.fixture(scope="module")
+def drawn_layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mirror")
+    result = {}
+    for key, arguments in {
+        "nfet": (NFET, 5, 1, (1, 4), 2, 3),
+        "pfet": (PFET, 2, 1, (1, 1, 1), 2, None),
+    }.items():
+        device, w, l, ratios, fingers, rows = arguments
+        drawn = mirror(device, w, l, ratios, fingers=fingers, rows=rows)
+        result[key] = (arguments, drawn, written(drawn, folder))
+    return result
+
+
+@pytest.mark.parametrize("key", ["nfet", "pfet"])
+def test_every_row_has_a_shorted_dummy_at_both_ends(drawn_layouts, key):
+    (device, w, l, ratios, fingers, rows), drawn, layout = drawn_layouts[key]
+    array = plan(device, w, l, ratios, fingers, rows)
+    source = met1_net(layout, centre(drawn.pin("S")))
+    gate = array.unit.drawn.pin("G")
+    drain = array.unit.drawn.pin("D")
+    for row in sorted({y for _, y, _ in array.units}):
+        units = sorted((x, slot) for x, y, slot in array.units if y == row)
+        assert len(units) == array.placement.columns + 2
+        for x, slot in units:
+            pads = [centre((x + box[0], row + box[1], x + box[2], row + box[3])) for box in (gate, drain)]
+            tied = [not (source & met1_net(layout, pad)).is_empty() for pad in pads]
+            assert tied == [slot is None, slot is None]
+        assert units[0][1] is None and units[-1][1] is None
+
+
+@pytest.mark.parametrize("key", ["nfet", "pfet"])
+def test_drawn_gates_are_the_units_and_dummies(drawn_layouts, key):
+    (device, w, l, ratios, fingers, rows), _, layout = drawn_layouts[key]
+    array = plan(device, w, l, ratios, fingers, rows)
+    gates = (region(layout, "poly", merged=False) & region(layout, "diff", merged=False)).merged()
+    assert gates.count() == len(array.units) * array.placement.fingers
+
+
+def test_pfet_array_sits_in_one_well_under_one_marker(drawn_layouts):
+    _, _, layout = drawn_layouts["pfet"]
+    well = region(layout, "nwell")
+    assert well.count() == 1
+    assert region(layout, "hvi").count() == 1
+    assert (well - region(layout, "hvi")).is_empty()
+    assert (region(layout, "diff").sized(um(tech.HV_NWELL_PDIFF_ENCLOSURE)) - well).is_empty()
+
+
+def test_nfet_array_has_one_marker_and_no_well(drawn_layouts):
+    _, _, layout = drawn_layouts["nfet"]
+    assert region(layout, "hvi").count() == 1
+    assert region(layout, "nwell").is_empty()
+
+
+def test_units_keep_the_implant_spacing(drawn_layouts):
+    _, _, layout = drawn_layouts["nfet"]
+    for implant in ("nsdm", "psdm"):
+        shapes = region(layout, implant)
+        assert shapes.space_check(um(tech.IMPLANT_SPACING)).is_empty()
+
+
+@pytest.mark.parametrize("key", ["nfet", "pfet"])
+def test_footprint_holds_every_drawn_shape(drawn_layouts, key):
+    (device, w, l, ratios, fingers, rows), drawn, _ = drawn_layouts[key]
+    (x0, y0), (x1, y1) = drawn.cell.bounding_box()
+    box = footprint(device, w, l, ratios, fingers=fingers, rows=rows)
+    assert [um(value) for value in box] == [um(x0), um(y0), um(x1), um(y1)]
+
+
+def test_island_keeps_the_well_spacings_and_holds_the_mirror(drawn_layouts):
+    (device, w, l, ratios, fingers, rows), drawn, layout = drawn_layouts["nfet"]
+    keep_out = kdb.Region(kdb.Box(*(um(value) for value in island(device, w, l, ratios, fingers=fingers, rows=rows))))
+    assert (region(layout, "diff").sized(um(tech.HV_NDIFF_NWELL_SPACING)) - keep_out).is_empty()
+    assert (region(layout, "tap").sized(um(tech.HV_PTAP_NWELL_SPACING)) - keep_out).is_empty()
+    assert (region(layout, "poly").sized(um(tech.HV_POLY_NWELL_SPACING)) - keep_out).is_empty()
+    (x0, y0), (x1, y1) = drawn.cell.bounding_box()
+    assert (kdb.Region(kdb.Box(um(x0), um(y0), um(x1), um(y1))) - keep_out).is_empty()
+
+
+def test_island_is_only_for_the_nfet():
+    with pytest.raises(tech.TechError, match="n-well"):
+        island(PFET, 5, 1, (1, 1), fingers=2)
+
+
+# netlist and ports
+@pytest.mark.parametrize("device, ratios, fingers", [(NFET, (1, 1), 2), (PFET, (1, 4), 2), (NFET, (16, 1, 2), 4)])
+def test_netlist_w_l_and_m_give_the_ratios(device, ratios, fingers):
+    drawn = mirror(device, 2, 1, ratios, fingers=fingers)
+    instances = drawn.netlist.instances
+    assert len(instances) == len(ratios)
+    for index, (name, model, nets, params) in enumerate(instances):
+        assert model == tech.DEVICES[device]["model"]
+        assert nets == [f"D{index + 1}", "D1", "S", "S"]
+        assert params == {"W": 2, "L": 1, "m": ratios[index] * fingers}
+    assert drawn.netlist.ports == [f"D{index}" for index in range(1, len(ratios) + 1)] + ["S"]
+    assert drawn.netlist.name == drawn.cell.name == cell_name(device, 2, 1, ratios, fingers)
+
+
+def test_without_diode_the_gate_is_a_port():
+    drawn = mirror(NFET, 2, 1, (1, 2), fingers=2, diode=False)
+    assert drawn.netlist.ports == ["D1", "D2", "G", "S"]
+    assert [nets for _, _, nets, _ in drawn.netlist.instances] == [["D1", "G", "S", "S"], ["D2", "G", "S", "S"]]
+    assert drawn.cell.name.endswith("_gate")
+
+
+@pytest.mark.parametrize("key", ["nfet", "pfet"])
+def test_every_port_is_labelled_on_its_metal(drawn_layouts, key):
+    _, drawn, layout = drawn_layouts[key]
+    texts = {}
+    index = layout.find_layer(*tech.layer("met1_label"))
+    for text in kdb.Texts(layout.top_cell().begin_shapes_rec(index)).each():
+        texts[text.string] = text.position()
+    assert sorted(texts) == sorted(drawn.netlist.ports)
+    for port in drawn.netlist.ports:
+        pins = drawn.pins[port]
+        assert {layer_name for layer_name, _ in pins} <= {"met1", "met2"}
+        for layer_name, box in pins:
+            shape = kdb.Region(kdb.Box(*(um(value) for value in box)))
+            assert (shape - region(layout, layer_name)).is_empty()
+        assert kdb.Box(*(um(value) for value in pins[0][1])).contains(texts[port])
+
+
+def test_cell_names_encode_the_arguments():
+    assert cell_name(NFET, 5, 1, (1, 4), 2) == "mirror_nfet_g5v0d10v5_w5_l1_f2_1x4"
+    assert cell_name(PFET, 8, 0.5, (16, 1, 2), 4, rows=3, diode=False) == "mirror_pfet_g5v0d10v5_w8_l0p5_f4_16x1x2_rows3_gate"
+
+
+# argument checks
+@pytest.mark.parametrize("arguments, keywords, match", [
+    ((NFET, 0.415, 1, (1, 1)), {"fingers": 2}, r"^w = .* minimum of 0.42 um"),
+    ((PFET, 5, 0.495, (1, 1)), {"fingers": 2}, r"^l = .* minimum of 0.5 um"),
+    ((NFET, 5, 1, (2, 2)), {"fingers": 0}, r"^fingers = 0 "),
+    ((NFET, 5, 1, (2, 0)), {}, r"^ratios\[1\] = 0 is not a whole number"),
+    ((NFET, 5, 1, (2, 1.5)), {}, r"^ratios\[1\] = 1.5 is not a whole number"),
+    ((NFET, 5, 1, (2,)), {}, r"^ratios = \(2\) gives 1 of the at least 2 devices"),
+    ((NFET, 5, 1, "22"), {}, r"^ratios = '22' is not a sequence"),
+    ((NFET, 5, 1, (2, 2)), {"rows": 0}, r"^rows = 0 is not a whole number"),
+    ((NFET, 5, 1, (2, 2)), {"rows": 1.5}, r"^rows = 1.5 is not a whole number"),
+    ((NFET, 5, 1, (1, 1)), {"fingers": 2, "rows": 5}, r"^rows = 5 is more than the 4 units"),
+    ((NFET, 5, 1, (2, 2)), {"diode": "yes"}, r"^diode = 'yes'"),
+    ((NFET, 5, 1, (2, 2)), {"body": "tap"}, r"^body = 'tap' is not supported"),
+    ((NFET, 5, 1, (2, 2)), {"kit": "nokit"}, r"^kit 'nokit' is not supported"),
+])
+def test_argument_just_past_its_limit_fails(arguments, keywords, match):
+    with pytest.raises(tech.TechError, match=match):
+        mirror(*arguments, **keywords)
+    with pytest.raises(tech.TechError, match=match):
+        footprint(*arguments, **keywords)
+
+
+def test_arguments_at_their_limits_pass():
+    mirror(NFET, 0.42, 0.5, (1, 2), fingers=1)
+    mirror(NFET, 5, 1, (1, 1), fingers=2, rows=4)
+    mirror(PFET, 5, 1, (1, 1), fingers=2, rows=1)
+
+
+@pytest.mark.parametrize("ratios, fingers, rows, match", [
+    ((1, 1), 1, None, r"ratios \(1, 1\) with fingers = 1 .* 2 odd counts.* use even counts such as \(2, 2\)"),
+    ((3, 1, 2), 3, None, r"ratios \(3, 1, 2\) with fingers = 3 .* 2 odd counts.* use even counts such as \(6, 2, 4\)"),
+    ((1, 4), 1, 2, r"ratios \(1, 4\) with fingers = 1 .* rows = 2; use an odd number of rows"),
+])
+def test_ratios_that_cannot_be_placed_fail_and_say_what_would(ratios, fingers, rows, match):
+    with pytest.raises(tech.TechError, match=match) as error:
+        mirror(NFET, 2, 1, ratios, fingers=fingers, rows=rows)
+    assert "an even number of fingers" in str(error.value)
+
+
+# sizing
+def sized(**changes):
+    cells = {"cell": {
+        "MA": {"device": NFET, "w": 8.0, "l": 8.0, "fingers": 4, "units": 3},
+        "MB": {"device": NFET, "w": 8.0, "l": 8.0, "fingers": 4, "units": 1},
+    }}
+    for name, entry in changes.items():
+        cells["cell"][name] = {**cells["cell"][name], **entry}
+    return cells
+
+
+def test_sizes_read_the_group_reference_first():
+    assert sizes("cell", ("MB", "MA"), sized()) == {"device": NFET, "w": 8.0, "l": 8.0, "fingers": 4, "ratios": (1, 3)}
+
+
+@pytest.mark.parametrize("changes", [
+    {"MA": {"w": 9.0}},
+    {"MB": {"w": 9.0}},
+    {"MA": {"fingers": 2}},
+    {"MB": {"device": PFET}},
+])
+def test_sizes_refuse_unequal_units_either_way(changes):
+    with pytest.raises(SizingError, match="unequal units"):
+        sizes("cell", ("MA", "MB"), sized(**changes))
+
+
+def test_sizes_refuse_a_missing_device_or_field():
+    with pytest.raises(SizingError, match="no MC for cell"):
+        sizes("cell", ("MA", "MC"), sized())
+    with pytest.raises(SizingError, match="no MA for other"):
+        sizes("other", ("MA", "MB"), sized())
+    cells = sized()
+    del cells["cell"]["MB"]["units"]
+    with pytest.raises(SizingError, match="MB of cell without 'units'"):
+        sizes("cell", ("MA", "MB"), cells)

@@ -2,10 +2,11 @@
 
 rastercells is a Python library of layout primitives for SKY130 thick-oxide analog
 design. It draws the 5 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with gdstk and
-writes each cell's SPICE netlist beside its layout. The primitives drawn so far
-are the transistor with its fingers and body tie, the tap guard ring and the deep
-n-well ring with isolated p-well islands. Matched pairs, common-centroid mirrors
-and MiM capacitor arrays come next.
+writes each cell's SPICE netlist beside its layout. The primitives are the
+transistor with its fingers and body tie, the matched pair, the common-centroid
+current mirror, the MiM capacitor array, the tap guard ring and the deep n-well
+ring with isolated p-well islands. docs/primitives.md describes each with its
+arguments, ports and sign-off.
 
 The first block built from them is a log-domain RMS-to-DC converter that runs
 from 3.3 V. It takes a rectified input current at IN and gives its RMS value as a
@@ -37,8 +38,10 @@ signoff/pending, which lists what is not met yet.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ and runs the sign-off |
-| `make test` | runs the sizing, the unit tests and the whole sign-off |
+| `make test` | runs the sizing, the ideal model, the unit tests, the ring check and the whole sign-off |
 | `make sizing` | sizes the detector, checks its budgets and writes build/sizing.json |
+| `make check-rings` | checks that every cell of the detector sits in a closed guard ring and a deep n-well ring |
+| `make pictures` | draws the pictures of docs/primitives.md from the built layouts with KLayout |
 | `make ideal` | runs the ideal detector for every condition of the specification into build/ideal.json |
 | `make characterise` | sweeps the kit's devices at every corner and rewrites the tables in benches/characterise |
 | `make study` | runs the filter with each capacitor opened and rewrites docs/filter_cap_open.md |
@@ -60,7 +63,8 @@ last line.
 | schematic/ | hand-written SPICE of every cell, the LVS reference |
 | benches/ | ngspice decks that the sign-off runs, and in characterise/ the device sweeps with their generated tables |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| docs/ | design notes |
+| rules/ | our own rule checks, so far the ring check |
+| docs/ | design notes, with the pictures that `make pictures` draws in docs/images/ |
 | doc/ | the design review cases |
 | tests/ | unit tests, with cases/ (inputs we wrote), fixtures/ (files from elsewhere) and faults/ (deliberate test bugs) |
 | build/ | everything generated, never committed |

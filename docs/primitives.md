@@ -2,10 +2,11 @@
 
 The primitives are the layouts that every cell is built from. Each is a Python
 function in rastercells/primitives/ that draws a gdstk cell and returns it with
-its SPICE subcircuit and its pins on met1. All lengths are in um on the 0.005 um
+its SPICE subcircuit and its pins on metal. All lengths are in um on the 0.005 um
 grid, and a value off the grid or below the kit's rule raises a TechError that
 names the rule. Rule names are those of the Periphery Rules in the SkyWater
-SKY130 PDK documentation, and the kit is sky130.
+SKY130 PDK documentation, and the kit is sky130. The pictures are drawn from the
+built GDS by `make pictures` with the kit's KLayout layer colours.
 
 ## MOS transistor
 
@@ -37,6 +38,98 @@ refused, and needs more fingers instead.
 isolated p-well must give an nfet, both with the same arguments.
 `junctions()` gives the area and perimeter of the source and drain diffusion,
 without the edges under the gates, as a netlist's as, ad, ps and pd carry them.
+
+## Matched pair
+
+`matched_pair(device, w, l, fingers=1, units=1, rows=1)` draws two equal
+thick-oxide devices with a common source. Each device is a number of equal
+units, and a unit is the transistor above with its body tied to its source. The
+units sit in the rows of a common-centroid grid, interdigitated A B B A, and the
+pattern repeats for more units. Each row has a dummy unit at both ends, whose
+gate and drain are tied to its source. Where the number of units is odd, every
+unit is drawn as two halves of half the fingers, so the fingers must then be
+even.
+
+Gates and drains meet on met2 tracks in a channel above each row. Met1 stubs
+rise to the tracks from each unit's gate pad and drain bus, and the tracks of one
+net join on a met1 spine left of the array, which carries the port's label.
+Sources join on met1 along the bottom of each row and on a spine at the right.
+The units of a row keep the implant spacing (n/ psd.2) between them, and one
+thick-oxide marker covers the array, for a pfet pair with one n-well under it.
+
+![matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1](images/matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1.png)
+
+The picture shows matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1, the shape of
+lowpass2's pairs, with one unit of two fingers for each device drawn as four
+half units between two dummies.
+
+| argument | unit | meaning |
+|---|---|---|
+| device, w, l | | as for the MOS transistor |
+| fingers | | whole number of fingers of one unit, at least 1 |
+| units | | whole number of units of each device, at least 1 |
+| rows | | rows of the grid, from 1 to the number of units in it |
+
+The netlist holds one device for each side with `m` equal to units times fingers.
+The dummies are left out, because lvs drops a device whose terminals are all
+shorted.
+
+| port | net |
+|---|---|
+| D1, G1 | drain and gate of the first device |
+| D2, G2 | drain and gate of the second device |
+| S | common source and bodies |
+
+`footprint()` gives the bounding box of the pair, and `island()` the box that an
+isolating n-well must keep out of around an nfet pair, both with the same
+arguments.
+
+## Current mirror
+
+`mirror(device, w, l, ratios, fingers=1, rows=None, diode=True)` draws a current
+mirror of two or more devices in the array of the matched pair, with one source
+rail. `ratios` gives each device's number of units with the reference first, so
+(1, 4) gives an output of four times the reference current. Each device's units
+lie point-symmetric about the centre of the grid and spread through it in
+proportion to the counts. One device may have an odd count if it takes the
+centre slot of a grid with an odd number of rows and columns. Otherwise every
+unit is drawn as two halves of half the fingers, and where the fingers are odd
+too, the mirror is refused with a message that says what would place. Spare
+slots of the grid become dummies, in symmetric pairs from its corners.
+
+Without rows, the mirror takes the number of rows that gives it the least area
+with its longer side at most three times its shorter one, and the fewest rows of
+those that tie. Where no number of rows keeps the sides that close, it takes the
+squarest.
+
+![mirror_pfet_g5v0d10v5_w5_l2_f2_1x4](images/mirror_pfet_g5v0d10v5_w5_l2_f2_1x4.png)
+
+The picture shows the 1:4 pfet mirror mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 in three
+rows of three slots. The reference takes the centre slot and the four output
+units lie point-symmetric round it. The four spare slots hold dummies, besides
+the dummy at both ends of every row.
+
+| argument | unit | meaning |
+|---|---|---|
+| device, w, l | | as for the MOS transistor |
+| ratios | | whole numbers of units of at least 1, one for each of two or more devices |
+| fingers | | whole number of fingers of one unit, at least 1 |
+| rows | | rows of the grid, from 1 to the number of units in it |
+| diode | | True ties the reference's gate to its drain |
+
+The netlist holds one device for each count, with `m` equal to its units times
+fingers, so that the ratios of `m` are those of the currents.
+
+| port | net |
+|---|---|
+| D1 | drain of the reference, and with diode the common gate |
+| D2, D3 and on | drains of the outputs |
+| G | common gate, without diode only |
+| S | sources and bodies, VSS for an nfet mirror and VDD for a pfet mirror |
+
+`footprint()` and `island()` work as for the matched pair. `sizes()` reads the
+device, w, l, fingers and ratios of a group of devices from the sizing, and
+refuses a group whose units differ.
 
 ## Guard ring
 
@@ -70,13 +163,59 @@ islands keep the n-well width between them along x or y (nwell.1). Magic's
 latch-up rule wants an n-tap within 15 um of every pfet, so a wide interior
 needs n-taps of its own.
 
+## MiM capacitor array
+
+`mim_array(side, units, columns=None)` draws square cap_mim_m3_1 units on one
+met3 bottom plate, inside a ring of dummy units one unit wide. Each top plate is
+contacted by via3 to a small met4 pad at its centre. The channels between the rows
+carry the met4 buses of the first capacitor and of the second in turn, and a stub
+joins each pad to its capacitor's bus above or below. The first capacitor's buses
+run left to a met4 spine and the second's run right to another. The units of two
+capacitors fill positions in pairs that are point-symmetric about the centre of
+the array, and the capacitors take the pairs in even turns, so that each spreads
+through the array with its centroid at the centre. A capacitor with an odd count
+takes the centre position, the smaller capacitor first. Positions that no
+capacitor takes become dummies like those of the ring, whose top plate is tied to
+the bottom plate by a via3 in the gap beside it, so that lvs drops them as shorted
+devices. We keep the met4 pads small because Magic counts met4 over capm as met4 to
+met3 capacitance, which the top plate in fact shields.
+
+![mim_array_s5_u4](images/mim_array_s5_u4.png)
+
+The picture shows mim_array_s5_u4, four units of 5 um inside a ring of twelve
+dummies.
+
+| argument | unit | meaning |
+|---|---|---|
+| side | um | side of every unit, at least 1 (capm.1) and from 2 to 30, the range of the kit's Magic device generator |
+| units | | whole number of units of one capacitor, or a list of two such numbers for two capacitors |
+| columns | | columns inside the dummy ring, by default those of a near-square grid |
+
+The kit's models state no range of W and L, so we take the device generator's.
+The netlist holds one sky130_fd_pr__cap_mim_m3_1 for each capacitor, top plate
+first, with W and L equal to the side and m equal to its units. The top plates of
+more than two capacitors cannot all be joined on met4 alone, so a third is refused.
+
+| port | net |
+|---|---|
+| TOP, or TOP1 and TOP2 | met4 spine of the top plates, the first capacitor's on the left and the second's on the right |
+| BOTTOM | met3 bottom plate |
+
+`footprint()` gives the bounding box of the array with the same arguments, and
+`placement()` the position of each capacitor's units inside the ring.
+
 ## Sign-off
 
-signoff/primitives.toml signs off one variant of each primitive, and the device
-of the log stacks as a second nfet. The ring variants hold small nfets, because
-signoff's lvs judges only a cell with a device. The guard ring and the log stack
-device need no bench of their own, since signoff accepts a cell that only drc,
-lvs and pex judge.
+signoff/primitives.toml signs off sixteen variants. The transistor has three,
+the matched pair two and the ring primitives one each, the ring variants holding
+small nfets because signoff's lvs judges only a cell with a device. The mirror
+has a generic 1:1 nfet and 1:4 pfet mirror and the five mirrors that the sizing
+asks of lowpass2 and root_exp, read from build/sizing.json. The MiM array has a
+small variant and the array of lowpass2's two capacitors. Each passes drc, lvs
+and pex, and a variant with no bench of its own is judged by those three alone.
+
+The figures below are from the whole run `signoff run signoff/primitives.toml`
+under `make test` of 2026-12-22 (signoff 1.6c), which ended with SIGNOFF PASS.
 
 | cell | ports | area (um²) | wiring (fF) |
 |---|---|---|---|
@@ -85,6 +224,17 @@ lvs and pex judge.
 | pfet_g5v0d10v5_w5_l1_f2_tap | D G S B | 24.48 | 7.18 |
 | guard_ring_p | D G VSS | 34.52 | 1.50 |
 | dnw_ring_islands | VDD VSS ISO1 GATE1 ISO2 GATE2 | 81.84 | 12.54 |
+| matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1 | D1 G1 D2 G2 S | 206.34 | 19.03 |
+| matched_pair_pfet_g5v0d10v5_w5_l1_f1_u2_rows2 | D1 G1 D2 G2 S | 196.69 | 35.61 |
+| mirror_nfet_g5v0d10v5_w5_l1_f2_1x1 | D1 D2 S | 110.10 | 9.67 |
+| mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 | D1 D2 S | 692.51 | 95.45 |
+| mirror_lowpass2_bias (MN0, MN1, MNT) | D1 D2 D3 S | 13210.03 | 398.97 |
+| mirror_lowpass2_level (MP0, MP1, MP2) | D1 D2 D3 S | 2404.26 | 334.39 |
+| mirror_lowpass2_copy (MPC0, MPC1) | D1 D2 S | 2974.19 | 425.62 |
+| mirror_lowpass2_sink (MNC0, MNC1) | D1 D2 S | 3903.30 | 149.06 |
+| mirror_root_exp_output (MPO0, MPO1) | D1 D2 S | 4585.20 | 586.87 |
+| mim_array_s5_u4 | TOP BOTTOM | 534.20 | 24.75 |
+| mim_array_lowpass2 | TOP1 TOP2 BOTTOM | 15995.53 | 483.76 |
 
 Every bench runs on the extracted netlists at three corners, all at 3.3 V.
 
@@ -128,12 +278,44 @@ the extracted netlist falls far below it. Run alone with
 `signoff sim signoff/primitives.toml island_isolation --corner tt`, the bench
 printed 1.266 fF for ISO1, 1.208 fF for ISO2 and 1.7e-40 nA between them.
 
+### Mirror benches
+
+benches/primitives/mirror_ratio.sp feeds 100 nA into the reference of the 1:4
+pfet mirror and prints the output's error against four times that current, in
+percent as a magnitude. benches/primitives/bias_mirror.sp does the same for
+lowpass2's bias mirror, whose outputs MN1 and MNT should carry a sixteenth and
+an eighth of the current into MN0. Each mirror runs twice in its deck. In the
+first copy unity-gain sources hold the outputs at the reference's own voltage,
+so that only the sizes and the wiring set the ratio, and the binding rows allow
+1%. In the second the outputs sit at mid-supply, and stretch rows record the
+error that the output conductance adds. A swapped output or a wrong unit count
+moves the first figure by a whole ratio.
+
+### MiM bench
+
+benches/primitives/mim_capacitance.sp drives one top plate of lowpass2's array at
+a time with 1 V of AC at 1 MHz, holds the other plates at 0 V, and prints each top
+plate's capacitance in pF and their ratio. The bounds are the sizing's C1 and C2,
+which include the 50 fF of wiring it allows each filter node, within 15% to cover
+the cap corners, and their ratio within 1%, since the ratio sets the filter's Q.
+A test holds the bounds to build/sizing.json, so a new sizing that moves the
+capacitors fails until the rows follow it.
+
 ### Results
 
-The figures come from the whole run `signoff run signoff/primitives.toml`
-of 2026-12-22 (signoff 1.6c), which ended with SIGNOFF PASS. The current errors are at most a
-few thousandths of a percent at every corner. The island figures are the same at
-every corner, because Magic's capacitances do not change with it.
+The figures come from the same whole run. The transistor current errors are at
+most a few thousandths of a percent at every corner, and the mirrors with their
+outputs at the reference's voltage copy to within 1e-5%. At mid-supply the
+L = 2 um pfet mirror gives up to 9.6% more current, against 1.9% for the
+L = 8 um bias mirror. The island figures are the same at every corner, because
+Magic's capacitances do not change with it. The MiM plates follow the kit's cap
+corners, and at tt TOP1 lies 0.3% above the sizing's C1 of 2.932 pF and TOP2
+0.3% above its C2 of 14.049 pF. The array alone already carries 96 fF on TOP1
+and 142 fF on TOP2 above the kit model's 2.846 pF and 13.944 pF for its units,
+against the 50 fF of wiring that the sizing allows each filter node. The ratio
+stays within 0.1% of the sizing's, but lowpass2's own wiring and junctions come
+on top, so the sizing should take the array's extracted capacitance once lowpass2
+is drawn.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -144,6 +326,15 @@ every corner, because Magic's capacitances do not change with it.
 | island1_capacitance | island_isolation.iso1_dnw_ff | at least 0.42 fF | 1.266 | 1.266 | 1.266 |
 | island2_capacitance | island_isolation.iso2_dnw_ff | at least 0.42 fF | 1.208 | 1.208 | 1.208 |
 | island_leakage | island_isolation.island_leak_na | at most 1 nA | 1.7e-40 | 0 | 0 |
+| mirror_ratio | mirror_ratio.ratio_error | at most 1% | 2.20e-8 | 5.94e-10 | 1.45e-8 |
+| mirror_ratio_mid (stretch) | mirror_ratio.ratio_mid_error | at most 10% | 8.575 | 9.537 | 9.595 |
+| bias_mirror_level | bias_mirror.level_error | at most 1% | 6.05e-6 | 6.08e-7 | 4.94e-6 |
+| bias_mirror_tail | bias_mirror.tail_error | at most 1% | 5.39e-6 | 1.94e-6 | 4.83e-6 |
+| bias_mirror_level_mid (stretch) | bias_mirror.level_mid_error | at most 10% | 1.646 | 1.521 | 1.939 |
+| bias_mirror_tail_mid (stretch) | bias_mirror.tail_mid_error | at most 10% | 1.646 | 1.521 | 1.939 |
+| mim_top1_capacitance | mim_capacitance.top1_pf | 2.49 to 3.37 pF | 2.942 | 3.315 | 2.592 |
+| mim_top2_capacitance | mim_capacitance.top2_pf | 11.94 to 16.16 pF | 14.086 | 15.907 | 12.380 |
+| mim_plate_ratio | mim_capacitance.plate_ratio | 4.74 to 4.84 | 4.788 | 4.798 | 4.777 |
 
 Magic extracts no junction between the islands and the deep n-well, only
 capacitance, so the island current shows a resistive path between the islands
