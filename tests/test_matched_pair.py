@@ -5,7 +5,7 @@ from rastercells import tech
 from rastercells.primitives import matched_pair as module
 from rastercells.primitives.matched_pair import cell_name, footprint, island, matched_pair
 
-from layouts import region, um, written
+from layouts import island_holds, region, um, written
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
@@ -92,12 +92,7 @@ def test_footprint_holds_every_drawn_shape(drawn_layouts, key):
 
 def test_island_keeps_the_well_spacings_and_holds_the_pair(drawn_layouts):
     (device, w, l, fingers, units, rows), drawn, layout = drawn_layouts["nfet"]
-    keep_out = kdb.Region(kdb.Box(*(um(value) for value in island(device, w, l, fingers=fingers, units=units, rows=rows))))
-    assert (region(layout, "diff").sized(um(tech.HV_NDIFF_NWELL_SPACING)) - keep_out).is_empty()
-    assert (region(layout, "tap").sized(um(tech.HV_PTAP_NWELL_SPACING)) - keep_out).is_empty()
-    assert (region(layout, "poly").sized(um(tech.HV_POLY_NWELL_SPACING)) - keep_out).is_empty()
-    (x0, y0), (x1, y1) = drawn.cell.bounding_box()
-    assert (kdb.Region(kdb.Box(um(x0), um(y0), um(x1), um(y1))) - keep_out).is_empty()
+    assert island_holds(layout, drawn, island(device, w, l, fingers=fingers, units=units, rows=rows))
 
 
 def test_island_is_only_for_the_nfet():

@@ -6,7 +6,7 @@ from rastercells.primitives import mirror as module
 from rastercells.primitives.mirror import cell_name, footprint, island, mirror, sizes
 from rastercells.sizing import SizingError
 
-from layouts import region, um, written
+from layouts import island_holds, region, um, written
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
@@ -170,12 +170,7 @@ def test_footprint_holds_every_drawn_shape(drawn_layouts, key):
 
 def test_island_keeps_the_well_spacings_and_holds_the_mirror(drawn_layouts):
     (device, w, l, ratios, fingers, rows), drawn, layout = drawn_layouts["nfet"]
-    keep_out = kdb.Region(kdb.Box(*(um(value) for value in island(device, w, l, ratios, fingers=fingers, rows=rows))))
-    assert (region(layout, "diff").sized(um(tech.HV_NDIFF_NWELL_SPACING)) - keep_out).is_empty()
-    assert (region(layout, "tap").sized(um(tech.HV_PTAP_NWELL_SPACING)) - keep_out).is_empty()
-    assert (region(layout, "poly").sized(um(tech.HV_POLY_NWELL_SPACING)) - keep_out).is_empty()
-    (x0, y0), (x1, y1) = drawn.cell.bounding_box()
-    assert (kdb.Region(kdb.Box(um(x0), um(y0), um(x1), um(y1))) - keep_out).is_empty()
+    assert island_holds(layout, drawn, island(device, w, l, ratios, fingers=fingers, rows=rows))
 
 
 def test_island_is_only_for_the_nfet():

@@ -86,20 +86,20 @@ def ringed(name, guarded=True, devices=True):
 
 def cut(cell, layer_name, box):
     """Remove a box from every polygon on a layer."""
-    layer, datatype = tech.layer(layer_name)
-    hit = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
-    cell.remove(*hit)
-    window = gdstk.rectangle(box[:2], box[2:])
-    cell.add(*gdstk.boolean(hit, window, "not", layer=layer, datatype=datatype))
+    clip(cell, layer_name, box, "not")
 
 
 def keep(cell, layer_name, box):
     """Keep only the part of a layer that lies in a box."""
+    clip(cell, layer_name, box, "and")
+
+
+def clip(cell, layer_name, box, operation):
     layer, datatype = tech.layer(layer_name)
     hit = [polygon for polygon in cell.polygons if (polygon.layer, polygon.datatype) == (layer, datatype)]
     cell.remove(*hit)
     window = gdstk.rectangle(box[:2], box[2:])
-    cell.add(*gdstk.boolean(hit, window, "and", layer=layer, datatype=datatype))
+    cell.add(*gdstk.boolean(hit, window, operation, layer=layer, datatype=datatype))
 
 
 def drop(cell, layer_names, box):

@@ -336,6 +336,15 @@ is drawn.
 | mim_top2_capacitance | mim_capacitance.top2_pf | 11.94 to 16.16 pF | 14.086 | 15.907 | 12.380 |
 | mim_plate_ratio | mim_capacitance.plate_ratio | 4.74 to 4.84 | 4.788 | 4.798 | 4.777 |
 
+We ran the three new benches once outside CI at the crossings, ss at −40 °C with
+the resistor and cap corners low and ff at 85 °C and 3.0 V with them high, from
+a copy of the configuration with only those two corners (`signoff sim`,
+2026-12-22). Every row held. The mirrors' binding errors stayed below 1e-5%, the
+1:4 mirror at mid-supply gave 9.54% at the cold crossing and 7.97% at the hot
+one, and the MiM plates gave the same figures as at ff and ss, since only the
+cap corner moves them. The MiM deck uses no supply, so its hot crossing ran at
+3.3 V.
+
 Magic extracts no junction between the islands and the deep n-well, only
 capacitance, so the island current shows a resistive path between the islands
 but no junction leakage.
