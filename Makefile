@@ -79,7 +79,7 @@ ideal: $(VENV)/installed
 study: $(VENV)/installed
 	$(PYTHON) -m rastercells.capacitor_study docs/filter_cap_open.md
 
-# pictures for docs/primitives.md
+# pictures for the Primitives document
 PICTURES := matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1 mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 mim_array_s5_u4
 
 pictures: layouts

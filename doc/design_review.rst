@@ -77,8 +77,8 @@ Findings of the first review
        The primitives change lists the matched pair, mirror and MiM array
        variants only with drc, lvs and pex passing, and enters
        ring_segment_deleted only with the ring check passing on log_square.
-       It drops exactly the five rows of those primitives, the ring check and
-       that fault.
+       It drops exactly five rows, those of the three primitives, of the ring
+       check and of that fault.
    * - R8
      - The whole sign-off must fit CI's hour, also on two cores.
      - open

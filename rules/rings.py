@@ -145,51 +145,57 @@ class Rings:
 
     def failures(self):
         layers = self.layers
-        devices = (layers["poly"] & layers["diff"]) + layers["capm"]
+        devices = ((layers["poly"] & layers["diff"]) + layers["capm"]).merged()
         if devices.is_empty():
             return ["no MOS gate or MiM cap found, so there is nothing for the rings to hold"]
-        found = []
-        hole = self.guard_ring(devices, found)
-        wells = self.deep_nwell_rings(found)
-        if hole is not None and wells is not None:
-            outside = wells - hole
-            if not outside.is_empty():
-                found.append(f"deep n-well ring outside the guard ring's hole at {self.places(outside)}")
+        guard = Guard(self.ptap())
+        outside = guard.sort(devices)
+        well_found = []
+        wells = self.deep_nwell_rings(devices, well_found)
+        wells_outside = kdb.Region() if wells is None else guard.sort(wells)
+
+        # guard ring
+        found = [f"guard ring open, {self.gaps(polygon, guard.ptap)}" for polygon in guard.open]
+        if not outside.is_empty():
+            if guard.present():
+                found.append(f"device outside the guard ring at {self.places(outside - guard.holes)}")
+            elif guard.ptap.is_empty():
+                found.append(
+                    f"no guard ring round the devices at {self.places(outside)}, the cell has no p+ tap out of n-well"
+                )
+            else:
+                found.append(f"no guard ring round the devices at {self.places(outside)}")
+        for ring in guard.closed:
+            if any(within(device, holes(ring)) for device in devices.each()):
+                self.contacts(ring, found)
+
+        # deep n-well rings
+        # In a cell without any ring, the line on the devices stands for the
+        # deep n-wells as well.
+        found += well_found
+        if not wells_outside.is_empty() and guard.present():
+            places = self.places(wells_outside - guard.holes)
+            found.append(f"deep n-well ring outside the guard ring's hole at {places}")
         return found
 
     # guard ring
 
-    def guard_ring(self, devices, found):
-        """Check the p-tap guard ring and return its hole, or None where it has none."""
+    def ptap(self):
         layers = self.layers
         ptap = (layers["tap"] & layers["psdm"]) - layers["nwell"]
-        if ptap.is_empty():
-            found.append("no guard ring, the cell has no p+ tap out of n-well")
-            return None
+        # KLayout joins polygons that touch only at a corner, which would close a
+        # ring round a hole that no tap surrounds, so we keep them apart.
+        ptap.min_coherence = True
+        return ptap.merged()
 
-        # The ring is the p+ tap polygon that spans the most, which a body tap never does.
-        ring = max(ptap.each(), key=lambda polygon: polygon.bbox().area())
-        if ring.holes() == 0:
-            if not devices.bbox().inside(ring.bbox()):
-                box = ring.bbox()
-                found.append(
-                    f"no guard ring round the devices, the widest p+ tap spans {self.point(box.p1)}"
-                    f" to {self.point(box.p2)} um"
-                )
-            else:
-                found.append(f"guard ring open, {self.gaps(ring, ptap)}")
-            return None
-        hole = holes(ring)
-
-        outside = devices - hole
-        if not outside.is_empty():
-            found.append(f"device outside the guard ring at {self.places(outside)}")
-
+    def contacts(self, ring, found):
         # A stretch of the ring counts as contacted where tap, li and met1 overlap
         # within one cut pitch of a licon and of an mcon on the ring. That part
         # must close on its own, so li and met1 run all round and no stretch goes
         # without cuts for more than two pitches.
+        layers = self.layers
         band = kdb.Region(ring)
+        hole = holes(ring)
         licons = (layers["licon"] & band).sized(self.units(tech.LICON_SIZE + tech.LICON_SPACING))
         mcons = (layers["mcon"] & band).sized(self.units(tech.MCON_SIZE + tech.MCON_SPACING))
         contacted = (band & layers["li"] & layers["met1"] & licons & mcons).merged()
@@ -198,7 +204,6 @@ class Rings:
             closed += holes(polygon)
         if not (hole - closed).is_empty():
             found.append(f"guard ring not contacted all round, bare at {self.places(band - contacted)}")
-        return hole
 
     def gaps(self, ring, ptap):
         """Where an open ring's bounding frame lacks p+ tap, as text."""
@@ -212,12 +217,12 @@ class Rings:
 
     # deep n-well rings
 
-    def deep_nwell_rings(self, found):
+    def deep_nwell_rings(self, devices, found):
         """Check each deep n-well and return the deep n-wells with their n-well rings."""
         layers = self.layers
         nwell = layers["nwell"]
         if layers["dnwell"].is_empty():
-            found.append("no deep n-well")
+            found.append(f"no deep n-well under the devices at {self.places(devices)}")
             return None
         grid = self.units(tech.GRID)
         wells = kdb.Region()
@@ -247,18 +252,16 @@ class Rings:
         # contacted when a licon on it sits under li, and that li carries an
         # mcon under met1.
         layers = self.layers
-        box = deep.bbox()
-        where = f"deep n-well from {self.point(box.p1)} to {self.point(box.p2)} um"
         outer = deep.sized(self.units(tech.NWELL_DNWELL_ENCLOSURE))
         band = outer - deep.sized(-self.units(tech.DNWELL_NWELL_HOLE_ENCLOSURE))
         ntap = layers["tap"] & layers["nsdm"] & well & band
         if ntap.is_empty():
-            found.append(f"no n-tap in the n-well ring of the {where}")
+            found.append(f"no n-tap in the n-well ring at {self.places(band)}")
             return
         licons = layers["licon"] & ntap & layers["li"]
         li = layers["li"].interacting(licons)
         if (layers["mcon"] & li & layers["met1"]).is_empty():
-            found.append(f"no contacted n-tap in the n-well ring of the {where}")
+            found.append(f"no contacted n-tap in the n-well ring, n-tap bare at {self.places(ntap)}")
 
     # places
 
@@ -279,6 +282,44 @@ class Rings:
         if len(pieces) > SHOWN_PLACES:
             text += f" and {len(pieces) - SHOWN_PLACES} more"
         return text
+
+
+class Guard:
+    """The p+ tap of a cell, as closed rings and as pieces without a hole."""
+
+    def __init__(self, ptap):
+        self.ptap = ptap
+        self.closed = [polygon for polygon in ptap.each() if polygon.holes()]
+        self.pieces = [polygon for polygon in ptap.each() if not polygon.holes()]
+        self.holes = kdb.Region()
+        for polygon in self.closed:
+            self.holes += holes(polygon)
+        self.holes.merge()
+        self.open = []
+
+    def sort(self, region):
+        """Return the pieces of a region that lie in no ring's hole.
+
+        A piece of p+ tap without a hole whose bounding box holds such a piece
+        is taken for an open ring and kept in open, and the pieces it holds are
+        left out of the return.
+        """
+        outside = kdb.Region()
+        for polygon in region.each():
+            if within(polygon, self.holes):
+                continue
+            spans = [piece for piece in self.pieces if polygon.bbox().inside(piece.bbox())]
+            self.open += [piece for piece in spans if piece not in self.open]
+            if not spans:
+                outside.insert(polygon)
+        return outside
+
+    def present(self):
+        return bool(self.closed or self.open)
+
+
+def within(polygon, area):
+    return (kdb.Region(polygon) - area).is_empty()
 
 
 def holes(polygon):

@@ -5,10 +5,17 @@ from rastercells import tech
 from rastercells.primitives import matched_pair as module
 from rastercells.primitives.matched_pair import cell_name, footprint, island, matched_pair
 
-from layouts import island_holds, region, um, written
+from layouts import fingers_by_net, island_holds, metal_nets, region, um, wiring_misses, written
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
+
+# device, w, l, fingers, units, rows
+TRACED = {
+    "nfet half units": (NFET, 10, 1, 2, 1, 1),
+    "pfet two rows": (PFET, 3, 0.5, 1, 2, 2),
+    "three rows with spares": (NFET, 2, 1, 2, 1, 3),
+}
 
 
 def plan(device, w, l, fingers, units, rows):
@@ -25,7 +32,7 @@ def met1_net(layout, point):
     return metal.interacting(probe)
 
 
-# placement
+# unit placement
 @pytest.mark.parametrize("fingers, units, rows, grid, halves", [
     (2, 1, 1, ((0, 1, 1, 0),), True),
     (1, 2, 1, ((0, 1, 1, 0),), False),
@@ -33,6 +40,8 @@ def met1_net(layout, point):
     (1, 2, 2, ((0, 1), (1, 0)), False),
     (4, 1, 2, ((0, 1), (1, 0)), True),
     (2, 3, 1, ((0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0),), True),
+    (2, 1, 3, ((None, 0), (1, 1), (0, None)), True),
+    (1, 4, 3, ((0, 1, 1), (0, None, 0), (1, 1, 0)), False),
 ])
 def test_pair_is_interdigitated_a_b_b_a_with_half_units_where_needed(fingers, units, rows, grid, halves):
     placement = plan(NFET, 2, 1, fingers, units, rows).placement
@@ -56,7 +65,7 @@ def test_each_device_is_point_symmetric_with_its_centroid_at_the_centre(fingers,
         assert (sum(x for x, _ in places) / len(places), sum(y for _, y in places) / len(places)) == pytest.approx(middle)
 
 
-# layout
+# drawn layout
 @pytest.fixture(scope="module")
 def drawn_layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("matched_pair")
@@ -100,6 +109,36 @@ def test_island_is_only_for_the_nfet():
         island(PFET, 5, 1, fingers=2)
 
 
+# traced wiring
+@pytest.fixture(scope="module")
+def traced_layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("matched_pair_traced")
+    result = {}
+    for key, (device, w, l, fingers, units, rows) in TRACED.items():
+        drawn = matched_pair(device, w, l, fingers=fingers, units=units, rows=rows)
+        result[key] = (drawn, plan(device, w, l, fingers, units, rows), metal_nets(written(drawn, folder)))
+    return result
+
+
+@pytest.mark.parametrize("key", TRACED)
+def test_each_unit_lies_on_its_devices_nets_and_each_dummy_on_s(traced_layouts, key):
+    drawn, array, nets = traced_layouts[key]
+    assert wiring_misses(drawn, array, nets) == []
+
+
+@pytest.mark.parametrize("key", TRACED)
+def test_drawn_fingers_of_each_side_are_the_netlist_m(traced_layouts, key):
+    drawn_fingers, wanted = fingers_by_net(*traced_layouts[key])
+    assert drawn_fingers == wanted
+
+
+@pytest.mark.parametrize("key", TRACED)
+def test_each_port_label_names_a_net_of_its_own(traced_layouts, key):
+    _, _, nets = traced_layouts[key]
+    assert nets.shorts() == []
+    assert sorted(name for names in nets.names.values() for name in names) == sorted(module.PORTS)
+
+
 # netlist and ports
 @pytest.mark.parametrize("device, fingers, units", [(NFET, 2, 1), (PFET, 1, 2), (NFET, 4, 3)])
 def test_netlist_gives_two_equal_devices_on_a_common_source(device, fingers, units):
@@ -140,7 +179,9 @@ def test_cell_names_encode_the_arguments():
     ({"units": 1.5}, r"^units = 1.5 is not a whole number"),
     ({"rows": 0}, r"^rows = 0 is not a whole number"),
     ({"rows": 2.5}, r"^rows = 2.5 is not a whole number"),
-    ({"rows": 5}, r"^rows = 5 is more than the 4 units"),
+    ({"rows": 5}, r"^rows = 5 is more than the 4 half units of the grid$"),
+    ({"fingers": 1, "units": 4, "rows": 7},
+     r"^rows = 7 leaves 2 rows of the grid with dummies only; every row holds a unit with rows = 1 to 5 or 8$"),
     ({"body": "tap"}, r"^body = 'tap' is not supported"),
     ({"kit": "nokit"}, r"^kit 'nokit' is not supported"),
 ])
@@ -155,6 +196,8 @@ def test_argument_just_past_its_limit_fails(keywords, match):
 def test_arguments_at_their_limits_pass():
     matched_pair(NFET, 0.42, 0.5, fingers=2, units=1, rows=4)
     matched_pair(PFET, 0.42, 0.5, fingers=1, units=2, rows=1)
+    matched_pair(NFET, 2, 1, fingers=1, units=4, rows=5)
+    matched_pair(NFET, 2, 1, fingers=1, units=4, rows=8)
 
 
 def test_odd_units_of_odd_fingers_fail_and_say_what_would_work():

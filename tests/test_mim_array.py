@@ -36,15 +36,24 @@ CITATION = re.compile(r"^([A-Z0-9_]+) = [0-9.]+  # Periphery Rules \((.+)\)$", r
 
 
 def nets(drawn, layout):
-    """The capm of each top plate port, and of the dummies, from the drawn metal."""
+    """The capm of each top plate port, and of the dummies, from the drawn metal.
+
+    A capm counts as joined to a piece of met4 only through a via3 inside it.
+    """
     capm = region(layout, "capm", merged=False)
     metal = region(layout, "met4")
-    ties = region(layout, "via3", merged=False).outside(capm)
-    result = {"dummies": capm.interacting(metal.interacting(ties))}
+    vias = region(layout, "via3", merged=False)
+    contacts = vias.inside(capm)
+    ties = vias.outside(capm)
+
+    def joined(pieces):
+        return capm.interacting(contacts.interacting(pieces))
+
+    result = {"dummies": joined(metal.interacting(ties))}
     for port, pins in drawn.pins.items():
         if port != "BOTTOM":
             spine = kdb.Region(kdb.Box(*(um(value) for value in pins[0][1])))
-            result[port] = capm.interacting(metal.interacting(spine))
+            result[port] = joined(metal.interacting(spine))
     return result
 
 
@@ -97,7 +106,7 @@ def test_the_two_top_plates_and_the_dummies_are_apart(lowpass2):
 
 
 # common centroid
-@pytest.mark.parametrize("side, units", [(13.205, [8, 39]), (3, [6, 10]), (2, [4, 12]), (2, [3, 6])])
+@pytest.mark.parametrize("side, units", [(13.205, [8, 39]), (3, [6, 10]), (2, [4, 12]), (2, [3, 6]), (2, [1, 2]), (2, [1, 4])])
 def test_each_capacitor_centroid_is_the_array_centre(tmp_path, side, units):
     drawn = mim_array(side, units)
     layout = written(drawn, tmp_path)
@@ -145,6 +154,29 @@ def test_grid_is_near_square_unless_columns_are_given():
     assert grid(5) == (2, 3)
     assert grid(5, columns=5) == (1, 5)
     assert grid([2, 2], columns=1) == (4, 1)
+
+
+def test_grid_gives_up_square_to_keep_the_centroids():
+    assert grid([1, 2]) == (3, 1)
+    assert grid([10, 41]) == (11, 5)
+
+
+@pytest.mark.parametrize("first", range(1, 13))
+def test_every_centrable_pair_is_centred(first):
+    # Counts with at most one odd number can always be centred. The grids of
+    # one row or column are left out where they would exceed the aspect bound.
+    for second in range(1, 13):
+        if first % 2 + second % 2 > 1:
+            continue
+        rows = placement([first, second])
+        if max(len(rows), len(rows[0])) > 3 * min(len(rows), len(rows[0])):
+            continue
+        flat = [owner for row in rows for owner in row]
+        assert flat == flat[::-1], (first, second, rows)
+
+
+def test_two_odd_counts_keep_the_square_grid():
+    assert grid([3, 5]) == (3, 3)
 
 
 # netlist

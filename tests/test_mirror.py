@@ -1,12 +1,14 @@
+import gdstk
 import klayout.db as kdb
 import pytest
 
 from rastercells import tech
+from rastercells.draw import label, rect, write_gds
 from rastercells.primitives import mirror as module
 from rastercells.primitives.mirror import cell_name, footprint, island, mirror, sizes
 from rastercells.sizing import SizingError
 
-from layouts import island_holds, region, um, written
+from layouts import Nets, TraceError, fingers_by_net, island_holds, metal_nets, region, um, wiring_misses, written
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
@@ -14,14 +16,27 @@ PFET = "pfet_g5v0d10v5"
 # device, w, l, ratios, fingers, rows, halves
 PLACEMENTS = [
     (NFET, 5, 1, (1, 1), 2, None, True),
-    (PFET, 5, 2, (1, 4), 2, None, False),
+    (PFET, 5, 2, (1, 4), 2, None, True),
     (PFET, 5, 2, (1, 4), 2, 2, True),
-    (NFET, 2, 1, (16, 1, 2), 4, None, False),
+    (PFET, 5, 2, (1, 4), 2, 3, False),
+    (NFET, 5, 1, (1, 2), 2, None, False),
+    (NFET, 2, 1, (16, 1, 2), 4, None, True),
+    (NFET, 2, 1, (16, 1, 2), 4, 7, False),
     (PFET, 2, 1, (1, 1, 1), 4, None, True),
     (NFET, 2, 1, (1, 3), 2, None, True),
+    (NFET, 2, 1, (1, 6), 2, 5, True),
     (NFET, 2, 1, (2, 2), 1, None, False),
-    (PFET, 1, 0.5, (2, 2, 3), 1, 5, False),
+    (PFET, 1, 0.5, (2, 2, 3), 1, 3, False),
 ]
+
+# device, w, l, ratios, fingers, rows, diode
+TRACED = {
+    "1x1 half units": (NFET, 5, 1, (1, 1), 2, None, True),
+    "1x4 half units": (PFET, 5, 2, (1, 4), 2, None, True),
+    "1x4 whole units": (NFET, 5, 1, (1, 4), 2, 3, True),
+    "three devices": (NFET, 2, 1, (16, 1, 2), 4, 5, True),
+    "gate port": (NFET, 2, 1, (1, 2), 2, None, False),
+}
 
 
 def plan(device, w, l, ratios, fingers, rows, diode=True):
@@ -32,6 +47,39 @@ def centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
+def sides(box):
+    """Area and aspect of a box."""
+    width, height = box[2] - box[0], box[3] - box[1]
+    return width * height, max(width, height) / min(width, height)
+
+
+def candidates(device, w, l, ratios, fingers):
+    """Half units, rows and sides of every array that the row search may take.
+
+    Whole units take every number of rows, and odd rows only where a count is
+    odd. Half units take every number of rows where a count is odd and the
+    fingers are even. A grid with a row of dummies only is left out.
+    """
+    odd = [index for index, ratio in enumerate(ratios) if ratio % 2]
+    splits = []
+    if len(odd) <= 1:
+        splits.append((False, list(ratios), fingers, odd[0] if odd else None))
+    if odd and fingers % 2 == 0:
+        splits.append((True, [2 * ratio for ratio in ratios], fingers // 2, None))
+    found = []
+    for halves, counts, unit_fingers, centre in splits:
+        unit = module.Unit(device, w, l, unit_fingers)
+        for rows in range(1, sum(counts) + 1):
+            if centre is not None and rows % 2 == 0:
+                continue
+            grid = module.place(counts, rows, centre)
+            if any(all(slot is None for slot in row) for row in grid):
+                continue
+            array = module.Array(unit, module.Placement(grid, unit_fingers, halves), module._nets(ratios, True))
+            found.append((halves, rows, sides(array.footprint())))
+    return found
+
+
 def met1_net(layout, point):
     """The merged met1 polygon under a point, as a region."""
     metal = region(layout, "met1")
@@ -39,7 +87,7 @@ def met1_net(layout, point):
     return metal.interacting(probe)
 
 
-# placement
+# unit placement
 @pytest.mark.parametrize("device, w, l, ratios, fingers, rows, halves", PLACEMENTS)
 def test_each_device_is_point_symmetric_about_the_grid_centre(device, w, l, ratios, fingers, rows, halves):
     grid = plan(device, w, l, ratios, fingers, rows).placement.grid
@@ -90,15 +138,31 @@ def test_spares_are_dummies_in_symmetric_pairs():
     assert spares == [(0, 0), (2, 2)]
 
 
-def test_default_rows_give_the_shortest_longer_side():
-    best = plan(NFET, 8, 8, (16, 1, 2), 4, None)
-    x0, y0, x1, y1 = best.footprint()
-    for rows in (1, 3, 5, 9):
-        other = footprint(NFET, 8, 8, (16, 1, 2), fingers=4, rows=rows)
-        assert max(x1 - x0, y1 - y0) <= max(other[2] - other[0], other[3] - other[1])
+@pytest.mark.parametrize("device, w, l, ratios, fingers, halves, rows", [
+    (PFET, 5, 2, (1, 4), 2, True, 2),
+    (NFET, 5, 1, (1, 2), 2, False, 1),
+    (NFET, 8, 8, (16, 1, 2), 4, True, 6),
+])
+def test_default_rows_give_the_least_area_of_every_candidate(device, w, l, ratios, fingers, halves, rows):
+    best = plan(device, w, l, ratios, fingers, None)
+    area, aspect = sides(best.footprint())
+    assert aspect <= module.ASPECT_MOST
+    others = candidates(device, w, l, ratios, fingers)
+    assert {other_halves for other_halves, _, _ in others} == {False, True}
+    for _, _, (other_area, other_aspect) in others:
+        if other_aspect <= module.ASPECT_MOST:
+            assert area <= other_area + 1e-6
+    assert (best.placement.halves, best.placement.rows) == (halves, rows)
 
 
-# layout
+def test_without_a_candidate_within_the_aspect_the_squarest_is_taken():
+    best = plan(NFET, 0.42, 20, (1, 2), 1, None)
+    aspects = [aspect for _, _, (_, aspect) in candidates(NFET, 0.42, 20, (1, 2), 1)]
+    assert min(aspects) > module.ASPECT_MOST
+    assert sides(best.footprint())[1] == pytest.approx(min(aspects))
+
+
+# drawn layout
 @pytest.fixture(scope="module")
 def drawn_layouts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirror")
@@ -178,6 +242,85 @@ def test_island_is_only_for_the_nfet():
         island(PFET, 5, 1, (1, 1), fingers=2)
 
 
+# traced wiring
+@pytest.fixture(scope="module")
+def traced_layouts(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mirror_traced")
+    result = {}
+    for key, (device, w, l, ratios, fingers, rows, diode) in TRACED.items():
+        drawn = mirror(device, w, l, ratios, fingers=fingers, rows=rows, diode=diode)
+        array = module._array(device, w, l, ratios, fingers, rows, diode)
+        result[key] = (drawn, array, metal_nets(written(drawn, folder)))
+    return result
+
+
+@pytest.mark.parametrize("key", TRACED)
+def test_each_unit_lies_on_its_devices_nets_and_each_dummy_on_s(traced_layouts, key):
+    drawn, array, nets = traced_layouts[key]
+    assert wiring_misses(drawn, array, nets) == []
+
+
+@pytest.mark.parametrize("key", TRACED)
+def test_drawn_fingers_on_each_drain_and_gate_are_the_netlist_m(traced_layouts, key):
+    drawn_fingers, wanted = fingers_by_net(*traced_layouts[key])
+    assert drawn_fingers == wanted
+
+
+@pytest.mark.parametrize("key", TRACED)
+def test_each_port_label_names_a_net_of_its_own(traced_layouts, key):
+    drawn, _, nets = traced_layouts[key]
+    assert nets.shorts() == []
+    assert sorted(name for names in nets.names.values() for name in names) == sorted(drawn.netlist.ports)
+
+
+# metal tracer
+def bridge(folder, right_via, labels=(("A", (0, 0, 1, 1)),), layers=("met1", "via", "met2")):
+    """Two met1 pads under one met2 bar, the left pad joined by a via and the right by a via at right_via."""
+    cell = gdstk.Cell("bridge")
+    shapes = {
+        "met1": [(0, 0, 1, 1), (3, 0, 4, 1)],
+        "met2": [(0, 0, 4, 1)],
+        "via": [(0.4, 0.4, 0.6, 0.6), (right_via, 0.4, right_via + 0.2, 0.6)],
+    }
+    for layer_name in layers:
+        for box in shapes[layer_name]:
+            rect(cell, layer_name, *box)
+    for text, box in labels:
+        label(cell, "met1", text, box)
+    path = folder / "bridge.gds"
+    write_gds(cell, path)
+    layout = kdb.Layout()
+    layout.read(str(path))
+    return layout
+
+
+@pytest.mark.parametrize("right_via, joined", [(3.4, True), (2.805, True), (2.8, False)])
+def test_tracer_joins_metal_only_where_a_cut_overlaps_it(tmp_path, right_via, joined):
+    nets = metal_nets(bridge(tmp_path, right_via))
+    assert nets.net("met1", (0.5, 0.5)) == {"A"}
+    assert nets.net("met1", (3.5, 0.5)) == ({"A"} if joined else set())
+
+
+def test_tracer_reports_labels_that_share_a_net(tmp_path):
+    nets = metal_nets(bridge(tmp_path, 3.4, labels=(("A", (0, 0, 1, 1)), ("B", (3, 0, 4, 1)))))
+    assert nets.shorts() == [{"A", "B"}]
+    apart = metal_nets(bridge(tmp_path, 2.8, labels=(("A", (0, 0, 1, 1)), ("B", (3, 0, 4, 1)))))
+    assert apart.shorts() == []
+    assert apart.net("met1", (3.5, 0.5)) == {"B"}
+
+
+def test_tracer_refuses_a_missing_layer_a_stray_label_and_a_point_off_metal(tmp_path):
+    with pytest.raises(TraceError, match="no via layer"):
+        metal_nets(bridge(tmp_path, 3.4, layers=("met1", "met2")))
+    with pytest.raises(TraceError, match="label A .* lies on no met1"):
+        metal_nets(bridge(tmp_path, 3.4, labels=(("A", (1.5, 0, 2.5, 1)),)))
+    nets = metal_nets(bridge(tmp_path, 3.4))
+    with pytest.raises(TraceError, match="no met1 holds"):
+        nets.net("met1", (2, 0.5))
+    with pytest.raises(TraceError, match="no met2_label layer"):
+        Nets(bridge(tmp_path, 3.4), ["met1", "met2"], {"via": ("met1", "met2")}, {"met2_label": "met2"})
+
+
 # netlist and ports
 @pytest.mark.parametrize("device, ratios, fingers", [(NFET, (1, 1), 2), (PFET, (1, 4), 2), (NFET, (16, 1, 2), 4)])
 def test_netlist_w_l_and_m_give_the_ratios(device, ratios, fingers):
@@ -232,7 +375,12 @@ def test_cell_names_encode_the_arguments():
     ((NFET, 5, 1, "22"), {}, r"^ratios = '22' is not a sequence"),
     ((NFET, 5, 1, (2, 2)), {"rows": 0}, r"^rows = 0 is not a whole number"),
     ((NFET, 5, 1, (2, 2)), {"rows": 1.5}, r"^rows = 1.5 is not a whole number"),
-    ((NFET, 5, 1, (1, 1)), {"fingers": 2, "rows": 5}, r"^rows = 5 is more than the 4 units"),
+    ((NFET, 5, 1, (1, 1)), {"fingers": 2, "rows": 5}, r"^rows = 5 is more than the 4 half units of the grid$"),
+    ((NFET, 5, 1, (1, 4)), {"fingers": 1, "rows": 7}, r"^rows = 7 is more than the 5 units of the grid$"),
+    ((NFET, 5, 1, (1, 6)), {"rows": 5},
+     r"^rows = 5 leaves 2 rows of the grid with dummies only; every row holds a unit with rows = 1, 3 or 7$"),
+    ((NFET, 5, 1, (1, 4)), {"fingers": 2, "rows": 7},
+     r"^rows = 7 leaves 2 rows of the grid with dummies only; every row holds a unit with rows = 1 to 6 or 10$"),
     ((NFET, 5, 1, (2, 2)), {"diode": "yes"}, r"^diode = 'yes'"),
     ((NFET, 5, 1, (2, 2)), {"body": "tap"}, r"^body = 'tap' is not supported"),
     ((NFET, 5, 1, (2, 2)), {"kit": "nokit"}, r"^kit 'nokit' is not supported"),
@@ -248,6 +396,10 @@ def test_arguments_at_their_limits_pass():
     mirror(NFET, 0.42, 0.5, (1, 2), fingers=1)
     mirror(NFET, 5, 1, (1, 1), fingers=2, rows=4)
     mirror(PFET, 5, 1, (1, 1), fingers=2, rows=1)
+    mirror(NFET, 5, 1, (1, 4), fingers=1, rows=5)
+    mirror(NFET, 5, 1, (1, 6), rows=3)
+    mirror(NFET, 5, 1, (1, 6), rows=7)
+    mirror(NFET, 5, 1, (1, 4), fingers=2, rows=6)
 
 
 @pytest.mark.parametrize("ratios, fingers, rows, match", [
@@ -261,7 +413,7 @@ def test_ratios_that_cannot_be_placed_fail_and_say_what_would(ratios, fingers, r
     assert "an even number of fingers" in str(error.value)
 
 
-# sizing
+# sizing groups
 def sized(**changes):
     cells = {"cell": {
         "MA": {"device": NFET, "w": 8.0, "l": 8.0, "fingers": 4, "units": 3},

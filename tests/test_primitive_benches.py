@@ -124,19 +124,30 @@ def test_mirror_benches_follow_the_ports(deck, variant):
         assert nets == [f"{NET_NAMES.get(port, port.lower())}_{name[1:]}" for port in drawn.netlist.ports]
 
 
-@pytest.mark.parametrize("deck, variant, divisors", [
-    ("mirror_ratio.sp", variants.mirror_pfet_w5_l2_f2_1x4, {"out": 1 / 4}),
-    ("bias_mirror.sp", variants.mirror_lowpass2_bias, {"level": 16, "tail": 8}),
+MEASURE = re.compile(r"^let (\w+) = abs\(100 \* \(-?i\((\w+)\) (?:\* (\d+) / 100n|/ 100n / (\d+)) - 1\)\)$", re.M)
+
+
+@pytest.mark.parametrize("deck, variant, figures", [
+    ("mirror_ratio.sp", variants.mirror_pfet_w5_l2_f2_1x4, {"ratio_error", "ratio_mid_error"}),
+    ("bias_mirror.sp", variants.mirror_lowpass2_bias, {"level_error", "tail_error", "level_mid_error", "tail_mid_error"}),
 ])
-def test_mirror_benches_expect_the_drawn_ratios(deck, variant, divisors):
-    # The reference current over each output's expected current is the ratio of m.
-    fingers = [params["m"] for _, _, _, params in variant().netlist.instances]
+def test_mirror_benches_expect_the_drawn_ratios(deck, variant, figures):
+    # Each figure divides the current of one holding source by the reference
+    # current, scaled by the ratio of m between the drain behind that source and D1.
+    drawn = variant()
+    fingers = {nets[0]: params["m"] for _, _, nets, params in drawn.netlist.instances}
     text = (BENCHES / deck).read_text()
-    expected = sorted(fingers[0] / count for count in fingers[1:])
-    assert sorted(divisors.values()) == expected
-    for output, divisor in divisors.items():
-        factor = f"/ 100n / {round(1 / divisor)} - 1" if divisor < 1 else f"* {divisor} / 100n - 1"
-        assert factor in text, f"{deck} does not scale {output} by {divisor}"
+    sources = {words[0]: words[1] for words in (line.split() for line in text.splitlines()) if words and words[0].startswith("V")}
+
+    found = {}
+    for name, source, divisor, multiple in MEASURE.findall(text):
+        port = sources[source].rsplit("_", 1)[0].upper()
+        expected = fingers[port] / fingers["D1"]
+        measured = 1 / int(divisor) if divisor else int(multiple)
+        found[name] = (port, measured, expected)
+    assert set(found) == figures
+    for name, (port, measured, expected) in found.items():
+        assert measured == pytest.approx(expected), f"{name} reads {port} at {measured} of the reference, and m gives {expected}"
 
 
 # MiM array bench

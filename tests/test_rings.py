@@ -43,11 +43,38 @@ EXPECTED = {
     "second_deep_nwell_outside": "deep n-well ring outside the guard ring's hole",
     "no_guard_ring": "no guard ring round the devices",
     "no_devices": "no MOS gate or MiM cap found",
-    "no_deep_nwell": "no deep n-well",
+    "no_deep_nwell": "no deep n-well under the devices at",
+    "psdm_gap": "guard ring open, gap at",
+    "li_gap": "guard ring not contacted all round",
+    "met1_gap": "guard ring not contacted all round",
+    "one_mcon_missing": None,
+    "two_mcons_missing": "guard ring not contacted all round",
+    "side_uncontacted": "guard ring not contacted all round",
+    "corner_kissing": "guard ring open, gap at",
+    "pfet_straddles_guard_ring": "guard ring open, gap at",
+    "ntap_without_mcon": "no contacted n-tap in the n-well ring, n-tap bare at",
+    "ntap_without_met1": "no contacted n-tap in the n-well ring, n-tap bare at",
+    "ntap_psdm": "no n-tap in the n-well ring at",
+    "nwell_inside_one_grid": None,
+    "nwell_inside_to_edge": "n-well ring open, deep n-well edge bare at",
+    "nwell_outside_one_grid": None,
+    "nwell_outside_to_edge": "n-well ring open, deep n-well edge bare at",
+    "pfet_beside_deep_nwell": None,
+    "pgate_out_of_nwell": None,
+    "two_blocks_larger_first": None,
+    "two_blocks_smaller_first": None,
+    "smaller_block_first_uncontacted": "guard ring not contacted all round",
+    "smaller_block_second_uncontacted": "guard ring not contacted all round",
+    "long_tap_strip": None,
+    "no_ptap": "no guard ring round the devices at",
+    "caps_only": "no deep n-well under the devices at",
 }
 
 # Failures that follow from the first one
-ALSO = {"no_nwell_ring": ["no n-tap in the n-well ring"]}
+ALSO = {
+    "no_nwell_ring": ["no n-tap in the n-well ring at"],
+    "pfet_straddles_guard_ring": ["device outside the guard ring at"],
+}
 
 # Damage whose place the line must give, to this distance in um.
 PLACED = {
@@ -63,6 +90,25 @@ PLACED = {
     "nfet_outside_deep_nwell": 0.02,
     "nwell_cut": 0.02,
     "two_contacts_missing": 0.02,
+    "ntap_uncontacted": 0.02,
+    "no_guard_ring": 0.02,
+    "no_deep_nwell": 0.02,
+    "psdm_gap": 0.02,
+    "li_gap": 0.02,
+    "met1_gap": 0.02,
+    "two_mcons_missing": 0.02,
+    "side_uncontacted": 0.02,
+    "corner_kissing": 0.02,
+    "pfet_straddles_guard_ring": 0.02,
+    "ntap_without_mcon": 0.02,
+    "ntap_without_met1": 0.02,
+    "ntap_psdm": 0.02,
+    "nwell_inside_to_edge": 0.02,
+    "nwell_outside_to_edge": 0.02,
+    "smaller_block_first_uncontacted": 0.02,
+    "smaller_block_second_uncontacted": 0.02,
+    "no_ptap": 0.02,
+    "caps_only": 0.02,
 }
 
 
@@ -75,11 +121,16 @@ def places(line):
     return [(float(x), float(y)) for x, y in re.findall(r"\((-?[\d.]+), (-?[\d.]+)\) um", line)]
 
 
-def distance(point, box):
+def distance(point, place):
+    """How far a point lies from a box, or from the nearest of a list of boxes."""
+    boxes = place if isinstance(place, list) else [place]
     x, y = point
-    dx = max(box[0] - x, 0.0, x - box[2])
-    dy = max(box[1] - y, 0.0, y - box[3])
-    return (dx * dx + dy * dy) ** 0.5
+    far = []
+    for box in boxes:
+        dx = max(box[0] - x, 0.0, x - box[2])
+        dy = max(box[1] - y, 0.0, y - box[3])
+        far.append((dx * dx + dy * dy) ** 0.5)
+    return min(far)
 
 
 def test_every_case_has_a_verdict():

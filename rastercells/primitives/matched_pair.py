@@ -1,8 +1,10 @@
 """Matched pair of thick-oxide devices with a common source.
 
-The two devices are whole numbers of equal units, interdigitated A B B A in a
-common-centroid grid with a dummy at both ends of each row. The array is the
-mirror's, with a gate and a drain net for each device.
+The two devices are whole numbers of equal units in a common-centroid grid
+with a dummy at both ends of each row. One row interdigitates them A B B A.
+With more rows the same sequence runs on from row to row, and the slot
+opposite each unit through the grid's centre holds the same device. The array
+is the mirror's, with a gate and a drain net for each device.
 """
 
 import numbers

@@ -24,6 +24,9 @@ DEVICE = "cap_mim_m3_1"
 # Two capacitors are the most whose top plates can be joined on met4 alone.
 CAPACITORS_MOST = 2
 
+# Without columns given, the grid keeps its longer side within this factor of the shorter.
+ASPECT_MOST = 3
+
 # Width of the buses and stubs, and of the spines that are the top plate ports.
 BUS_WIDTH = 0.30
 SPINE_WIDTH = 0.50
@@ -83,11 +86,31 @@ def top_ports(capacitors):
 
 
 def grid(units, columns=None):
-    """Rows and columns of the array inside the dummy ring, near square unless columns is given."""
-    total = sum(_counts(units))
-    if columns is None:
-        columns = math.ceil(math.sqrt(total))
-    return math.ceil(total / columns), columns
+    """Rows and columns of the array inside the dummy ring.
+
+    Without columns, one capacitor takes the grid nearest to square. Two take
+    the grid of fewest positions, and of those the squarest, that keeps both
+    centroids at the centre and its longer side within ASPECT_MOST of its
+    shorter one. Where no grid does, they take the grid nearest to square.
+    """
+    counts = _counts(units)
+    total = sum(counts)
+    if columns is not None:
+        return math.ceil(total / columns), columns
+    square = math.ceil(math.sqrt(total))
+    odd = sum(count % 2 for count in counts)
+    if len(counts) > 1 and odd < 2:
+        shapes = []
+        for columns in range(1, total + 1):
+            for rows in range(math.ceil(total / columns), total + 1):
+                size = rows * columns
+                if max(rows, columns) > ASPECT_MOST * min(rows, columns) or (odd and size % 2 == 0):
+                    continue
+                shapes.append((size, abs(rows - columns), columns, rows))
+        if shapes:
+            _, _, columns, rows = min(shapes)
+            return rows, columns
+    return math.ceil(total / square), square
 
 
 def placement(units, columns=None):
@@ -174,8 +197,8 @@ def check(side, units, columns, kit):
 
 def _plan(side, counts, columns):
     side = tech.snap(side)
-    rows, columns = grid(counts, columns)
     owners = placement(counts, columns)
+    rows, columns = len(owners), len(owners[0])
     ring_rows, ring_columns = rows + 2, columns + 2
 
     # pitch
@@ -216,7 +239,8 @@ def _plan(side, counts, columns):
 
             # dummy tie to the bottom plate
             # Ties that point right sit at the top of the pad and ties that
-            # point left at its bottom, so two never meet in one gap.
+            # point left at its bottom, so that two ties reaching into one gap
+            # from both sides lie at opposite ends of it.
             if owner is None:
                 if column < ring_columns / 2:
                     tab = _box(pad[2], pad[3] - tab_height, capm[2] + reach, pad[3])

@@ -1,10 +1,11 @@
 """Current mirror of thick-oxide units in a common-centroid grid.
 
 A unit is one body-tied mos instance, and every device of the mirror is a whole
-number of equal units. The units sit in rows, each with a dummy at both ends,
-and each device's units lie point-symmetric about the grid's centre. Gates and
-drains meet on met2 tracks in a channel above each row, and the tracks of one
-net join on a met1 spine left of the array. Sources join on met1 along the
+number of equal units, all drawn whole or all as two halves of half the
+fingers. The units sit in rows, each with a dummy at both ends, and each
+device's units lie point-symmetric about the grid's centre. Gates and drains
+meet on met2 tracks in a channel above each row, and the tracks of one net
+join on a met1 spine left of the array. Sources join on met1 along the
 bottom of each row and on a spine right of the array. The array shares one
 thick-oxide marker, and for pfets one n-well.
 """
@@ -21,17 +22,17 @@ from rastercells.primitives import mos as transistor
 
 BODY = "source"
 
-# Tracks and spines are one via pad wide.
+# track width and pitch
 TRACK = tech.snap(tech.VIA_SIZE + 2 * tech.MET1_VIA_ENCLOSURE_ADJACENT)
 TRACK_PITCH = tech.snap(TRACK + max(tech.MET1_SPACING, tech.MET2_SPACING))
 
 # Without rows given, the array keeps its longer side within this factor of the shorter.
 ASPECT_MOST = 3.0
 
-# A dummy's drain tie reaches this far along its drain bus.
+# dummy drain tie length
 TIE = 0.3
 
-# Units of a row keep their implants and thick-oxide diffusion apart.
+# unit gap in a row
 UNIT_GAP = tech.snap(max(
     2 * tech.IMPLANT_DIFF_ENCLOSURE + tech.IMPLANT_SPACING,
     2 * tech.IMPLANT_TAP_ENCLOSURE + tech.IMPLANT_SPACING,
@@ -144,7 +145,7 @@ def check_rows(rows):
         raise tech.TechError(f"rows = {rows!r} is not a whole number of at least 1")
 
 
-# placement
+# unit placement
 
 class Placement:
     """Where each device's units sit.
@@ -168,30 +169,52 @@ class Placement:
         return len(self.grid[0])
 
 
-def split(counts, fingers, rows, what, even):
-    """Whether the units split in halves, the unit counts and fingers, and the centre device.
+class Split:
+    """One way to draw the counts, as whole or half units with their counts, fingers and centre device."""
+
+    def __init__(self, halves, counts, fingers, centre):
+        self.halves = halves
+        self.counts = counts
+        self.fingers = fingers
+        self.centre = centre
+
+    def fit(self, rows):
+        """The grid of the given rows, or None where the units do not fill it.
+
+        An odd count needs an odd number of rows, the rows are at most the
+        units, and every row holds at least one unit that is not a dummy.
+        """
+        if self.centre is not None and rows % 2 == 0:
+            return None
+        if rows > sum(self.counts):
+            return None
+        grid = place(self.counts, rows, self.centre)
+        if any(_spare(row) for row in grid):
+            return None
+        return grid
+
+
+def splits(counts, fingers, what, even):
+    """The ways to draw the counts, whole units first.
 
     A point-symmetric grid holds at most one odd count, in the centre slot of a
-    grid of an odd number of rows and columns. Otherwise every unit is drawn
-    as two halves of half the fingers, which makes every count even.
+    grid of an odd number of rows and columns, so whole units need at most one
+    odd count. Where a count is odd and the fingers are even, every unit may
+    also be drawn as two halves of half the fingers, which makes every count even.
     """
     odd = [index for index, count in enumerate(counts) if count % 2]
-    if not odd:
-        return False, list(counts), fingers, None
-    if len(odd) == 1 and (rows is None or rows % 2 == 1):
-        return False, list(counts), fingers, odd[0]
-    if fingers % 2 == 0:
-        return True, [2 * count for count in counts], fingers // 2, None
-    if len(odd) == 1:
-        reason = f"its one odd count needs the centre slot of an odd number of rows, and rows = {rows}"
-        remedy = "use an odd number of rows"
-    else:
-        reason = f"it has {len(odd)} odd counts, and a point-symmetric grid holds at most one, in its centre slot"
-        remedy = f"use {even}"
-    raise tech.TechError(
-        f"{what} with fingers = {fingers} has no common-centroid placement: {reason}; "
-        f"{remedy}, or an even number of fingers so that every unit splits in two halves"
-    )
+    found = []
+    if len(odd) <= 1:
+        found.append(Split(False, tuple(counts), fingers, odd[0] if odd else None))
+    if odd and fingers % 2 == 0:
+        found.append(Split(True, tuple(2 * count for count in counts), fingers // 2, None))
+    if not found:
+        raise tech.TechError(
+            f"{what} with fingers = {fingers} has no common-centroid placement: it has {len(odd)} odd counts, "
+            f"and a point-symmetric grid holds at most one, in its centre slot; use {even}, "
+            f"or an even number of fingers so that every unit splits in two halves"
+        )
+    return found
 
 
 def place(counts, rows, centre):
@@ -230,38 +253,77 @@ def _interleave(pairs):
     return sequence
 
 
-# array
+# array layout
 
 def array(device, w, l, counts, fingers, rows, nets, what, even):
     """Place and route the units of devices with the given unit counts.
 
     nets gives each device's drain and gate net. what names the counts in an
-    error, and even names counts that would place. Without rows, the array takes
-    the number of rows that gives it the least area with its sides within
-    ASPECT_MOST of each other, and the fewest rows of those that tie. When no
-    number of rows keeps the sides that close, it takes the squarest.
+    error, and even names counts that would place.
+
+    With rows given, the array takes whole units where they fill that many rows
+    and half units otherwise. Without rows, the candidates are whole units in
+    every number of rows that they fill, and, where a count is odd and the
+    fingers are even, half units in every number of rows that they fill. The
+    array takes the candidate of least area whose longer side is within
+    ASPECT_MOST of its shorter, and on a tie of area whole units before half
+    units and then the fewer rows. When no candidate keeps its sides that
+    close, it takes the squarest, with the same order on a tie.
     """
     if rows is not None:
         check_rows(rows)
-    halves, unit_counts, unit_fingers, centre = split(counts, fingers, rows, what, even)
-    total = sum(unit_counts)
-    unit = Unit(device, w, l, unit_fingers)
+    options = splits(counts, fingers, what, even)
     if rows is not None:
-        if rows > total:
-            raise tech.TechError(f"rows = {rows} is more than the {total} units of the grid")
-        return Array(unit, Placement(place(unit_counts, rows, centre), unit_fingers, halves), nets)
+        for option in options:
+            grid = option.fit(rows)
+            if grid is not None:
+                return Array(Unit(device, w, l, option.fingers), Placement(grid, option.fingers, option.halves), nets)
+        raise tech.TechError(_refusal(options, rows, what))
+
     best = None
-    for count in range(1, total + 1):
-        if centre is not None and count % 2 == 0:
-            continue
-        candidate = Array(unit, Placement(place(unit_counts, count, centre), unit_fingers, halves), nets)
-        x0, y0, x1, y1 = candidate.footprint()
-        width, height = x1 - x0, y1 - y0
-        aspect = max(width, height) / min(width, height)
-        key = (0, round(width * height, 3)) if aspect <= ASPECT_MOST else (1, round(aspect, 6))
-        if best is None or key < best[0]:
-            best = (key, candidate)
+    for order, option in enumerate(options):
+        unit = Unit(device, w, l, option.fingers)
+        for count in range(1, sum(option.counts) + 1):
+            grid = option.fit(count)
+            if grid is None:
+                continue
+            candidate = Array(unit, Placement(grid, option.fingers, option.halves), nets)
+            x0, y0, x1, y1 = candidate.footprint()
+            width, height = x1 - x0, y1 - y0
+            aspect = max(width, height) / min(width, height)
+            if aspect <= ASPECT_MOST:
+                key = (0, round(width * height, 3), order, count)
+            else:
+                key = (1, round(aspect, 6), order, count)
+            if best is None or key < best[0]:
+                best = (key, candidate)
     return best[1]
+
+
+def _refusal(options, rows, what):
+    """Why the last way to draw the counts does not fill the given rows."""
+    option = options[-1]
+    total = sum(option.counts)
+    if option.centre is not None and rows % 2 == 0:
+        return (
+            f"{what} with fingers = {option.fingers} has no common-centroid placement: its one odd count needs "
+            f"the centre slot of an odd number of rows, and rows = {rows}; use an odd number of rows, or an even "
+            f"number of fingers so that every unit splits in two halves"
+        )
+    if rows > total:
+        noun = "half units" if option.halves else "units"
+        return f"rows = {rows} is more than the {total} {noun} of the grid"
+    empty = sum(1 for row in place(option.counts, rows, option.centre) if _spare(row))
+    most = max(sum(each.counts) for each in options)
+    filled = [count for count in range(1, most + 1) if any(each.fit(count) is not None for each in options)]
+    return (
+        f"rows = {rows} leaves {empty} rows of the grid with dummies only; "
+        f"every row holds a unit with rows = {_spans(filled)}"
+    )
+
+
+def _spare(row):
+    return all(slot is None for slot in row)
 
 
 class Unit:
@@ -274,10 +336,10 @@ class Unit:
         self.footprint = transistor.footprint(device, w, l, fingers, body=BODY)
         self.island = transistor.island(device, w, l, fingers, body=BODY) if self.polarity == "n" else None
         self.diff = _bounds(self.boxes("diff"))
-        # A pfet's marker equals its n-well.
+        # A pfet unit draws its marker equal to its n-well, so the array's n-well takes the marker's box.
         self.marker = _bounds(self.boxes("hvi"))
 
-        # The dummy's gate tie runs down to the first source column.
+        # source column for dummy ties
         gate = self.drawn.pin("G")
         columns = [box for box in self.boxes("met1") if box[3] < gate[1] and box[3] - box[1] > box[2] - box[0]]
         left = min(box[0] for box in columns)
@@ -379,7 +441,7 @@ class Array:
             pins.append(("met1", bar))
         self.pins["S"] = pins
 
-        # one thick-oxide marker over the array, and for pfets one n-well
+        # array marker and n-well
         marker = _box(unit.marker[0], unit.marker[1], last * pitch_x + unit.marker[2], top + unit.marker[3])
         self.shapes.append(("hvi", marker))
         if unit.polarity == "p":
@@ -429,6 +491,23 @@ def _array(device, w, l, ratios, fingers, rows, diode):
 def _nets(ratios, diode):
     gate = "D1" if diode else "G"
     return [(f"D{index}", gate) for index in range(1, len(ratios) + 1)]
+
+
+def _spans(values):
+    """Sorted whole numbers as text, runs of three or more as "1 to 4"."""
+    runs = []
+    for value in values:
+        if runs and value == runs[-1][1] + 1:
+            runs[-1][1] = value
+        else:
+            runs.append([value, value])
+    words = []
+    for first, last in runs:
+        if last - first >= 2:
+            words.append(f"{first} to {last}")
+        else:
+            words += [str(value) for value in range(first, last + 1)]
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " or " + words[-1]
 
 
 def _tuple(values):

@@ -40,6 +40,8 @@ def render(gds, png, pdk_root=None, width=WIDTH):
         raise PictureError(f"{gds} is not a readable GDS: {error}") from error
     if len(layout.top_cells()) != 1:
         raise PictureError(f"{gds} has {len(layout.top_cells())} top cells, not one")
+    if layout.top_cells()[0].bbox().empty():
+        raise PictureError(f"{gds} has a top cell with no shapes")
 
     view = klay.LayoutView()
     view.set_config("background-color", "#ffffff")

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import gdstk
 
 from rastercells import tech
-from rastercells.draw import rect, write_gds
+from rastercells.draw import cuts, rect, write_gds
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.mos import footprint, island, mos
@@ -23,6 +23,13 @@ CAP = 1.0
 # Cuts fall this far along a side, off its middle and off the contact pitch.
 ALONG = 0.37
 
+# Length of the n-well cut back at the deep n-well edge
+CUT_BACK = 1.0
+
+# Room between two guarded blocks, and the length of a tap strip outside the ring
+BLOCK_SPACING = 2.0
+STRIP_LENGTH = 400.0
+
 RING_LAYERS = ("tap", "psdm", "licon", "li", "mcon", "met1")
 
 
@@ -32,6 +39,7 @@ class Ringed:
 
     guard holds the guard ring's tap sides in the order bottom, right, top and
     left, and ntap the deep n-well ring's n-tap sides in the same order.
+    devices holds the boxes of the nfet and the pfet.
     """
 
     cell: gdstk.Cell
@@ -40,15 +48,18 @@ class Ringed:
     interior: tuple
     ntap: list
     room: tuple
+    devices: list
 
 
 @dataclass
 class Case:
+    """A written case, with the box or the list of boxes where its damage lies."""
+
     path: pathlib.Path
-    place: tuple = None
+    place: object = None
 
 
-def ringed(name, guarded=True, devices=True):
+def ringed(name, guarded=True, devices=True, room=ROOM):
     """An nfet in an isolated p-well and a pfet in the n-well, in a deep n-well ring and a guard ring."""
     cell = gdstk.Cell(name)
     nfet_island = island(NFET, **SIZE)
@@ -58,12 +69,15 @@ def ringed(name, guarded=True, devices=True):
     pfet_left = tech.snap(island_width + tech.NWELL_WIDTH)
     interior = (0.0, 0.0, tech.snap(pfet_left + pfet_width), max(island_height, pfet_height))
     islands = [(0.0, 0.0, island_width, island_height)]
+    nfet_origin = (-nfet_island[0], -nfet_island[1])
+    pfet_origin = (tech.snap(pfet_left - pfet_box[0]), -pfet_box[1])
+    device_boxes = [shift(footprint(NFET, **SIZE), *nfet_origin), shift(pfet_box, *pfet_origin)]
 
     if devices:
         nfet = mos(NFET, **SIZE, labels=False)
         pfet = mos(PFET, **SIZE, labels=False)
-        cell.add(gdstk.Reference(nfet.cell, origin=(-nfet_island[0], -nfet_island[1])))
-        cell.add(gdstk.Reference(pfet.cell, origin=(tech.snap(pfet_left - pfet_box[0]), -pfet_box[1])))
+        cell.add(gdstk.Reference(nfet.cell, origin=nfet_origin))
+        cell.add(gdstk.Reference(pfet.cell, origin=pfet_origin))
     ring = dnw_ring(interior[2], interior[3], islands=islands)
     cell.add(gdstk.Reference(ring.cell))
     (x0, y0), (x1, y1) = ring.cell.bounding_box()
@@ -73,13 +87,13 @@ def ringed(name, guarded=True, devices=True):
     guard_sides = []
     hole = None
     if guarded:
-        guard = guard_ring(tech.snap(x1 - x0 + ROOM), tech.snap(y1 - y0), kind="p")
+        guard = guard_ring(tech.snap(x1 - x0 + room), tech.snap(y1 - y0), kind="p")
         cell.add(gdstk.Reference(guard.cell, origin=(x0, y0)))
         guard_sides = [shift(side, x0, y0) for _, side in guard.pins["VSS"]]
         bottom, right, top, left = guard_sides
         hole = (left[2], bottom[3], right[0], top[1])
     cell.flatten()
-    return Ringed(cell, guard_sides, hole, interior, ntap, (x1, y0, tech.snap(x1 + ROOM), y1))
+    return Ringed(cell, guard_sides, hole, interior, ntap, (x1, y0, tech.snap(x1 + room), y1), device_boxes)
 
 
 # damage
@@ -113,17 +127,50 @@ def drop(cell, layer_names, box):
     return [bounds(polygon) for polygon in hit]
 
 
-def gap(cell, side, horizontal):
-    """Cut the tap of a guard ring side across, one grid wide, and return the cut."""
+def gap(cell, side, horizontal, layer_name="tap", reach=0.0):
+    """Cut a layer across a guard ring side, one grid wide, and return the cut on the side.
+
+    The cut reaches past both edges of the side by reach.
+    """
     x0, y0, x1, y1 = side
     if horizontal:
         x = tech.snap(x0 + ALONG * (x1 - x0))
         box = (x, y0, tech.snap(x + tech.GRID), y1)
+        window = (box[0], tech.snap(y0 - reach), box[2], tech.snap(y1 + reach))
     else:
         y = tech.snap(y0 + ALONG * (y1 - y0))
         box = (x0, y, x1, tech.snap(y + tech.GRID))
-    cut(cell, "tap", box)
+        window = (tech.snap(x0 - reach), box[1], tech.snap(x1 + reach), box[3])
+    cut(cell, layer_name, window)
     return box
+
+
+def replace(cell, layer_name, new_layer_name, box):
+    """Move the polygons of a layer that lie wholly in a box to another layer."""
+    for placed in drop(cell, [layer_name], box):
+        rect(cell, new_layer_name, *placed)
+
+
+def place_device(cell, device, x, y):
+    """Place a device with its footprint's lower left corner at (x, y), and return the footprint."""
+    device_box = footprint(device, **SIZE)
+    origin = (tech.snap(x - device_box[0]), tech.snap(y - device_box[1]))
+    cell.add(gdstk.Reference(mos(device, **SIZE, labels=False).cell, origin=origin))
+    cell.flatten()
+    return shift(device_box, *origin)
+
+
+def tap_strip(cell, x0, y0, length):
+    """A p+ tap strip of guard ring width, contacted to li and met1 along its length."""
+    width = tech.snap(tech.LICON_SIZE + 2 * tech.TAP_LICON_ENCLOSURE)
+    strip = box(x0, y0, x0 + length, y0 + width)
+    for layer_name in ("tap", "li", "met1"):
+        rect(cell, layer_name, *strip)
+    reach = tech.IMPLANT_TAP_ENCLOSURE
+    rect(cell, "psdm", strip[0] - reach, strip[1] - reach, strip[2] + reach, strip[3] + reach)
+    cuts(cell, "licon", strip, tech.LICON_SIZE, tech.LICON_SPACING, tech.TAP_LICON_ENCLOSURE)
+    cuts(cell, "mcon", strip, tech.MCON_SIZE, tech.MCON_SPACING, tech.MET1_MCON_ENCLOSURE_ADJACENT)
+    return strip
 
 
 def capacitor(cell, box):
@@ -144,6 +191,37 @@ def gap_case(index):
         return rings.cell, gap(rings.cell, rings.guard[index], index % 2 == 0)
 
     return make
+
+
+def psdm_gap(name):
+    rings = ringed(name)
+    return rings.cell, gap(rings.cell, rings.guard[0], True, "psdm", tech.IMPLANT_TAP_ENCLOSURE)
+
+
+def metal_gap(layer_name):
+    def make(name):
+        rings = ringed(name)
+        return rings.cell, gap(rings.cell, rings.guard[3], False, layer_name)
+
+    return make
+
+
+def corner_kissing(name):
+    """The guard ring's bottom right corner square of tap removed, so the ring closes only at a point."""
+    rings = ringed(name)
+    bottom, right = rings.guard[0], rings.guard[1]
+    corner = (right[0], bottom[1], right[2], bottom[3])
+    cut(rings.cell, "tap", corner)
+    return rings.cell, corner
+
+
+def pfet_straddles_guard_ring(name):
+    """A pfet across the right side of the guard ring, whose n-well cuts the p+ tap."""
+    rings = ringed(name)
+    right = rings.guard[1]
+    left = tech.snap(right[0] - tech.HV_NWELL_PDIFF_ENCLOSURE)
+    placed = place_device(rings.cell, PFET, left, tech.snap(rings.hole[1] + 1.0))
+    return rings.cell, (right[0], placed[1], right[2], placed[3])
 
 
 def side_missing(name):
@@ -234,25 +312,129 @@ def contacts_removed(name):
     return rings.cell, None
 
 
-def contacts_missing(count):
+def contacts_missing(count, layer_name="licon"):
     def make(name):
         rings = ringed(name)
         bottom = rings.guard[0]
-        licons = sorted(bounds(polygon) for polygon in rings.cell.polygons
-                        if (polygon.layer, polygon.datatype) == tech.layer("licon") and within(bounds(polygon), bottom))
-        first = len(licons) // 2
-        gone = licons[first:first + count]
-        for licon in gone:
-            drop(rings.cell, ["licon"], licon)
+        layer = tech.layer(layer_name)
+        contacts = sorted(bounds(polygon) for polygon in rings.cell.polygons
+                          if (polygon.layer, polygon.datatype) == layer and within(bounds(polygon), bottom))
+        first = len(contacts) // 2
+        gone = contacts[first:first + count]
+        for contact in gone:
+            drop(rings.cell, [layer_name], contact)
         return rings.cell, (gone[0][0], gone[0][1], gone[-1][2], gone[-1][3])
 
     return make
 
 
-def ntap_uncontacted(name):
+def side_uncontacted(name):
+    """The right side of the guard ring without licons and mcons, the other sides keeping theirs."""
     rings = ringed(name)
+    right = rings.guard[1]
+    drop(rings.cell, ["licon", "mcon"], right)
+    return rings.cell, right
+
+
+def ntap_without(layer_names):
+    def make(name):
+        rings = ringed(name)
+        for side in rings.ntap:
+            drop(rings.cell, layer_names, side)
+        return rings.cell, rings.ntap
+
+    return make
+
+
+def ntap_psdm(name):
+    """The n-taps of the deep n-well ring implanted p+ instead of n+."""
+    rings = ringed(name)
+    reach = tech.IMPLANT_TAP_ENCLOSURE
     for side in rings.ntap:
-        drop(rings.cell, ["licon"], side)
+        replace(rings.cell, "nsdm", "psdm", box(side[0] - reach, side[1] - reach, side[2] + reach, side[3] + reach))
+    return rings.cell, rings.ntap
+
+
+def nwell_cut_back(side, past):
+    """The n-well ring on the left cut back towards the deep n-well edge from inside or outside.
+
+    The n-well keeps past grids beyond the edge on the side it is cut from, so
+    one grid passes and none leaves that half of the edge bare.
+    """
+
+    def make(name):
+        rings = ringed(name)
+        deep_edge = tech.snap(rings.interior[0] - tech.DNWELL_NWELL_HOLE_ENCLOSURE)
+        well_edge = tech.snap(deep_edge - tech.NWELL_DNWELL_ENCLOSURE)
+        y = tech.snap(rings.interior[3] * ALONG)
+        top = tech.snap(y + CUT_BACK)
+        if side == "inside":
+            cut(rings.cell, "nwell", (tech.snap(deep_edge + past * tech.GRID), y, rings.interior[0], top))
+            bare = (deep_edge, y, tech.snap(deep_edge + tech.GRID), top)
+        else:
+            cut(rings.cell, "nwell", (well_edge, y, tech.snap(deep_edge - past * tech.GRID), top))
+            bare = (tech.snap(deep_edge - tech.GRID), y, deep_edge, top)
+        return rings.cell, None if past else bare
+
+    return make
+
+
+def pfet_in_room(rings):
+    """Place a pfet at the right of the room, and return its footprint."""
+    room = rings.room
+    width, height = size(footprint(PFET, **SIZE))
+    return place_device(rings.cell, PFET, tech.snap(room[2] - width), tech.snap((room[1] + room[3] - height) / 2))
+
+
+def pfet_beside(name):
+    """A pfet in its own n-well inside the guard ring, beside the deep n-well ring."""
+    rings = ringed(name)
+    pfet_in_room(rings)
+    return rings.cell, None
+
+
+def pgate_out_of_nwell(name):
+    """A pfet beside the deep n-well ring that lost its n-well.
+
+    A gate over p+ diff is never taken for an nfet, so the ring check passes it.
+    """
+    rings = ringed(name)
+    cut(rings.cell, "nwell", pfet_in_room(rings))
+    return rings.cell, None
+
+
+def two_blocks(first_room, second_room, uncontacted=None):
+    """Two guarded blocks side by side in one top cell, of the given rooms.
+
+    uncontacted names the block, "first" or "second", whose guard ring loses its licons.
+    """
+
+    def make(name):
+        cell = gdstk.Cell(name)
+        x = 0.0
+        place = None
+        for which, room in (("first", first_room), ("second", second_room)):
+            block = ringed(f"{name}_{which}", room=room)
+            (x0, _), (x1, _) = block.cell.bounding_box()
+            origin = tech.snap(x - x0)
+            if which == uncontacted:
+                for side in block.guard:
+                    drop(block.cell, ["licon"], side)
+                place = [shift(side, origin, 0) for side in block.guard]
+            cell.add(gdstk.Reference(block.cell, origin=(origin, 0)))
+            x = tech.snap(x + x1 - x0 + BLOCK_SPACING)
+        cell.flatten()
+        return cell, place
+
+    return make
+
+
+def long_tap_strip(name):
+    """A contacted p+ tap strip below the guard ring and far longer than it."""
+    rings = ringed(name)
+    (x0, y0), (x1, _) = rings.cell.bounding_box()
+    middle = (x0 + x1) / 2
+    tap_strip(rings.cell, tech.snap(middle - STRIP_LENGTH / 2), tech.snap(y0 - BLOCK_SPACING), STRIP_LENGTH)
     return rings.cell, None
 
 
@@ -267,11 +449,20 @@ def second_deep_nwell_outside(name):
 
 
 def no_guard_ring(name):
-    return ringed(name, guarded=False).cell, None
+    rings = ringed(name, guarded=False)
+    return rings.cell, rings.devices
 
 
 def no_devices(name):
     return ringed(name, devices=False).cell, None
+
+
+def no_ptap(name):
+    """The deep n-well ring without a guard ring, and the nfet's body tap without its p+ implant."""
+    rings = ringed(name, guarded=False)
+    (x0, y0), (x1, y1) = rings.cell.bounding_box()
+    cut(rings.cell, "psdm", (x0, y0, x1, y1))
+    return rings.cell, rings.devices
 
 
 def no_deep_nwell(name):
@@ -282,7 +473,17 @@ def no_deep_nwell(name):
     cell.add(gdstk.Reference(device.cell, origin=(-x0, -y0)))
     cell.add(gdstk.Reference(guard.cell))
     cell.flatten()
-    return cell, None
+    return cell, shift((x0, y0, x1, y1), -x0, -y0)
+
+
+def caps_only(name):
+    """A MiM cap alone in a guard ring, with no deep n-well."""
+    side = tech.MIM_SIDE_MIN
+    cell = gdstk.Cell(name)
+    placed = capacitor(cell, (0.0, 0.0, side, side))
+    cell.add(gdstk.Reference(guard_ring(side, side, kind="p").cell))
+    cell.flatten()
+    return cell, placed
 
 
 CASES = {
@@ -303,11 +504,35 @@ CASES = {
     "contacts_removed": contacts_removed,
     "one_contact_missing": contacts_missing(1),
     "two_contacts_missing": contacts_missing(2),
-    "ntap_uncontacted": ntap_uncontacted,
+    "ntap_uncontacted": ntap_without(["licon"]),
     "second_deep_nwell_outside": second_deep_nwell_outside,
     "no_guard_ring": no_guard_ring,
     "no_devices": no_devices,
     "no_deep_nwell": no_deep_nwell,
+    "psdm_gap": psdm_gap,
+    "li_gap": metal_gap("li"),
+    "met1_gap": metal_gap("met1"),
+    "one_mcon_missing": contacts_missing(1, "mcon"),
+    "two_mcons_missing": contacts_missing(2, "mcon"),
+    "side_uncontacted": side_uncontacted,
+    "corner_kissing": corner_kissing,
+    "pfet_straddles_guard_ring": pfet_straddles_guard_ring,
+    "ntap_without_mcon": ntap_without(["mcon"]),
+    "ntap_without_met1": ntap_without(["met1"]),
+    "ntap_psdm": ntap_psdm,
+    "nwell_inside_one_grid": nwell_cut_back("inside", 1),
+    "nwell_inside_to_edge": nwell_cut_back("inside", 0),
+    "nwell_outside_one_grid": nwell_cut_back("outside", 1),
+    "nwell_outside_to_edge": nwell_cut_back("outside", 0),
+    "pfet_beside_deep_nwell": pfet_beside,
+    "pgate_out_of_nwell": pgate_out_of_nwell,
+    "two_blocks_larger_first": two_blocks(2 * ROOM, ROOM),
+    "two_blocks_smaller_first": two_blocks(ROOM, 2 * ROOM),
+    "smaller_block_first_uncontacted": two_blocks(ROOM, 2 * ROOM, "first"),
+    "smaller_block_second_uncontacted": two_blocks(2 * ROOM, ROOM, "second"),
+    "long_tap_strip": long_tap_strip,
+    "no_ptap": no_ptap,
+    "caps_only": caps_only,
 }
 
 

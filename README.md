@@ -5,8 +5,8 @@ design. It draws the 5 V devices nfet_g5v0d10v5 and pfet_g5v0d10v5 with gdstk an
 writes each cell's SPICE netlist beside its layout. The primitives are the
 transistor with its fingers and body tie, the matched pair, the common-centroid
 current mirror, the MiM capacitor array, the tap guard ring and the deep n-well
-ring with isolated p-well islands. docs/primitives.md describes each with its
-arguments, ports and sign-off.
+ring with isolated p-well islands. The Primitives document in docs/ describes
+each with its arguments, ports and sign-off.
 
 The first block built from them is a log-domain RMS-to-DC converter that runs
 from 3.3 V. It takes a rectified input current at IN and gives its RMS value as a
@@ -41,7 +41,7 @@ signoff/pending, which lists what is not met yet.
 | `make test` | runs the sizing, the ideal model, the unit tests, the ring check and the whole sign-off |
 | `make sizing` | sizes the detector, checks its budgets and writes build/sizing.json |
 | `make check-rings` | checks that every cell of the detector sits in a closed guard ring and a deep n-well ring |
-| `make pictures` | draws the pictures of docs/primitives.md from the built layouts with KLayout |
+| `make pictures` | draws the pictures of the Primitives document from the built layouts with KLayout |
 | `make ideal` | runs the ideal detector for every condition of the specification into build/ideal.json |
 | `make characterise` | sweeps the kit's devices at every corner and rewrites the tables in benches/characterise |
 | `make study` | runs the filter with each capacitor opened and rewrites docs/filter_cap_open.md |

@@ -44,11 +44,18 @@ without the edges under the gates, as a netlist's as, ad, ps and pd carry them.
 `matched_pair(device, w, l, fingers=1, units=1, rows=1)` draws two equal
 thick-oxide devices with a common source. Each device is a number of equal
 units, and a unit is the transistor above with its body tied to its source. The
-units sit in the rows of a common-centroid grid, interdigitated A B B A, and the
-pattern repeats for more units. Each row has a dummy unit at both ends, whose
-gate and drain are tied to its source. Where the number of units is odd, every
-unit is drawn as two halves of half the fingers, so the fingers must then be
-even.
+units sit in a common-centroid grid. In one row they are interdigitated A B B A,
+and the pattern repeats for more units. With more rows the same sequence runs
+on from each row into the next, and the slot opposite each unit through the
+centre of the grid holds the same device, so two units of each device in two
+rows give A B over B A. Where the grid has more slots than units, the spare
+slots become dummies in pairs from two opposite corners. One unit of two
+fingers in three rows thus gives a dummy and A in the bottom row, B B in the
+middle row and A and a dummy in the top row. A number of rows that would leave
+a row with dummies only is refused. Each row also has a dummy unit at both ends,
+whose gate and drain are tied to its source. Where the number of units is odd,
+every unit is drawn as two halves of half the fingers, so the fingers must then
+be even.
 
 Gates and drains meet on met2 tracks in a channel above each row. Met1 stubs
 rise to the tracks from each unit's gate pad and drain bus, and the tracks of one
@@ -68,7 +75,7 @@ half units between two dummies.
 | device, w, l | | as for the MOS transistor |
 | fingers | | whole number of fingers of one unit, at least 1 |
 | units | | whole number of units of each device, at least 1 |
-| rows | | rows of the grid, from 1 to the number of units in it |
+| rows | | rows of the grid, at most the number of units or half units in it, with a unit in every row |
 
 The netlist holds one device for each side with `m` equal to units times fingers.
 The dummies are left out, because lvs drops a device whose terminals are all
@@ -91,30 +98,44 @@ mirror of two or more devices in the array of the matched pair, with one source
 rail. `ratios` gives each device's number of units with the reference first, so
 (1, 4) gives an output of four times the reference current. Each device's units
 lie point-symmetric about the centre of the grid and spread through it in
-proportion to the counts. One device may have an odd count if it takes the
-centre slot of a grid with an odd number of rows and columns. Otherwise every
-unit is drawn as two halves of half the fingers, and where the fingers are odd
-too, the mirror is refused with a message that says what would place. Spare
-slots of the grid become dummies, in symmetric pairs from its corners.
+proportion to the counts. Spare slots of the grid become dummies, in symmetric
+pairs from its corners.
 
-Without rows, the mirror takes the number of rows that gives it the least area
-with its longer side at most three times its shorter one, and the fewest rows of
-those that tie. Where no number of rows keeps the sides that close, it takes the
-squarest.
+The units can be drawn in two ways. Whole units need at most one odd count, and
+the device with that count takes the centre slot of a grid with an odd number of
+rows and columns. Where a count is odd and the fingers are even, every unit can
+instead be drawn as two halves of half the fingers, which makes every count even
+and allows any number of rows. A number of rows fills the grid when it is at
+most the number of units or half units, is odd where whole units hold an odd
+count, and leaves no row with dummies only. Where two or more counts are odd and
+the fingers are odd too, the mirror is refused with a message that says what
+would place.
+
+Without rows, the candidates are whole units in every number of rows that they
+fill, and where a count is odd and the fingers are even, half units in every
+number of rows that they fill. The mirror takes the candidate of least area
+whose longer side is at most three times its shorter one. On a tie of area it
+takes whole units before half units, and then the fewer rows. Where no candidate keeps the sides
+that close, it takes the squarest. With rows given, the mirror takes whole units
+where they fill that many rows and half units otherwise, and refuses rows that
+neither fills with a message that lists the rows that would. The search may
+choose half units in a number of rows that whole units also fill, and giving
+that number of rows then draws whole units.
 
 ![mirror_pfet_g5v0d10v5_w5_l2_f2_1x4](images/mirror_pfet_g5v0d10v5_w5_l2_f2_1x4.png)
 
-The picture shows the 1:4 pfet mirror mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 in three
-rows of three slots. The reference takes the centre slot and the four output
-units lie point-symmetric round it. The four spare slots hold dummies, besides
-the dummy at both ends of every row.
+The picture shows the 1:4 pfet mirror mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 in two
+rows of five slots, each unit drawn as two half units of one finger. The
+reference's two halves take the middle column and the eight output halves lie
+point-symmetric on both sides of it. No slot is spare, so the only dummies are
+those at both ends of every row.
 
 | argument | unit | meaning |
 |---|---|---|
 | device, w, l | | as for the MOS transistor |
 | ratios | | whole numbers of units of at least 1, one for each of two or more devices |
 | fingers | | whole number of fingers of one unit, at least 1 |
-| rows | | rows of the grid, from 1 to the number of units in it |
+| rows | | rows of the grid that fill it, as above, or None to search |
 | diode | | True ties the reference's gate to its drain |
 
 The netlist holds one device for each count, with `m` equal to its units times
@@ -167,18 +188,26 @@ needs n-taps of its own.
 
 `mim_array(side, units, columns=None)` draws square cap_mim_m3_1 units on one
 met3 bottom plate, inside a ring of dummy units one unit wide. Each top plate is
-contacted by via3 to a small met4 pad at its centre. The channels between the rows
-carry the met4 buses of the first capacitor and of the second in turn, and a stub
-joins each pad to its capacitor's bus above or below. The first capacitor's buses
-run left to a met4 spine and the second's run right to another. The units of two
-capacitors fill positions in pairs that are point-symmetric about the centre of
-the array, and the capacitors take the pairs in even turns, so that each spreads
-through the array with its centroid at the centre. A capacitor with an odd count
-takes the centre position, the smaller capacitor first. Positions that no
-capacitor takes become dummies like those of the ring, whose top plate is tied to
-the bottom plate by a via3 in the gap beside it, so that lvs drops them as shorted
-devices. We keep the met4 pads small because Magic counts met4 over capm as met4 to
-met3 capacitance, which the top plate in fact shields.
+contacted by via3 to a small met4 pad at its centre. The channels between the
+rows carry the met4 buses of the first capacitor and of the second in turn, and
+a stub joins each pad to its capacitor's bus above or below. The first
+capacitor's buses run left to a met4 spine and the second's run right to
+another. Positions that no capacitor takes become dummies like those of the
+ring, whose top plate is tied to the bottom plate by a via3 in the gap beside
+it, so that lvs drops them as shorted devices. We keep the met4 pads small
+because Magic counts met4 over capm as met4 to met3 capacitance, which the top
+plate in fact shields.
+
+The units of two capacitors fill positions in pairs that are point-symmetric
+about the centre of the array, and the capacitors take the pairs in even turns,
+so that each spreads through the array with its centroid at the centre. A
+capacitor with an odd count takes the centre position, which the grid has only
+with an odd number of rows and columns. Without columns, one capacitor takes the
+grid nearest to square, and two take the grid of fewest positions, and of those
+the squarest, that keeps both centroids at the centre with its longer side at
+most three times its shorter one. When both counts are odd, the smaller
+capacitor takes the centre and the other's centroid lies a fraction of a pitch
+off it.
 
 ![mim_array_s5_u4](images/mim_array_s5_u4.png)
 
@@ -189,7 +218,7 @@ dummies.
 |---|---|---|
 | side | um | side of every unit, at least 1 (capm.1) and from 2 to 30, the range of the kit's Magic device generator |
 | units | | whole number of units of one capacitor, or a list of two such numbers for two capacitors |
-| columns | | columns inside the dummy ring, by default those of a near-square grid |
+| columns | | columns inside the dummy ring, by default chosen as above |
 
 The kit's models state no range of W and L, so we take the device generator's.
 The netlist holds one sky130_fd_pr__cap_mim_m3_1 for each capacitor, top plate
@@ -227,8 +256,8 @@ under `make test` of 2026-12-22 (signoff 1.6c), which ended with SIGNOFF PASS.
 | matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1 | D1 G1 D2 G2 S | 206.34 | 19.03 |
 | matched_pair_pfet_g5v0d10v5_w5_l1_f1_u2_rows2 | D1 G1 D2 G2 S | 196.69 | 35.61 |
 | mirror_nfet_g5v0d10v5_w5_l1_f2_1x1 | D1 D2 S | 110.10 | 9.67 |
-| mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 | D1 D2 S | 692.51 | 95.45 |
-| mirror_lowpass2_bias (MN0, MN1, MNT) | D1 D2 D3 S | 13210.03 | 398.97 |
+| mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 | D1 D2 S | 378.60 | 70.92 |
+| mirror_lowpass2_bias (MN0, MN1, MNT) | D1 D2 D3 S | 10521.64 | 420.71 |
 | mirror_lowpass2_level (MP0, MP1, MP2) | D1 D2 D3 S | 2404.26 | 334.39 |
 | mirror_lowpass2_copy (MPC0, MPC1) | D1 D2 S | 2974.19 | 425.62 |
 | mirror_lowpass2_sink (MNC0, MNC1) | D1 D2 S | 3903.30 | 149.06 |
@@ -326,10 +355,10 @@ is drawn.
 | island1_capacitance | island_isolation.iso1_dnw_ff | at least 0.42 fF | 1.266 | 1.266 | 1.266 |
 | island2_capacitance | island_isolation.iso2_dnw_ff | at least 0.42 fF | 1.208 | 1.208 | 1.208 |
 | island_leakage | island_isolation.island_leak_na | at most 1 nA | 1.7e-40 | 0 | 0 |
-| mirror_ratio | mirror_ratio.ratio_error | at most 1% | 2.20e-8 | 5.94e-10 | 1.45e-8 |
+| mirror_ratio | mirror_ratio.ratio_error | at most 1% | 7.53e-9 | 1.10e-8 | 7.53e-9 |
 | mirror_ratio_mid (stretch) | mirror_ratio.ratio_mid_error | at most 10% | 8.575 | 9.537 | 9.595 |
-| bias_mirror_level | bias_mirror.level_error | at most 1% | 6.05e-6 | 6.08e-7 | 4.94e-6 |
-| bias_mirror_tail | bias_mirror.tail_error | at most 1% | 5.39e-6 | 1.94e-6 | 4.83e-6 |
+| bias_mirror_level | bias_mirror.level_error | at most 1% | 4.06e-6 | 2.50e-6 | 4.50e-6 |
+| bias_mirror_tail | bias_mirror.tail_error | at most 1% | 3.50e-6 | 9.47e-7 | 2.83e-6 |
 | bias_mirror_level_mid (stretch) | bias_mirror.level_mid_error | at most 10% | 1.646 | 1.521 | 1.939 |
 | bias_mirror_tail_mid (stretch) | bias_mirror.tail_mid_error | at most 10% | 1.646 | 1.521 | 1.939 |
 | mim_top1_capacitance | mim_capacitance.top1_pf | 2.49 to 3.37 pF | 2.942 | 3.315 | 2.592 |
