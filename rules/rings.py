@@ -12,7 +12,12 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from rastercells import tech
+# Take the package from the tree this file sits in, not from the one that the
+# virtual environment's editable install names, so that a patched copy of the
+# tree checks with its own layer table.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
+
+from rastercells import tech  # noqa: E402
 
 GDS_HEADER = b"\x00\x06\x00\x02"
 LAYER_NAMES = ("dnwell", "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "capm", "nsdm", "psdm")

@@ -306,6 +306,24 @@ def test_command_fails_on_a_broken_cell(cases, tmp_path):
     assert lines[1].startswith("side_missing: guard ring open, gap at")
 
 
+def test_command_takes_the_layer_table_of_its_own_tree(cases, tmp_path):
+    # A copy of the tree whose tap layer moved must check with the moved layer,
+    # whatever tree the virtual environment's install names.
+    (tmp_path / "rules").mkdir()
+    (tmp_path / "rastercells").mkdir()
+    (tmp_path / "rules" / "rings.py").write_text((ROOT / "rules" / "rings.py").read_text())
+    (tmp_path / "rastercells" / "__init__.py").write_text("")
+    table = (ROOT / "rastercells" / "tech.py").read_text()
+    assert '"tap": (65, 44),' in table
+    (tmp_path / "rastercells" / "tech.py").write_text(table.replace('"tap": (65, 44),', '"tap": (99, 99),'))
+    run = subprocess.run(
+        [sys.executable, str(tmp_path / "rules" / "rings.py"), str(cases["closed"].path)],
+        capture_output=True, text=True, cwd=tmp_path, timeout=120,
+    )
+    assert run.returncode == 1, run.stderr
+    assert "no p+ tap" in run.stdout
+
+
 def test_generator_writes_every_case_as_a_command(tmp_path):
     run = subprocess.run(
         [sys.executable, str(ROOT / "tests" / "cases" / "ring_layouts.py"), str(tmp_path)],

@@ -115,12 +115,12 @@ Without rows, the candidates are whole units in every number of rows that they
 fill, and where a count is odd and the fingers are even, half units in every
 number of rows that they fill. The mirror takes the candidate of least area
 whose longer side is at most three times its shorter one. On a tie of area it
-takes whole units before half units, and then the fewer rows. Where no candidate keeps the sides
-that close, it takes the squarest. With rows given, the mirror takes whole units
-where they fill that many rows and half units otherwise, and refuses rows that
-neither fills with a message that lists the rows that would. The search may
-choose half units in a number of rows that whole units also fill, and giving
-that number of rows then draws whole units.
+takes whole units before half units, and then the fewer rows. Where no
+candidate keeps the sides that close, it takes the squarest. With rows given,
+the mirror takes whole units where they fill that many rows and half units
+otherwise, and refuses rows that neither fills with a message that lists the
+rows that would. The search may choose half units in a number of rows that
+whole units also fill, and giving that number of rows then draws whole units.
 
 ![mirror_pfet_g5v0d10v5_w5_l2_f2_1x4](images/mirror_pfet_g5v0d10v5_w5_l2_f2_1x4.png)
 

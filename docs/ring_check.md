@@ -12,7 +12,9 @@ in KLayout Python.
 `make check-rings` builds the layouts and checks every cell that
 signoff/rms_detector.toml lists. `make test` runs it after the unit tests and
 before the sign-off. The check also takes GDS files directly, as in
-`python rules/rings.py build/gds/log_square.gds`.
+`python rules/rings.py build/gds/log_square.gds`. It reads the layer numbers from
+the layer table of the tree it sits in, so that the patched copy that signoff
+makes for a fault is checked with the copy's own table.
 
 It prints one line for each cell, `log_square: pass` or the cell's name with
 each failure. A failure names its place in um in the cell's own coordinates,
