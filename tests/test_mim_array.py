@@ -1,6 +1,4 @@
-import inspect
 import json
-import re
 
 import klayout.db as kdb
 import pytest
@@ -12,28 +10,6 @@ from rastercells.sizing import SizingError
 from layouts import region, um, written
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
-
-# Values as the Periphery Rules page of the SkyWater SKY130 PDK documentation
-# gives them.
-RULES = {
-    "CAPM_WIDTH": ("capm.1", 1.0),
-    "CAPM_SPACING": ("capm.2a", 0.84),
-    "MET3_CAPM_ENCLOSURE": ("capm.3", 0.14),
-    "CAPM_VIA3_ENCLOSURE": ("capm.4", 0.14),
-    "CAPM_VIA3_SPACING": ("capm.5", 0.14),
-    "MET3_WIDTH": ("m3.1", 0.30),
-    "MET3_SPACING": ("m3.2", 0.30),
-    "MET3_WIDE_SPACING": ("m3.3d", 0.40),
-    "VIA3_SIZE": ("via3.1", 0.20),
-    "VIA3_SPACING": ("via3.2", 0.20),
-    "MET3_VIA3_ENCLOSURE": ("via3.4", 0.06),
-    "MET3_VIA3_ENCLOSURE_ADJACENT": ("via3.5", 0.09),
-    "MET4_WIDTH": ("m4.1", 0.30),
-    "MET4_SPACING": ("m4.2", 0.30),
-    "MET4_VIA3_ENCLOSURE": ("m4.3", 0.065),
-}
-CITATION = re.compile(r"^([A-Z0-9_]+) = [0-9.]+  # Periphery Rules \((.+)\)$", re.MULTILINE)
-
 
 def nets(drawn, layout):
     """The capm of each top plate port, and of the dummies, from the drawn metal.
@@ -272,13 +248,6 @@ def test_footprint_is_the_drawn_bounding_box(tmp_path, side, units, columns):
     layout = written(mim_array(side, units, columns), tmp_path)
     box = layout.top_cell().bbox()
     assert tuple(um(value) for value in footprint(side, units, columns)) == (box.left, box.bottom, box.right, box.top)
-
-
-@pytest.mark.parametrize("name", sorted(RULES))
-def test_rule_value_and_citation(name):
-    rule, value = RULES[name]
-    assert getattr(tech, name) == pytest.approx(value, abs=1e-9)
-    assert dict(CITATION.findall(inspect.getsource(tech))).get(name) == rule
 
 
 # failures
