@@ -384,6 +384,14 @@ FILTER_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 4}
 ROOT_STACK = LOG_STACK
 OUT_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 8}
 
+# Cascodes of the pfet mirrors, and the narrow diodes that bias their gates.
+# The pfet's drain current rises about 10% for each volt of drain voltage at
+# these currents, so every pfet mirror that sets a loop current is cascoded.
+CASCODE = {"w": 8.0, "l": 8.0, "fingers": 2}
+OUT_CASCODE = {"w": 8.0, "l": 8.0, "fingers": 4}
+CASCODE_BIAS = {"w": 0.42, "l": 20.0, "fingers": 1}
+ROOT_BIAS = {"w": 10.0, "l": 1.0, "fingers": 1}
+
 # I0 is IBIAS scaled by one unit against BIAS_UNITS units of the bias mirror.
 BIAS_UNITS = 16
 
@@ -415,24 +423,40 @@ def devices():
     add("lowpass2", "MU", NFET, FILTER_DEVICE, "filter_u", True, source="S2", drain="VDD")
     add("lowpass2", "ML2", NFET, FILTER_DEVICE, "level", True, source="S2", drain="G2")
     add("lowpass2", "MA", NFET, FILTER_DEVICE, "filter_a", True, source="S1", drain="VDD")
-    add("lowpass2", "ML1", NFET, FILTER_DEVICE, "level", True, source="S1", drain="G1")
-    add("lowpass2", "MC", NFET, FILTER_DEVICE, "filter_c", True, source="S2", drain="VDD")
+    add("lowpass2", "ML1", NFET, FILTER_DEVICE, "level", True, source="S1", drain="OUT")
+    add("lowpass2", "MC", NFET, FILTER_DEVICE, "filter_c", True, source="S2", drain="FB")
     add("lowpass2", "MN0", NFET, FILTER_MIRROR, "bias", False, units=BIAS_UNITS)
-    add("lowpass2", "MN1", NFET, FILTER_MIRROR, "level", False)
-    add("lowpass2", "MNT", NFET, FILTER_MIRROR, "tail", False, units=2, drain="S1")
-    add("lowpass2", "MP0", PFET, FILTER_MIRROR, "level", False)
-    add("lowpass2", "MP1", PFET, FILTER_MIRROR, "level", False)
-    add("lowpass2", "MP2", PFET, FILTER_MIRROR, "level", False)
-    add("lowpass2", "MPC0", PFET, FILTER_MIRROR, "filter_c", False)
-    add("lowpass2", "MPC1", PFET, FILTER_MIRROR, "sink", False, units=3)
-    add("lowpass2", "MNC0", NFET, FILTER_MIRROR, "sink", False, units=3)
-    add("lowpass2", "MNC1", NFET, FILTER_MIRROR, "sink", False, units=3, drain="S2")
+    add("lowpass2", "MN1", NFET, FILTER_MIRROR, "level", False, drain="PB")
+    add("lowpass2", "MN2", NFET, FILTER_MIRROR, "level", False, drain="PK")
+    add("lowpass2", "MN3", NFET, FILTER_MIRROR, "level", False, drain="PL")
+    add("lowpass2", "MNT1", NFET, FILTER_MIRROR, "tail", False, units=2, drain="S1")
+    add("lowpass2", "MNT2", NFET, FILTER_MIRROR, "level", False, drain="S2")
+    add("lowpass2", "MP0", PFET, FILTER_MIRROR, "level", False, drain="A0")
+    add("lowpass2", "MP1", PFET, FILTER_MIRROR, "level", False, drain="A1")
+    add("lowpass2", "MP2", PFET, FILTER_MIRROR, "level", False, drain="A2")
+    add("lowpass2", "MK0", PFET, CASCODE, "level", False, drain="PB")
+    add("lowpass2", "MK1", PFET, CASCODE, "level", False, drain="E1")
+    add("lowpass2", "MK2", PFET, CASCODE, "level", False, drain="E2")
+    add("lowpass2", "MD1", PFET, FILTER_MIRROR, "level", False, drain="OUT")
+    add("lowpass2", "MD2", PFET, FILTER_MIRROR, "level", False, drain="G2")
+    add("lowpass2", "MKL", PFET, CASCODE_BIAS, "level", False, drain="PL")
+    add("lowpass2", "MKB", PFET, CASCODE_BIAS, "level", False, drain="PK")
+    add("lowpass2", "MPC0", PFET, FILTER_MIRROR, "filter_c", False, drain="AC0")
+    add("lowpass2", "MPC1", PFET, FILTER_MIRROR, "sink", False, units=2, drain="AC1")
+    add("lowpass2", "MKC0", PFET, CASCODE, "filter_c", False, drain="FB")
+    add("lowpass2", "MKC1", PFET, CASCODE, "sink", False, units=2, drain="NC")
+    add("lowpass2", "MNC0", NFET, FILTER_MIRROR, "sink", False, units=2, drain="NC")
+    add("lowpass2", "MNC1", NFET, FILTER_MIRROR, "sink", False, units=2, drain="S2")
 
     # root_exp
-    add("root_exp", "MQ1", NFET, ROOT_STACK, "output", True)
-    add("root_exp", "MQ2", NFET, ROOT_STACK, "output", True)
-    add("root_exp", "MPO0", PFET, OUT_MIRROR, "output", False)
-    add("root_exp", "MPO1", PFET, OUT_MIRROR, "output", False)
+    add("root_exp", "MQ1", NFET, ROOT_STACK, "output", True, source="MID", drain="PO")
+    add("root_exp", "MQ2", NFET, ROOT_STACK, "output", True, drain="MID")
+    add("root_exp", "MQB", NFET, ROOT_BIAS, "output", False, drain="PK")
+    add("root_exp", "MKB", PFET, CASCODE_BIAS, "output", False, drain="PK")
+    add("root_exp", "MPO0", PFET, OUT_MIRROR, "output", False, drain="A0")
+    add("root_exp", "MPO1", PFET, OUT_MIRROR, "output", False, drain="A1")
+    add("root_exp", "MKO0", PFET, OUT_CASCODE, "output", False, drain="PO")
+    add("root_exp", "MKO1", PFET, OUT_CASCODE, "output", False, drain="OUT")
     return table
 
 

@@ -10,7 +10,8 @@ every net that leaves a column is met2.
 import gdstk
 
 from rastercells import tech
-from rastercells.draw import Drawn, cuts, label, rect
+from rastercells.cells.wiring import STUB, VIA_PAD, WIRE, Placed, end as wire_end, shift, sides, size, via, via_array, wire
+from rastercells.draw import Drawn, label, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
@@ -27,25 +28,9 @@ MIRRORS = ("MB1", "MB2", "MP1", "MP2")
 
 # Columns keep more than the n-well width apart to leave room for met2.
 GAP = 1.6
-WIRE = 0.3
-VIA_PAD = tech.snap(tech.VIA_SIZE + 2 * tech.MET1_VIA_ENCLOSURE_ADJACENT)
-STUB = 0.6
 
 # Straps stay under 3 um wide so that the wide-metal spacing never applies.
 STRAP = 2.5
-
-
-class Placed:
-    """A device placed in the cell, with its met1 pins moved to the cell's coordinates."""
-
-    def __init__(self, drawn, x, y):
-        self.drawn = drawn
-        self.x = tech.snap(x)
-        self.y = tech.snap(y)
-
-    def pin(self, terminal):
-        x0, y0, x1, y1 = self.drawn.pin(terminal, "met1")
-        return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
 
 
 def sizes(cells=None):
@@ -81,8 +66,8 @@ def log_square(kit=tech.KIT, cells=None):
     pmirror_box = footprint(PFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source")
 
     # floorplan
-    stack_width, stack_height = _size(stack_island)
-    mirror_width, mirror_height = _size(nmirror_island)
+    stack_width, stack_height = size(stack_island)
+    mirror_width, mirror_height = size(nmirror_island)
     columns = [0.0, tech.snap(stack_width + GAP), tech.snap(stack_width + mirror_width + 2 * GAP)]
     widths = [stack_width, mirror_width, stack_width]
     heights = [stack_height, mirror_height, stack_height]
@@ -98,7 +83,7 @@ def log_square(kit=tech.KIT, cells=None):
     top_row = tech.snap(2 * stack_height + GAP + GAP)
     for device, left in (("MP1", columns[1]), ("MP2", columns[2])):
         devices[device] = Placed(pmirror, left - pmirror_box[0], top_row - pmirror_box[1])
-    pfet_width, pfet_height = _size(pmirror_box)
+    pfet_width, pfet_height = size(pmirror_box)
     inner_width = tech.snap(max(columns[2] + stack_width, columns[2] + pfet_width))
     inner_height = tech.snap(top_row + pfet_height)
 
@@ -111,8 +96,8 @@ def log_square(kit=tech.KIT, cells=None):
     guard = guard_ring(tech.snap(ring_x1 - ring_x0), tech.snap(ring_y1 - ring_y0), kind="p", net="VSS")
     cell.add(gdstk.Reference(ring.cell))
     cell.add(gdstk.Reference(guard.cell, origin=(tech.snap(ring_x0), tech.snap(ring_y0))))
-    ring_sides = _sides(ring.pins["VDD"])
-    guard_sides = _sides([(layer_name, _shift(box, ring_x0, ring_y0)) for layer_name, box in guard.pins["VSS"]])
+    ring_sides = sides(ring.pins["VDD"])
+    guard_sides = sides([(layer_name, shift(box, ring_x0, ring_y0)) for layer_name, box in guard.pins["VSS"]])
     (outer_x0, _), (outer_x1, _) = guard.cell.bounding_box()
     left_edge = tech.snap(ring_x0 + outer_x0 - STUB)
     right_edge = tech.snap(ring_x0 + outer_x1 + STUB)
@@ -140,15 +125,15 @@ def log_square(kit=tech.KIT, cells=None):
     bus = (bottom_sources[0][0], bottom_sources[0][1], bottom_sources[-1][2], bottom_sources[0][3])
     rect(cell, "met2", *bus)
     for source in bottom_sources:
-        _via_array(cell, source)
+        via_array(cell, source)
     for source in (bottom_sources[0], bottom_sources[-1]):
         drop = (source[0], guard_sides["bottom"][1], source[0] + 1.0, bus[3])
         rect(cell, "met2", *drop)
-        _via_array(cell, (drop[0], guard_sides["bottom"][1], drop[2], guard_sides["bottom"][3]))
+        via_array(cell, (drop[0], guard_sides["bottom"][1], drop[2], guard_sides["bottom"][3]))
     source = devices["MB2"].pin("S")
     riser_x = tech.snap(columns[2] - GAP / 2)
-    _via(cell, source[2] - VIA_PAD / 2, (source[1] + source[3]) / 2)
-    _wire(cell, [(source[2] - VIA_PAD / 2, (source[1] + source[3]) / 2), (riser_x, (source[1] + source[3]) / 2), (riser_x, bus[1] + WIRE / 2)])
+    via(cell, source[2] - VIA_PAD / 2, (source[1] + source[3]) / 2)
+    wire(cell, [(source[2] - VIA_PAD / 2, (source[1] + source[3]) / 2), (riser_x, (source[1] + source[3]) / 2), (riser_x, bus[1] + WIRE / 2)])
 
     # IBIAS
     strap = devices["MB1"].pin("G")
@@ -156,19 +141,19 @@ def log_square(kit=tech.KIT, cells=None):
     column_x = tech.snap(gate[0] + VIA_PAD / 2)
     strap_y = tech.snap((strap[1] + devices["MB1"].pin("D")[3]) / 2)
     gate_y = tech.snap((gate[1] + gate[3]) / 2)
-    _via(cell, column_x, strap_y)
-    _via(cell, column_x, gate_y)
-    _wire(cell, [(column_x, strap_y), (column_x, gate_y)])
-    ibias = _wire(cell, [(column_x, strap_y), (left_edge, strap_y)])
+    via(cell, column_x, strap_y)
+    via(cell, column_x, gate_y)
+    wire(cell, [(column_x, strap_y), (column_x, gate_y)])
+    ibias = wire(cell, [(column_x, strap_y), (left_edge, strap_y)])
 
     # PBIAS
     drain = devices["MB2"].pin("D")
     strap = devices["MP1"].pin("D")
     start = (tech.snap((drain[0] + drain[2]) / 2), tech.snap((drain[1] + drain[3]) / 2))
     end = (tech.snap((strap[0] + strap[2]) / 2), tech.snap((strap[1] + strap[3]) / 2))
-    _via(cell, *start)
-    _via(cell, *end)
-    _wire(cell, [start, (start[0], end[1]), end])
+    via(cell, *start)
+    via(cell, *end)
+    wire(cell, [start, (start[0], end[1]), end])
     gate = devices["MP2"].pin("G")
     rect(cell, "met1", strap[2] - WIRE, gate[1], gate[2], gate[3])
 
@@ -177,80 +162,33 @@ def log_square(kit=tech.KIT, cells=None):
     bus = devices["MR1"].pin("D")
     start = (tech.snap((drain[0] + drain[2]) / 2), tech.snap((drain[1] + drain[3]) / 2))
     end = (tech.snap(bus[2] - VIA_PAD / 2), tech.snap((bus[1] + bus[3]) / 2))
-    _via(cell, *start)
-    _via(cell, *end)
-    _wire(cell, [start, (start[0], end[1]), end])
-    ref = _wire(cell, [(start[0], end[1]), (right_edge, end[1])])
+    via(cell, *start)
+    via(cell, *end)
+    wire(cell, [start, (start[0], end[1]), end])
+    ref = wire(cell, [(start[0], end[1]), (right_edge, end[1])])
 
     # IN
     bus = devices["MI1"].pin("D")
     start = (tech.snap(bus[0] + VIA_PAD / 2), tech.snap((bus[1] + bus[3]) / 2))
-    _via(cell, *start)
-    entry = _wire(cell, [start, (left_edge, start[1])])
+    via(cell, *start)
+    entry = wire(cell, [start, (left_edge, start[1])])
 
     # ports
-    label(cell, "met2", "IN", _end(entry, "left"))
-    label(cell, "met2", "IBIAS", _end(ibias, "left"))
-    label(cell, "met2", "REF", _end(ref, "right"))
+    label(cell, "met2", "IN", wire_end(entry, "left"))
+    label(cell, "met2", "IBIAS", wire_end(ibias, "left"))
+    label(cell, "met2", "REF", wire_end(ref, "right"))
     label(cell, "met1", "VDD", ring_sides["top"])
-    label(cell, "met1", "VSS", _shift(guard.pin("VSS", "met1"), ring_x0, ring_y0))
+    label(cell, "met1", "VSS", shift(guard.pin("VSS", "met1"), ring_x0, ring_y0))
 
     # The hand-written schematic is the cell's LVS reference, so the generator
     # gives only the ports.
     cell.flatten()
     netlist = Subcircuit(NAME, PORTS)
     pins = {
-        "IN": [("met2", _end(entry, "left"))],
-        "IBIAS": [("met2", _end(ibias, "left"))],
-        "REF": [("met2", _end(ref, "right"))],
+        "IN": [("met2", wire_end(entry, "left"))],
+        "IBIAS": [("met2", wire_end(ibias, "left"))],
+        "REF": [("met2", wire_end(ref, "right"))],
         "VDD": [("met1", box) for box in ring_sides.values()],
         "VSS": [("met1", box) for box in guard_sides.values()],
     }
     return Drawn(cell, netlist, pins)
-
-
-def _size(box):
-    return tech.snap(box[2] - box[0]), tech.snap(box[3] - box[1])
-
-
-def _shift(box, dx, dy):
-    return (tech.snap(box[0] + dx), tech.snap(box[1] + dy), tech.snap(box[2] + dx), tech.snap(box[3] + dy))
-
-
-def _sides(pins):
-    boxes = [box for _, box in pins]
-    return {
-        "left": min(boxes, key=lambda box: box[0]),
-        "right": max(boxes, key=lambda box: box[2]),
-        "bottom": min(boxes, key=lambda box: box[1]),
-        "top": max(boxes, key=lambda box: box[3]),
-    }
-
-
-def _via(cell, x, y):
-    half = VIA_PAD / 2
-    box = (tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
-    rect(cell, "met1", *box)
-    rect(cell, "met2", *box)
-    cuts(cell, "via", box, tech.VIA_SIZE, tech.VIA_SPACING, tech.MET1_VIA_ENCLOSURE_ADJACENT)
-
-
-def _via_array(cell, box):
-    rect(cell, "met2", *box)
-    cuts(cell, "via", box, tech.VIA_SIZE, tech.VIA_SPACING, tech.MET1_VIA_ENCLOSURE_ADJACENT)
-
-
-def _wire(cell, points, layer="met2"):
-    """Draw an orthogonal path of the wire width and return its segments."""
-    half = WIRE / 2
-    segments = []
-    for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        segments.append(rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
-    return segments
-
-
-def _end(segments, side):
-    box = segments[-1]
-    if side == "left":
-        return (box[0], box[1], tech.snap(box[0] + STUB), box[3])
-    return (tech.snap(box[2] - STUB), box[1], box[2], box[3])

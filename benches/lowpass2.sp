@@ -1,0 +1,54 @@
+* lowpass2 corner frequency and quality factor
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Ibias vdd ibias {ibias}
+Vin in 0 dc 1.4 ac 1
+xdut in out ibias vdd vss lowpass2
+Bthermal ut 0 V = 8.617333e-5 * (temper + 273.15)
+
+* MiM units of the filter's size and counts, each measured by its own AC current
+Vplate1 plate1 0 dc 0 ac 1
+XC1 plate1 0 sky130_fd_pr__cap_mim_m3_1 W=13.205 L=13.205 m=8
+Vplate2 plate2 0 dc 0 ac 1
+XC2 plate2 0 sky130_fd_pr__cap_mim_m3_1 W=13.205 L=13.205 m=39
+
+.control
+set num_threads=1
+ac dec 50 1 1g
+
+* response from IN to OUT
+let response = v(out) / v(in)
+let phase = cph(response)
+let gain = abs(response) / abs(response[0])
+meas ac corner_hz when phase=-1.5707963
+meas ac q find gain when phase=-1.5707963
+let omega0 = 2 * pi * corner_hz
+
+* capacitors at this corner
+let plate1_f = abs(imag(i(Vplate1))) / (2 * pi * frequency)
+let plate2_f = abs(imag(i(Vplate2))) / (2 * pi * frequency)
+meas ac c1 find plate1_f at=1k
+meas ac c2 find plate2_f at=1k
+
+* slope factor of the level shift ML1 at I0
+let ibias_value = @Ibias[dc]
+dc Ibias 50n 200n 5n
+let shift = v(out) - v(xdut.s1)
+meas dc shift_low find shift at=50n
+meas dc shift_high find shift at=200n
+meas dc ut find v(ut) at=50n
+let n = (shift_high - shift_low) / (ut * ln(4))
+
+let i0 = ibias_value / 16
+let omega0_design = i0 / (n * ut * sqrt(c1 * c2))
+let omega0_ratio = omega0 / omega0_design
+print omega0
+print omega0_design
+print omega0_ratio
+print q
+print n
+print c1
+print c2
+.endc
+.end

@@ -1,0 +1,68 @@
+"""Placement and met1/met2 wiring shared by the cell generators."""
+
+from rastercells import tech
+from rastercells.draw import cuts, rect
+
+WIRE = 0.3
+VIA_PAD = tech.snap(tech.VIA_SIZE + 2 * tech.MET1_VIA_ENCLOSURE_ADJACENT)
+STUB = 0.6
+
+
+class Placed:
+    """A device placed in the cell, with its met1 pins moved to the cell's coordinates."""
+
+    def __init__(self, drawn, x, y):
+        self.drawn = drawn
+        self.x = tech.snap(x)
+        self.y = tech.snap(y)
+
+    def pin(self, terminal):
+        x0, y0, x1, y1 = self.drawn.pin(terminal, "met1")
+        return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
+
+
+def size(box):
+    return tech.snap(box[2] - box[0]), tech.snap(box[3] - box[1])
+
+
+def shift(box, dx, dy):
+    return (tech.snap(box[0] + dx), tech.snap(box[1] + dy), tech.snap(box[2] + dx), tech.snap(box[3] + dy))
+
+
+def sides(pins):
+    boxes = [box for _, box in pins]
+    return {
+        "left": min(boxes, key=lambda box: box[0]),
+        "right": max(boxes, key=lambda box: box[2]),
+        "bottom": min(boxes, key=lambda box: box[1]),
+        "top": max(boxes, key=lambda box: box[3]),
+    }
+
+
+def via(cell, x, y):
+    half = VIA_PAD / 2
+    box = (tech.snap(x - half), tech.snap(y - half), tech.snap(x + half), tech.snap(y + half))
+    rect(cell, "met1", *box)
+    rect(cell, "met2", *box)
+    cuts(cell, "via", box, tech.VIA_SIZE, tech.VIA_SPACING, tech.MET1_VIA_ENCLOSURE_ADJACENT)
+
+
+def via_array(cell, box):
+    rect(cell, "met2", *box)
+    cuts(cell, "via", box, tech.VIA_SIZE, tech.VIA_SPACING, tech.MET1_VIA_ENCLOSURE_ADJACENT)
+
+
+def wire(cell, points, layer="met2"):
+    """Draw an orthogonal path of the wire width and return its segments."""
+    half = WIRE / 2
+    segments = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        segments.append(rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half))
+    return segments
+
+
+def end(segments, side):
+    box = segments[-1]
+    if side == "left":
+        return (box[0], box[1], tech.snap(box[0] + STUB), box[3])
+    return (tech.snap(box[2] - STUB), box[1], box[2], box[3])
