@@ -15,9 +15,19 @@ XC2 plate2 0 sky130_fd_pr__cap_mim_m3_1 W=13.205 L=13.205 m=39
 
 .control
 set num_threads=1
-ac dec 50 1 1g
+
+* slope factor of the level shift ML1 at I0
+let ibias_value = @Ibias[dc]
+dc Ibias 50n 200n 5n
+let shift = v(out) - v(xdut.s1)
+meas dc shift_low find shift at=50n
+meas dc shift_high find shift at=200n
+meas dc ut find v(ut) at=50n
+let n = (shift_high - shift_low) / (ut * ln(4))
+let i0 = ibias_value / 16
 
 * response from IN to OUT
+ac dec 50 1 1g
 let response = v(out) / v(in)
 let phase = cph(response)
 let gain = abs(response) / abs(response[0])
@@ -31,18 +41,9 @@ let plate2_f = abs(imag(i(Vplate2))) / (2 * pi * frequency)
 meas ac c1 find plate1_f at=1k
 meas ac c2 find plate2_f at=1k
 
-* slope factor of the level shift ML1 at I0
-let ibias_value = @Ibias[dc]
-dc Ibias 50n 200n 5n
-let shift = v(out) - v(xdut.s1)
-meas dc shift_low find shift at=50n
-meas dc shift_high find shift at=200n
-meas dc ut find v(ut) at=50n
-let n = (shift_high - shift_low) / (ut * ln(4))
-
-let i0 = ibias_value / 16
-let omega0_design = i0 / (n * ut * sqrt(c1 * c2))
+let omega0_design = dc1.i0 / (dc1.n * dc1.ut * sqrt(c1 * c2))
 let omega0_ratio = omega0 / omega0_design
+let n = dc1.n
 print omega0
 print omega0_design
 print omega0_ratio

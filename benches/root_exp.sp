@@ -22,9 +22,9 @@ meas dc out_high find i(Vout) at=1u
 meas dc out_reference find i(Vout) at=100n
 
 * A dead output would make the logarithms fail, so floor it at 1 fA.
-let out_low = out_low * (out_low > 1e-15) + 1e-15 * (out_low <= 1e-15)
-let out_high = out_high * (out_high > 1e-15) + 1e-15 * (out_high <= 1e-15)
-let out_reference = out_reference * (out_reference > 1e-15) + 1e-15 * (out_reference <= 1e-15)
+let out_low = out_low * (out_low gt 1e-15) + 1e-15 * (out_low le 1e-15)
+let out_high = out_high * (out_high gt 1e-15) + 1e-15 * (out_high le 1e-15)
+let out_reference = out_reference * (out_reference gt 1e-15) + 1e-15 * (out_reference le 1e-15)
 
 let junction = (mid_high - mid_low) / ln(100)
 let exponent = ln(out_high / out_low) * junction / (in_high - in_low)
