@@ -5,6 +5,8 @@ import gdstk
 from rastercells import tech
 from rastercells.build import variant
 from rastercells.cells.log_square import log_square
+from rastercells.cells.lowpass2 import lowpass2
+from rastercells.cells.root_exp import root_exp
 from rastercells.draw import Drawn, label, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives.dnw_ring import dnw_ring
@@ -163,25 +165,25 @@ def mirror_pfet_w5_l2_f2_1x4():
     return mirror("pfet_g5v0d10v5", 5, 2, (1, 4), fingers=2)
 
 
-def sized_mirror(name, cell, group):
+def sized_mirror(name, cell, group, diode=True):
     """A mirror of the sizing's devices, the reference first."""
     size = mirror_sizes(cell, group)
-    return mirror(size["device"], size["w"], size["l"], size["ratios"], fingers=size["fingers"], name=name)
+    return mirror(size["device"], size["w"], size["l"], size["ratios"], fingers=size["fingers"], diode=diode, name=name)
 
 
 @variant("mirror_lowpass2_bias")
 def mirror_lowpass2_bias():
-    return sized_mirror("mirror_lowpass2_bias", "lowpass2", ("MN0", "MN1", "MNT"))
+    return sized_mirror("mirror_lowpass2_bias", "lowpass2", ("MN0", "MN1", "MN2", "MN3", "MNT1", "MNT2"))
 
 
 @variant("mirror_lowpass2_level")
 def mirror_lowpass2_level():
-    return sized_mirror("mirror_lowpass2_level", "lowpass2", ("MP0", "MP1", "MP2"))
+    return sized_mirror("mirror_lowpass2_level", "lowpass2", ("MP0", "MP1", "MP2"), diode=False)
 
 
 @variant("mirror_lowpass2_copy")
 def mirror_lowpass2_copy():
-    return sized_mirror("mirror_lowpass2_copy", "lowpass2", ("MPC0", "MPC1"))
+    return sized_mirror("mirror_lowpass2_copy", "lowpass2", ("MPC0", "MPC1"), diode=False)
 
 
 @variant("mirror_lowpass2_sink")
@@ -191,8 +193,10 @@ def mirror_lowpass2_sink():
 
 @variant("mirror_root_exp_output")
 def mirror_root_exp_output():
-    return sized_mirror("mirror_root_exp_output", "root_exp", ("MPO0", "MPO1"))
+    return sized_mirror("mirror_root_exp_output", "root_exp", ("MPO0", "MPO1"), diode=False)
 
 
 # cells
 variant("log_square")(log_square)
+variant("lowpass2")(lowpass2)
+variant("root_exp")(root_exp)

@@ -129,7 +129,7 @@ MEASURE = re.compile(r"^let (\w+) = abs\(100 \* \(-?i\((\w+)\) (?:\* (\d+) / 100
 
 @pytest.mark.parametrize("deck, variant, figures", [
     ("mirror_ratio.sp", variants.mirror_pfet_w5_l2_f2_1x4, {"ratio_error", "ratio_mid_error"}),
-    ("bias_mirror.sp", variants.mirror_lowpass2_bias, {"level_error", "tail_error", "level_mid_error", "tail_mid_error"}),
+    ("bias_mirror.sp", variants.mirror_lowpass2_bias, {"level_error", "copy_bias_error", "shift_bias_error", "tail_error", "second_tail_error", "level_mid_error", "tail_mid_error"}),
 ])
 def test_mirror_benches_expect_the_drawn_ratios(deck, variant, figures):
     # Each figure divides the current of one holding source by the reference

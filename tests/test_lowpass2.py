@@ -1,0 +1,190 @@
+import pathlib
+import re
+import subprocess
+import sys
+
+import klayout.db as kdb
+import pytest
+
+from rastercells import tech
+from rastercells.cells import lowpass2 as cell_module
+from rastercells.draw import write_gds
+from rastercells.sizing import SizingError, load
+from rastercells.variants import sized_capacitors
+
+from layouts import region, um
+
+ROOT = pathlib.Path(__file__).parent.parent
+SCHEMATIC = ROOT / "schematic" / "lowpass2.spice"
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    path = tmp_path_factory.mktemp("lowpass2") / "lowpass2.gds"
+    write_gds(cell_module.lowpass2().cell, path)
+    return path
+
+
+@pytest.fixture(scope="module")
+def layout(gds):
+    result = kdb.Layout()
+    result.read(str(gds))
+    return result
+
+
+def schematic_devices():
+    devices = {}
+    for line in SCHEMATIC.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        params = dict(re.match(r"(\w+)=(\S+)", word).groups() for word in words if "=" in word)
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        devices[words[0][1:]] = (nets, {key: float(value) for key, value in params.items()})
+    return devices
+
+
+# ports
+def test_every_port_is_labelled_on_metal(layout):
+    names = set()
+    for purpose in ("met1_label", "met2_label", "met3_label", "met4_label"):
+        index = layout.find_layer(*tech.layer(purpose))
+        if index is not None:
+            names |= {text.string for text in kdb.Texts(layout.top_cell().begin_shapes_rec(index)).each()}
+    assert names == set(cell_module.PORTS)
+
+
+def test_schematic_ports_match_the_generator():
+    header = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(".subckt"))
+    assert header.split()[2:] == cell_module.PORTS
+
+
+# sizes
+def test_schematic_carries_the_sizing():
+    devices = schematic_devices()
+    sizing = load()["lowpass2"]
+    transistors = {name: entry for name, entry in devices.items() if name.startswith("M")}
+    assert sorted(transistors) == sorted(sizing)
+    for name, (_, params) in transistors.items():
+        expected = sizing[name]
+        assert params == {"W": expected["w"], "L": expected["l"], "m": expected["fingers"] * expected["units"]}, name
+
+
+def test_schematic_carries_the_capacitor_counts():
+    side, units = sized_capacitors()
+    devices = schematic_devices()
+    for name, count in zip(("C1", "C2"), units):
+        assert devices[name][1] == {"W": side, "L": side, "m": count}, name
+
+
+def test_generator_draws_the_sizing():
+    sized = cell_module.sizes()
+    sizing = load()["lowpass2"]
+    for name in cell_module.TRANSLINEAR:
+        assert (sizing[name]["w"], sizing[name]["l"], sizing[name]["fingers"]) == tuple(sized["translinear"].values())
+    for name, entry in sized["singles"].items():
+        assert entry == {"w": sizing[name]["w"], "l": sizing[name]["l"], "fingers": sizing[name]["fingers"] * sizing[name]["units"]}
+    for key, (group, _, _, _, _) in cell_module.MIRRORS.items():
+        assert sized["mirrors"][key]["ratios"] == tuple(sizing[name]["units"] for name in group)
+
+
+def test_changed_translinear_size_fails():
+    cells = load()
+    cells["lowpass2"] = {**cells["lowpass2"], "MA": {**cells["lowpass2"]["MA"], "fingers": 3}}
+    with pytest.raises(SizingError, match="unequal sizes"):
+        cell_module.sizes(cells)
+
+
+def test_changed_mirror_size_fails():
+    cells = load()
+    cells["lowpass2"] = {**cells["lowpass2"], "MNT2": {**cells["lowpass2"]["MNT2"], "l": 4.0}}
+    with pytest.raises(SizingError, match="unequal units"):
+        cell_module.sizes(cells)
+
+
+def test_extra_device_fails():
+    cells = load()
+    cells["lowpass2"] = {**cells["lowpass2"], "MX": dict(cells["lowpass2"]["MU"])}
+    with pytest.raises(SizingError, match="MX"):
+        cell_module.sizes(cells)
+
+
+def test_missing_device_fails():
+    cells = load()
+    cells["lowpass2"] = {name: entry for name, entry in cells["lowpass2"].items() if name != "MKB"}
+    with pytest.raises(SizingError, match="no MKB"):
+        cell_module.sizes(cells)
+
+
+def test_wrong_polarity_fails():
+    cells = load()
+    cells["lowpass2"] = {**cells["lowpass2"], "MKL": {**cells["lowpass2"]["MKL"], "device": "nfet_g5v0d10v5"}}
+    with pytest.raises(SizingError, match="MKL"):
+        cell_module.sizes(cells)
+
+
+def test_garbled_device_fails():
+    cells = load()
+    cells["lowpass2"] = {**cells["lowpass2"], "MU": {"w": 10.0}}
+    with pytest.raises(SizingError, match="MU"):
+        cell_module.sizes(cells)
+
+
+# islands
+def test_islands_are_those_drawn(layout):
+    drawn = region(layout, "dnwell") - region(layout, "nwell")
+    listed = cell_module.islands()
+    assert drawn.count() == len(listed) == len(cell_module.TRANSLINEAR) + 2
+    for entry in listed:
+        box = kdb.Box(*(um(value) for value in entry["box"]))
+        assert (kdb.Region(box) ^ (drawn & kdb.Region(box))).is_empty(), entry["devices"]
+
+
+def test_each_translinear_island_holds_its_one_device(layout):
+    sized = cell_module.sizes()
+    gates = (region(layout, "poly") & region(layout, "diff")) - region(layout, "nwell")
+    entries = {entry["devices"][0]: entry for entry in cell_module.islands() if len(entry["devices"]) == 1}
+    assert sorted(entries) == sorted(cell_module.TRANSLINEAR)
+    for name, entry in entries.items():
+        box = kdb.Region(kdb.Box(*(um(value) for value in entry["box"])))
+        assert (gates & box).count() == sized["translinear"]["fingers"], name
+        assert entry["net"] == cell_module.TRANSLINEAR[name][2]
+
+
+def test_every_translinear_device_has_its_body_on_its_source():
+    devices = schematic_devices()
+    for name in cell_module.TRANSLINEAR:
+        drain, gate, source, body = devices[name][0]
+        assert body == source == cell_module.TRANSLINEAR[name][2], name
+
+
+def test_cascode_bodies_are_on_vdd():
+    devices = schematic_devices()
+    for name, (_, _, source, tapped) in cell_module.SINGLES.items():
+        nets = devices[name][0]
+        assert nets[3] == "VDD", name
+        assert tapped == (source != "VDD"), name
+
+
+def test_pfets_sit_in_the_deep_n_well(layout):
+    pfet_gates = (region(layout, "poly") & region(layout, "diff")) & region(layout, "nwell")
+    assert not pfet_gates.is_empty()
+    assert (pfet_gates - region(layout, "dnwell")).is_empty()
+
+
+def test_capacitors_sit_outside_the_deep_n_well_inside_the_guard_ring(layout):
+    capm = region(layout, "capm")
+    assert not capm.is_empty()
+    assert (capm & region(layout, "dnwell")).is_empty()
+
+
+# rings
+def test_cell_passes_the_ring_check(gds):
+    result = subprocess.run([sys.executable, str(ROOT / "rules" / "rings.py"), str(gds)], capture_output=True, text=True)
+    assert result.stdout.strip() == "lowpass2: pass", result.stdout + result.stderr
+    assert result.returncode == 0
+
+
+def test_wrong_kit_fails():
+    with pytest.raises(tech.TechError, match="nokit"):
+        cell_module.lowpass2(kit="nokit")
