@@ -215,9 +215,8 @@ MET3_CAPM_SPACING = 1.34  # Periphery Rules (capm.2b, capm.3)
 # via2
 VIA2_SIZE = 0.20  # Periphery Rules (via2.1a)
 VIA2_SPACING = 0.20  # Periphery Rules (via2.2)
-MET2_VIA2_ENCLOSURE = 0.04  # Periphery Rules (via2.4)
 MET2_VIA2_ENCLOSURE_ADJACENT = 0.085  # Periphery Rules (via2.4a)
-MET3_VIA2_ENCLOSURE = 0.065  # Periphery Rules (m3.4)
+
 # The kit's models of cap_mim_m3_1 state no range of W and L. We keep to the range
 # that the kit's Magic device generator draws.
 MIM_SIDE_MIN = 2.0  # Magic device generator (sky130_fd_pr__cap_mim_m3_1)

@@ -109,6 +109,9 @@ RULES = {
     "MET4_WIDTH": ("m4.1", 0.30),
     "MET4_SPACING": ("m4.2", 0.30),
     "MET4_VIA3_ENCLOSURE": ("m4.3", 0.065),
+    "VIA2_SIZE": ("via2.1a", 0.20),
+    "VIA2_SPACING": ("via2.2", 0.20),
+    "MET2_VIA2_ENCLOSURE_ADJACENT": ("via2.4a", 0.085),
     # not on the Periphery Rules page, from the kit's Magic rules
     "LATCHUP_TAP_DISTANCE": ("LU.2, LU.3", 15.0),
 }
