@@ -9,22 +9,26 @@ Bthermal ut 0 V = 8.617333e-5 * (temper + 273.15)
 
 * MiM units of the filter's size and counts, each measured by its own AC current
 Vplate1 plate1 0 dc 0 ac 1
-XC1 plate1 0 sky130_fd_pr__cap_mim_m3_1 W=13.205 L=13.205 m=8
+XC1 plate1 0 sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=6
 Vplate2 plate2 0 dc 0 ac 1
-XC2 plate2 0 sky130_fd_pr__cap_mim_m3_1 W=13.205 L=13.205 m=39
+XC2 plate2 0 sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=23
 
 .control
 set num_threads=1
 
-* slope factor of the level shift ML1 at I0
+* DC level of OUT against IN, and I0
+op
+let offset_mv = (v(out) - v(in)) * 1000
 let ibias_value = @Ibias[dc]
+let i0 = ibias_value / 16
+
+* slope factor of the level shift ML1 at I0
 dc Ibias 50n 200n 5n
 let shift = v(out) - v(xdut.s1)
 meas dc shift_low find shift at=50n
 meas dc shift_high find shift at=200n
 meas dc ut find v(ut) at=50n
 let n = (shift_high - shift_low) / (ut * ln(4))
-let i0 = ibias_value / 16
 
 * response from IN to OUT
 ac dec 50 1 1g
@@ -41,9 +45,10 @@ let plate2_f = abs(imag(i(Vplate2))) / (2 * pi * frequency)
 meas ac c1 find plate1_f at=1k
 meas ac c2 find plate2_f at=1k
 
-let omega0_design = dc1.i0 / (dc1.n * dc1.ut * sqrt(c1 * c2))
+let omega0_design = op1.i0 / (dc1.n * dc1.ut * sqrt(c1 * c2))
 let omega0_ratio = omega0 / omega0_design
 let n = dc1.n
+let offset_mv = op1.offset_mv
 print omega0
 print omega0_design
 print omega0_ratio
@@ -51,5 +56,6 @@ print q
 print n
 print c1
 print c2
+print offset_mv
 .endc
 .end

@@ -58,8 +58,7 @@ def time_constants(omega0, q):
     """The biquad's node time constants T1 and T2 in s, for ω0 in rad/s and Q."""
     omega0 = _positive("omega0", omega0)
     q = _positive("q", q)
-    root = math.sqrt(1 + 4 * q**2)
-    return (root - 1) / (2 * q * omega0), (root + 1) / (2 * q * omega0)
+    return q / omega0, 1 / (q * omega0)
 
 
 def _filter(omega0, q, t1, t2):
@@ -378,10 +377,10 @@ def simulate(waveform, t_end, *, omega0=None, q=None, t1=None, t2=None, initial=
     state = np.array([_finite("initial", value) for value in initial]) / scale
     if state.shape != (2,):
         raise IdealError(f"initial = {initial!r} does not hold two node states")
-    matrix = np.array([[-1 / t1, 1 / t1], [-2 / t2, 1 / t2]])
+    matrix = np.array([[-1 / t1, 1 / t1], [-1 / t2, 0.0]])
 
     def derivative(x, u):
-        return np.array([(x[1] - x[0]) / t1, (u - 2 * x[0] + x[1]) / t2])
+        return np.array([(x[1] - x[0]) / t1, (u - x[0]) / t2])
 
     time, states = _integrate(waveform, t_end, derivative, lambda x, u: matrix.copy(), state)
     return Trace(time, waveform(time) ** 2, states[0] * scale, states[1] * scale)
@@ -416,13 +415,13 @@ def simulate_log(waveform, t_end, initial, *, omega0=None, q=None, t1=None, t2=N
 
     def derivative(x, u):
         ratio = np.exp(x[1] - x[0])
-        return np.array([(ratio - 1) / t1, (u * np.exp(-x[1]) - 2 / ratio + 1) / t2])
+        return np.array([(ratio - 1) / t1, (u * np.exp(-x[1]) - 1 / ratio) / t2])
 
     def jacobian(x, u):
         ratio = np.exp(x[1] - x[0])
         return np.array([
             [-ratio / t1, ratio / t1],
-            [-2 / (ratio * t2), (2 / ratio - u * np.exp(-x[1])) / t2],
+            [-1 / (ratio * t2), (1 / ratio - u * np.exp(-x[1])) / t2],
         ])
 
     time, states = _integrate(waveform, t_end, derivative, jacobian, np.log(values / scale), low, high)

@@ -58,12 +58,18 @@ SPECIFIC_SHARE = 2 / (1 + math.sqrt(5))
 COPY_ERROR = 10 ** (0.692 / 20) - 1
 
 # Wiring capacitance that each filter node keeps when its capacitor is opened,
-# and that adds to it otherwise. signoff extract of the six-finger log_square
-# on 2026-12-22 gave its IN net 11 fF and its MID net 33 fF with the island,
-# and a filter node also carries its capacitor array's wiring, so we allow more
-# there.
-WIRING = 50e-15
+# and that adds to it otherwise, from signoff extract of lowpass2 on
+# 2026-12-23. Most of it is the MiM array's own wiring and the mirrors' tracks.
+# The input's is from signoff extract of the six-finger log_square on
+# 2026-12-22, which gave its IN net 11 fF.
+WIRING = {"S1": 220e-15, "S2": 350e-15}
 INPUT_WIRING = 15e-15
+
+# The filter's Q comes out this much above the node model's, from the charge
+# of the feedback copy's gates and the level shift nodes, over five corners of
+# lowpass2's bench on the schematic (signoff sim, 2026-12-23, 1.09 to 1.13).
+# The capacitors aim at the specification's Q divided by it.
+Q_RAISE = 1.11
 
 # The combined library's threshold mismatch, in V·um.
 THRESHOLD_MISMATCH = {"nfet_g5v0d10v5": 8.2e-3, "pfet_g5v0d10v5": 12e-3}
@@ -104,23 +110,23 @@ def averaging(numerator=NUMERATOR, denominator=DENOMINATOR, window=WINDOW):
     return omega0, q
 
 
-def thesis_capacitors(q, k, scale):
-    """C1 and C2 of the thesis' biquad, its equations 20 and 21.
+def biquad_capacitors(q, k, scale):
+    """C1 and C2 of the biquad whose node 2 has a tail.
 
     k is the inverse of one junction's voltage per e-fold of current and scale
     (the thesis' λ) is a current divided by the angular frequency it sets.
+    With Ti = Ci/(k·I0), the product C1·C2 sets ω0 and the ratio sets Q = √(C1/C2).
     """
     if q <= 0 or k <= 0 or scale <= 0:
         raise SizingError(f"Q = {q}, k = {k} and λ = {scale} must all be positive")
-    root = math.sqrt(1 + 4 * q * q)
-    return k * scale / (2 * q) * (root - 1), k * scale / (2 * q) * (root + 1)
+    return k * scale * q, k * scale / q
 
 
 def quality(ratio):
-    """Q of the thesis' biquad from the ratio C2/C1 of its capacitors."""
-    if ratio <= 1:
-        raise SizingError(f"capacitor ratio C2/C1 = {ratio} must exceed 1")
-    return math.sqrt(ratio) / (ratio - 1)
+    """Q of the biquad from the ratio C1/C2 of its capacitors."""
+    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
+        raise SizingError(f"capacitor ratio C1/C2 = {ratio!r} is not a positive number")
+    return math.sqrt(ratio)
 
 
 def thermal_voltage(temp):
@@ -379,8 +385,25 @@ class Device:
 # source. A mirror's devices are whole units of one size, repeated.
 LOG_STACK = {"w": 10.0, "l": 1.0, "fingers": 3}
 LOG_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 1}
-FILTER_DEVICE = {"w": 10.0, "l": 1.0, "fingers": 2}
 FILTER_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 4}
+
+# The filter's devices have L = 2 um. At L = 1 um a drain 2.4 V above the
+# source carried 14% more current than a diode at the same gate voltage
+# (ngspice at tt and 6.25 nA), which moved the filter's DC currents by a
+# quarter and its ω0 and Q with them. At L = 2 um the difference is 3.4%.
+# W = 5 um keeps MU's gate, which the log node charges, as it was. The
+# filter's junctions come in pairs up and down, so their shape need not be the
+# stacks'.
+FILTER_DEVICE = {"w": 5.0, "l": 2.0, "fingers": 2}
+
+# The copy of MC's current is part of the filter's loop, and the charge of its
+# gates delays it. Units of four fingers raised Q by 18% on the schematic, and
+# one finger keeps it to a few percent at twice the mismatch.
+FEEDBACK_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 1}
+
+# The series diodes only set a ceiling, so they are small and add little
+# charge to the level shift nodes.
+SERIES_DIODE = {"w": 2.0, "l": 2.0, "fingers": 1}
 ROOT_STACK = LOG_STACK
 OUT_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 8}
 
@@ -398,7 +421,7 @@ BIAS_UNITS = 16
 # Capacitor units of C1, the fewest that set Q within the tolerance once the
 # nodes' parasitic capacitance is added. C2 takes the same unit.
 CAP_UNITS_LEAST = 4
-CAP_UNITS_MOST = 12
+CAP_UNITS_MOST = 16
 Q_TOLERANCE = 0.005
 MIM_SPACING = 1.2
 
@@ -437,16 +460,16 @@ def devices():
     add("lowpass2", "MK0", PFET, CASCODE, "level", False, drain="PB")
     add("lowpass2", "MK1", PFET, CASCODE, "level", False, drain="E1")
     add("lowpass2", "MK2", PFET, CASCODE, "level", False, drain="E2")
-    add("lowpass2", "MD1", PFET, FILTER_MIRROR, "level", False, drain="OUT")
-    add("lowpass2", "MD2", PFET, FILTER_MIRROR, "level", False, drain="G2")
+    add("lowpass2", "MD1", PFET, SERIES_DIODE, "level", False, drain="OUT")
+    add("lowpass2", "MD2", PFET, SERIES_DIODE, "level", False, drain="G2")
     add("lowpass2", "MKL", PFET, CASCODE_BIAS, "level", False, drain="PL")
     add("lowpass2", "MKB", PFET, CASCODE_BIAS, "level", False, drain="PK")
-    add("lowpass2", "MPC0", PFET, FILTER_MIRROR, "filter_c", False, drain="AC0")
-    add("lowpass2", "MPC1", PFET, FILTER_MIRROR, "sink", False, units=2, drain="AC1")
+    add("lowpass2", "MPC0", PFET, FEEDBACK_MIRROR, "filter_c", False, drain="AC0")
+    add("lowpass2", "MPC1", PFET, FEEDBACK_MIRROR, "sink", False, units=2, drain="AC1")
     add("lowpass2", "MKC0", PFET, CASCODE, "filter_c", False, drain="FB")
     add("lowpass2", "MKC1", PFET, CASCODE, "sink", False, units=2, drain="NC")
-    add("lowpass2", "MNC0", NFET, FILTER_MIRROR, "sink", False, units=2, drain="NC")
-    add("lowpass2", "MNC1", NFET, FILTER_MIRROR, "sink", False, units=2, drain="S2")
+    add("lowpass2", "MNC0", NFET, FEEDBACK_MIRROR, "sink", False, units=2, drain="NC")
+    add("lowpass2", "MNC1", NFET, FEEDBACK_MIRROR, "sink", False, units=2, drain="S2")
 
     # root_exp
     add("root_exp", "MQ1", NFET, ROOT_STACK, "output", True, source="MID", drain="PO")
@@ -461,17 +484,24 @@ def devices():
 
 
 # Currents from VDD, as multiples of a current key, at the supply condition.
+# The tails MNT1 and MNT2 and the copy MNC1 return node currents to VSS and
+# draw nothing from VDD of their own.
 SUPPLY_BRANCHES = (
     ("IBIAS", "bias", 1),
     ("log_square reference diode", "bias", 1),
     ("log_square reference", "reference", 1),
     ("lowpass2 bias copy", "bias", 1),
-    ("lowpass2 level shifts and their diode", "level", 3),
+    ("lowpass2 level shifts and their diode, node 2's through its tail MNT2", "level", 3),
+    ("lowpass2 cascode gate diodes, MN2 through MKB and MN3 through MKL", "level", 2),
     ("lowpass2 input and coupling devices", "level", 2),
-    ("lowpass2 feedback device and its copy", "level", 4),
+    ("lowpass2 feedback device and its copy", "level", 3),
     ("root_exp stack and its output diode", "output", 1),
+    ("root_exp cascode gate diode, MQB through MKB", "output", 1 / 3),
     ("root_exp OUT", "output", 1),
 )
+
+# Node 2's copy mirror takes twice MC's current out of node 2.
+COPY_GAIN = 2
 
 
 def loop_reading(offsets):
@@ -492,14 +522,20 @@ def loop_reading(offsets):
     level_factor = math.exp(shift("MN0") - shift("MN1") + shift("MP0"))
     level1 = level_factor * math.exp(-shift("MP1"))
     level2 = level_factor * math.exp(-shift("MP2"))
-    tail = 2 * math.exp(shift("MN0") - shift("MNT"))
-    sink = 3 * math.exp(shift("MPC0") - shift("MPC1") + shift("MNC0") - shift("MNC1"))
+    tail1 = 2 * math.exp(shift("MN0") - shift("MNT1"))
+    tail2 = math.exp(shift("MN0") - shift("MNT2"))
+    sink = COPY_GAIN * math.exp(shift("MPC0") - shift("MPC1") + shift("MNC0") - shift("MNC1"))
 
+    # input stack and node 1
     vin = junction("MI1", 1.0) + junction("MI2", 1.0)
-    coupling = tail - level1
+    coupling = tail1 - level1
+
+    # node 2, where MC's current enters once and leaves through the copy
     feedback = math.exp(junction("ML2", level2) - junction("MA", coupling) + junction("ML1", level1) - shift("MC"))
-    driven = (sink - 1) * feedback - level2
+    driven = (sink - 1) * feedback + tail2 - level2
     g1 = vin - junction("MU", driven) + junction("ML2", level2) - junction("MA", coupling) + junction("ML1", level1)
+
+    # root and output mirror
     stack = math.exp((g1 - shift("MQ1") - shift("MQ2")) / 2)
     out = stack * math.exp(shift("MPO0") - shift("MPO1"))
     return math.log(out)
@@ -591,7 +627,7 @@ class Sizing:
 
     def node_parasitic(self, node, corner):
         """Island and wiring capacitance of a filter node, in F."""
-        total = WIRING
+        total = WIRING[node]
         for device in self.devices:
             if device.source == node:
                 area, perimeter = _box_size(island(device.device, device.w, device.l, device.fingers, body="source"))
@@ -603,7 +639,8 @@ class Sizing:
         corner = self.typical
         n = self.slope_factor(corner)
         k = 1 / (n * thermal_voltage(corner.temp))
-        c1, c2 = thesis_capacitors(self.q, k, self.i0(corner) / self.omega0)
+        target = self.q / Q_RAISE
+        c1, c2 = biquad_capacitors(target, k, self.i0(corner) / self.omega0)
         mim1 = c1 - self.node_parasitic("S1", corner)
         mim2 = c2 - self.node_parasitic("S2", corner)
         if min(mim1, mim2) <= 0:
@@ -614,12 +651,15 @@ class Sizing:
             units2 = round(units1 * mim2 / mim1)
             unit = math.sqrt(mim1 * mim2 / (units1 * units2))
             side = tech.snap(math.sqrt(unit / area_capacitance) - growth)
+            if not tech.MIM_SIDE_MIN <= side <= tech.MIM_SIDE_MAX:
+                continue
             capacitance = area_capacitance * (side + growth) ** 2
-            error = quality((units2 * capacitance + parasitic2) / (units1 * capacitance + parasitic1)) / self.q - 1
+            error = quality((units1 * capacitance + parasitic1) / (units2 * capacitance + parasitic2)) / target - 1
             if abs(error) <= Q_TOLERANCE:
                 break
         else:
-            raise SizingError(f"no count of up to {CAP_UNITS_MOST} units for C1 gives Q within {Q_TOLERANCE:.1%}")
+            raise SizingError(f"no count of up to {CAP_UNITS_MOST} units for C1 gives Q within {Q_TOLERANCE:.1%} "
+                              f"with a unit from {tech.MIM_SIDE_MIN:g} um to {tech.MIM_SIDE_MAX:g} um square")
         return {"c1": c1, "c2": c2, "mim1": mim1, "mim2": mim2, "unit_side_um": side, "units": [units1, units2]}
 
     def filter_at(self, corner, side, units):
@@ -629,7 +669,7 @@ class Sizing:
         c2 = mim_capacitance(side, units2, corner.cap, self.pdk_root) + self.node_parasitic("S2", corner)
         n = self.slope_factor(corner)
         omega0 = self.i0(corner) / (n * thermal_voltage(corner.temp) * math.sqrt(c1 * c2))
-        return {"n": n, "c1": c1, "c2": c2, "omega0": omega0, "q": quality(c2 / c1)}
+        return {"n": n, "c1": c1, "c2": c2, "omega0": omega0, "q": quality(c1 / c2) * Q_RAISE}
 
     # model runs
 
@@ -689,7 +729,7 @@ class Sizing:
             "filter_u": i0 * ratios["square_over_x2"],
             "filter_a": i0 * ratios["x2_over_x1"],
             "filter_c": i0 * ratios["x1_over_x2"],
-            "sink": 3 * i0 * ratios["x1_over_x2"],
+            "sink": COPY_GAIN * i0 * ratios["x1_over_x2"],
             "output": largest * 10 ** (excursion / 20),
         }
 
@@ -769,7 +809,7 @@ class Sizing:
         level = levels(self.rows["mismatch_spread"])[0]
         nominal = {"input": level, "reference": corner.ibias, "bias": corner.ibias, "level": self.i0(corner),
                    "tail": 2 * self.i0(corner), "filter_u": self.i0(corner), "filter_a": self.i0(corner),
-                   "filter_c": self.i0(corner), "sink": 3 * self.i0(corner), "output": level}
+                   "filter_c": self.i0(corner), "sink": COPY_GAIN * self.i0(corner), "output": level}
         weights = mismatch_weights([device.name for device in self.devices if device.cell != "log_square" or device.name in ("MI1", "MI2")])
         contributions = []
         for device in self.devices:
@@ -787,11 +827,14 @@ class Sizing:
         return contributions
 
     def check_balance(self):
-        """The translinear loop's devices share one shape, and their sizes give unity gain."""
+        """The stacks share one shape, the filter's devices another, and their sizes give unity gain."""
         loop = [device for device in self.devices if device.translinear and device.name not in ("MR1", "MR2")]
-        shapes = sorted({(device.w, device.l) for device in loop})
-        self.checks.append(Check("finger shapes in the translinear loop", len(shapes), 1, "", "max",
-                                 ", ".join(f"W {w:g} L {l:g}" for w, l in shapes)))
+        groups = {"stacks": [device for device in loop if device.cell != "lowpass2"],
+                  "filter": [device for device in loop if device.cell == "lowpass2"]}
+        for group, members in groups.items():
+            shapes = sorted({(device.w, device.l) for device in members})
+            self.checks.append(Check(f"finger shapes of the translinear {group}", len(shapes), 1, "", "max",
+                                     ", ".join(f"W {w:g} L {l:g}" for w, l in shapes)))
         offsets = {device.name: -math.log(device.w * device.fingers / device.l) for device in loop}
         error = abs(20 / math.log(10) * loop_reading(offsets))
         self.checks.append(Check("gain error of the translinear loop from its device sizes", error, BALANCE_MAX, "dB", "max", "whole loop"))

@@ -5,17 +5,17 @@
 .subckt lowpass2 IN OUT IBIAS VDD VSS
 
 * node 2: input, level shift and feedback
-XMU VDD IN S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=2
-XML2 G2 G2 S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=2
-XMC FB OUT S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=2
+XMU VDD IN S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
+XML2 G2 G2 S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
+XMC FB OUT S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
 
 * node 1: coupling device and level shift to the output
-XMA VDD G2 S1 S1 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=2
-XML1 OUT OUT S1 S1 sky130_fd_pr__nfet_g5v0d10v5 W=10 L=1 m=2
+XMA VDD G2 S1 S1 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
+XML1 OUT OUT S1 S1 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
 
 * capacitors
-XC1 S1 VSS sky130_fd_pr__cap_mim_m3_1 W=13.205 L=13.205 m=8
-XC2 S2 VSS sky130_fd_pr__cap_mim_m3_1 W=13.205 L=13.205 m=39
+XC1 S1 VSS sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=6
+XC2 S2 VSS sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=23
 
 * bias mirror, IBIAS in sixteen units
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=64
@@ -35,19 +35,19 @@ XMP2 A2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=4
 XMK0 PB PL A0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
 XMK1 E1 PL A1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
 XMK2 E2 PL A2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
-XMD1 OUT OUT E1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=4
-XMD2 G2 G2 E2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=4
+XMD1 OUT OUT E1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
+XMD2 G2 G2 E2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
 
 * cascode gate biases
 XMKL PL PL VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 m=1
 XMKB PK PK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 m=1
 
 * feedback copy, twice MC's current out of node 2
-XMPC0 AC0 FB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=4
-XMPC1 AC1 FB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=8
+XMPC0 AC0 FB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=1
+XMPC1 AC1 FB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
 XMKC0 FB PK AC0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
 XMKC1 NC PK AC1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=4
-XMNC0 NC NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=8
-XMNC1 S2 NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=8
+XMNC0 NC NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=2
+XMNC1 S2 NC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=2
 
 .ends lowpass2

@@ -3,6 +3,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.linalg import expm
 
 from rastercells import ideal
 from rastercells.sizing import WINDOW, averaging
@@ -21,11 +22,27 @@ def sample(trace, name, time):
 # filter
 
 def test_time_constants():
+    # X1/U = 1 / (T1·T2·s² + T2·s + 1), so T1·T2 = 1/ω0² and T2 = 1/(Q·ω0).
     t1, t2 = ideal.time_constants(OMEGA0, Q)
     assert t1 * t2 == pytest.approx(1 / OMEGA0**2, rel=1e-12)
-    assert t2 - t1 == pytest.approx(1 / (Q * OMEGA0), rel=1e-12)
+    assert t2 == pytest.approx(1 / (Q * OMEGA0), rel=1e-12)
+    assert t1 / t2 == pytest.approx(Q**2, rel=1e-12)
     t1, t2 = ideal.time_constants(OMEGA0, 0.5774)
-    assert t2 / t1 == pytest.approx(4.79, abs=0.005)
+    assert t2 / t1 == pytest.approx(3.0, abs=0.005)
+    assert t2 == pytest.approx(100e-6, rel=1e-3)
+
+
+def test_node_equations_by_hand():
+    # From X1 = 2·U² and X2 = U², the states follow exp(A·t) towards U² at
+    # both nodes, with A the matrix of T1·dX1/dt = X2 − X1 and T2·dX2/dt = U − X1.
+    irms = 100e-9
+    t1, t2 = ideal.time_constants(OMEGA0, Q)
+    trace = ideal.simulate(ideal.dc(irms), 50e-6, initial=(2 * irms**2, irms**2))
+    matrix = np.array([[-1 / t1, 1 / t1], [-1 / t2, 0.0]])
+    for time in (5e-6, 20e-6, 50e-6):
+        expected = irms**2 * (1 + expm(matrix * time) @ np.array([1.0, 0.0]))
+        assert sample(trace, "x1", time) == pytest.approx(expected[0], rel=1e-6)
+        assert sample(trace, "x2", time) == pytest.approx(expected[1], rel=1e-6)
 
 
 def test_dc_reading_equals_input():
@@ -109,8 +126,8 @@ def test_ceiling_holds_states_down_and_lets_them_go():
 
 
 def test_log_form_runs_with_an_opened_capacitor():
-    # With T2 opened the linear form diverges, and the log form swings
-    # between its floor and ceiling.
+    # With T2 opened the pair is fast and lightly damped, and the log form
+    # swings between its floor and ceiling.
     irms = 100e-9
     floor, ceiling = 1e-4 * irms**2, 100 * irms**2
     t1, _ = ideal.time_constants(OMEGA0, Q)
@@ -151,10 +168,20 @@ def test_guarded_event_keeps_its_first_value_at_a_time():
     assert event(0.5, None) == 3.0
 
 
-def test_diverging_state_raises():
+def test_opened_node_two_rings_but_stays_finite():
     t1, _ = ideal.time_constants(OMEGA0, Q)
+    trace = ideal.simulate(ideal.sine(100e-9, 20e3), WINDOW, t1=t1, t2=50e-9)
+    assert np.all(np.isfinite(trace.x1)) and np.all(np.isfinite(trace.x2))
+    assert trace.x2.min() < 0
+
+
+def test_diverging_state_raises():
+    # The node form is stable for any positive T1 and T2, so the thesis' form,
+    # T2·dX2/dt = U − 2·X1 + X2, stands in with T2 far below T1.
+    t1, _ = ideal.time_constants(OMEGA0, Q)
+    matrix = np.array([[-1 / t1, 1 / t1], [-2 / 50e-9, 1 / 50e-9]])
     with pytest.raises(ideal.IdealError, match="diverge"):
-        ideal.simulate(ideal.sine(100e-9, 20e3), WINDOW, t1=t1, t2=50e-9)
+        ideal._integrate(ideal.sine(100e-9, 20e3), WINDOW, lambda x, u: matrix @ x, lambda x, u: matrix.copy(), np.ones(2))
 
 
 # inputs

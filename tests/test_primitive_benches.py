@@ -162,15 +162,17 @@ def test_mim_bench_follows_the_ports():
 
 
 def test_mim_bounds_are_centred_on_the_sizing():
+    # The cap corners move each plate by 11% and the array's own wiring adds
+    # up to 3%, unequally between the plates.
     capacitors = load(part="capacitors")
     rows = spec_rows()
-    c1 = capacitors["c1"] * 1e12
-    c2 = capacitors["c2"] * 1e12
+    mim1 = capacitors["mim1"] * 1e12
+    mim2 = capacitors["mim2"] * 1e12
 
     for row, value, share in (
-        (rows["mim_top1_capacitance"], c1, 0.15),
-        (rows["mim_top2_capacitance"], c2, 0.15),
-        (rows["mim_plate_ratio"], c2 / c1, 0.01),
+        (rows["mim_top1_capacitance"], mim1, 0.18),
+        (rows["mim_top2_capacitance"], mim2, 0.18),
+        (rows["mim_plate_ratio"], mim2 / mim1, 0.03),
     ):
         assert row["min"] == pytest.approx(value * (1 - share), abs=0.01)
         assert row["max"] == pytest.approx(value * (1 + share), abs=0.01)

@@ -53,23 +53,49 @@ def test_bad_averaging_function_fails(numerator, denominator, window, message):
         sizing.averaging(numerator, denominator, window)
 
 
-def test_thesis_capacitors_by_hand():
-    # The thesis' Section 3.1 takes k = 20, 100 uA at ω = 3.464 rad/s and Q = 0.5774.
-    first, second = sizing.thesis_capacitors(0.5774, 20, 100e-6 / 3.464)
+def test_biquad_capacitors_by_hand():
+    # k = 20 and 100 uA at ω0 = 3.464 rad/s with Q = 0.5774, so k·λ = 577.4 uF,
+    # C1 = k·λ·Q and C2 = k·λ/Q.
+    first, second = sizing.biquad_capacitors(0.5774, 20, 100e-6 / 3.464)
 
-    assert first == pytest.approx(263.77e-6, rel=1e-3)
-    assert second == pytest.approx(1263.55e-6, rel=1e-3)
-    assert sizing.quality(second / first) == pytest.approx(0.5774, rel=1e-4)
+    assert first == pytest.approx(333.37e-6, rel=1e-3)
+    assert second == pytest.approx(999.95e-6, rel=1e-3)
+    assert first / second == pytest.approx(0.5774**2, rel=1e-9)
+    assert 20 * 100e-6 / math.sqrt(first * second) == pytest.approx(3.464, rel=1e-9)
+    assert sizing.quality(first / second) == pytest.approx(0.5774, rel=1e-9)
 
 
-def test_thesis_capacitors_refuse_a_negative_q():
+def test_biquad_capacitors_refuse_a_negative_q():
     with pytest.raises(sizing.SizingError, match="positive"):
-        sizing.thesis_capacitors(-0.5, 20, 1e-5)
+        sizing.biquad_capacitors(-0.5, 20, 1e-5)
 
 
-def test_quality_refuses_a_ratio_below_one():
-    with pytest.raises(sizing.SizingError, match="must exceed 1"):
-        sizing.quality(0.9)
+@pytest.mark.parametrize("ratio", [0.0, -0.25, math.nan, math.inf, "0.33"])
+def test_quality_refuses_a_ratio_that_is_not_positive(ratio):
+    with pytest.raises(sizing.SizingError, match="not a positive number"):
+        sizing.quality(ratio)
+
+
+def test_quality_of_a_small_ratio():
+    assert sizing.quality(1e-12) == pytest.approx(1e-6)
+    assert sizing.quality(4.0) == 2.0
+
+
+def test_unit_side_at_and_past_the_mim_range(design, monkeypatch):
+    chosen = design.capacitors()
+    monkeypatch.setattr(sizing.tech, "MIM_SIDE_MAX", chosen["unit_side_um"])
+    assert design.capacitors()["units"] == chosen["units"]
+
+    monkeypatch.setattr(sizing.tech, "MIM_SIDE_MAX", chosen["unit_side_um"] - 0.005)
+    narrower = design.capacitors()
+    assert narrower["units"][0] > chosen["units"][0]
+    assert narrower["unit_side_um"] < chosen["unit_side_um"]
+
+
+def test_no_unit_within_the_mim_range_fails(design, monkeypatch):
+    monkeypatch.setattr(sizing.tech, "MIM_SIDE_MIN", 31.0)
+    with pytest.raises(sizing.SizingError, match="no count of up to"):
+        design.capacitors()
 
 
 def test_chosen_capacitors_give_the_design_at_tt(design, result):
@@ -277,6 +303,17 @@ def test_leakage_past_its_limit_fails(design, result, monkeypatch):
     assert not design.checks[-1].passed
 
 
+def test_supply_by_hand(design):
+    # At tt, IBIAS three times, the reference copy, ten I0 in lowpass2 and
+    # seven thirds of the largest sine in root_exp, the copies 8.3% high.
+    design.checks = []
+    figures = dict(design.check_supply())
+    high = 1 + sizing.COPY_ERROR
+    expected = 3 * 100e-9 + 100e-9 * high + 10 * 100e-9 / 16 * high + 7 / 3 * 300e-9
+
+    assert figures["tt"] == pytest.approx(expected, rel=1e-12)
+
+
 def test_supply_past_its_limit_fails(design, monkeypatch):
     monkeypatch.setattr(sizing, "SUPPLY_BRANCHES", sizing.SUPPLY_BRANCHES + (("a large branch", "bias", 40),))
     design.checks = []
@@ -330,9 +367,31 @@ def test_loop_reads_the_input_at_dc():
 
 
 def test_loop_weights_by_hand():
-    weights = sizing.mismatch_weights(["MI1", "MI2", "MU", "MA", "MQ1", "MQ2", "MN0", "MPO1"])
+    # Node 2 holds I_MU at (2·copy − 1)·I_MC + I_MNT2 − I_ML2, so at DC the
+    # filter's level reads vin − MU + MC and node 1's devices drop out. A
+    # copy mirror error counts twice against MC's current.
+    names = ["MI1", "MI2", "MU", "ML2", "MA", "ML1", "MC", "MN0", "MN1", "MP0", "MP1", "MP2", "MNT1", "MNT2",
+             "MPC0", "MPC1", "MNC0", "MNC1", "MQ1", "MQ2", "MPO0", "MPO1"]
+    weights = sizing.mismatch_weights(names)
 
-    assert weights == pytest.approx({"MI1": 0.5, "MI2": 0.5, "MU": -0.5, "MA": 0.5, "MQ1": -0.5, "MQ2": -0.5, "MN0": 0.0, "MPO1": -1.0}, abs=1e-6)
+    assert weights == pytest.approx({
+        "MI1": 0.5, "MI2": 0.5, "MU": -0.5, "ML2": 0.0, "MA": 0.0, "ML1": 0.0, "MC": 0.5,
+        "MN0": 0.0, "MN1": -0.5, "MP0": 0.5, "MP1": 0.0, "MP2": -0.5, "MNT1": 0.0, "MNT2": 0.5,
+        "MPC0": -1.0, "MPC1": 1.0, "MNC0": -1.0, "MNC1": 1.0, "MQ1": -0.5, "MQ2": -0.5, "MPO0": 1.0, "MPO1": -1.0,
+    }, abs=1e-6)
+
+
+def test_loop_takes_the_copy_gain(monkeypatch):
+    # With the thesis' copy of three, node 2 would need MU to carry 2·I0 at DC.
+    monkeypatch.setattr(sizing, "COPY_GAIN", 3)
+    assert sizing.loop_reading({}) == pytest.approx(-math.log(2) / 2, abs=1e-12)
+
+
+def test_loop_without_current_in_mu_fails():
+    # Node 1's tail at 4·I0 gives MC a third of I0, and node 2's tail at I0/2
+    # then leaves MU −I0/6.
+    with pytest.raises(sizing.SizingError, match="MU carries no current"):
+        sizing.loop_reading({"MNT1": -math.log(2), "MNT2": math.log(2)})
 
 
 def test_an_unbalanced_loop_fails(design, monkeypatch):
@@ -349,7 +408,8 @@ def test_an_unbalanced_loop_fails(design, monkeypatch):
 
 def test_the_design_loop_is_balanced(result):
     assert checks(result)["gain error of the translinear loop from its device sizes"]["figure"] == pytest.approx(0, abs=1e-9)
-    assert checks(result)["finger shapes in the translinear loop"]["figure"] == 1
+    assert checks(result)["finger shapes of the translinear stacks"]["figure"] == 1
+    assert checks(result)["finger shapes of the translinear filter"]["figure"] == 1
 
 
 # log stack recovery

@@ -3,19 +3,19 @@
 # The filter with a capacitor opened
 
 The filter_cap_open faults open one of lowpass2's two capacitors in the schematic and the layout.
-We ran the log-domain node model of the filter with each capacitor in turn replaced by the 50 fF of
-wiring that its node keeps, against C1 = 2.932 pF and C2 = 14.049 pF.
+We ran the log-domain node model of the filter with each capacitor in turn replaced by the 220 fF and 350 fF of
+wiring that nodes S1 and S2 keep, against C1 = 3.283 pF and C2 = 12.135 pF.
 A node that would leave its rails is held at 0.0001 or 1000 times its steady state.
-The model run is `python -m rastercells.capacitor_study` of 2026-12-22,
+The model run is `python -m rastercells.capacitor_study` of 2026-12-23,
 on the sizing of the same day.
 
 ## Results
 
-| opened | T1 (us) | T2 (us) | ω0 from the rise time | ripple at 100 nA, 20 kHz (%) | sine burst settling, 10 nA / 300 nA (windows) | pulse burst settling, 10 nA / 300 nA (windows) | sine burst gain, 300 nA (dB) | rows broken |
-|---|---|---|---|---|---|---|---|---|
-| neither (the design) | 26.376 | 126.376 | 1.000 | 0.47 | 0.74 / 0.74 | 0.59 / 0.59 | -0.00 | none |
-| C1, the output node's | 0.450 | 126.376 | 0.573 | 3.15 | 1.05 / 1.05 | 1.75 / 1.75 | -0.00 | lowpass2 ω0, ripple, settling_pulse |
-| C2, the input node's | 26.376 | 0.450 | 228.954 | 294.45 | 6.00 / 6.00 | 6.00 / 6.00 | +17.50 | lowpass2 ω0, ripple, settling_sine, settling_pulse |
+| opened | T1 (us) | T2 (us) | ω0 from the rise time | ripple at 100 nA, 20 kHz (%) | sine burst settling, 10 nA / 300 nA (windows) | pulse burst settling, 10 nA / 300 nA (windows) | sine burst gain, 300 nA (dB) | a node at a rail | rows broken |
+|---|---|---|---|---|---|---|---|---|---|
+| neither (the design) | 33.333 | 100.000 | 1.000 | 0.47 | 0.74 / 0.74 | 0.59 / 0.59 | -0.00 | no | none |
+| C1, the output node's | 2.234 | 100.000 | 0.735 | 3.53 | 0.81 / 0.81 | 2.00 / 2.00 | -0.00 | no | lowpass2 ω0, ripple, settling_pulse |
+| C2, the input node's | 33.333 | 2.884 | 13.979 | 14.67 | 0.31 / 0.31 | 6.00 / 6.00 | +0.55 | yes | lowpass2 ω0, ripple, settling_pulse |
 
 The ω0 row holds the filter within 10% of its design, and the ripple row holds the ripple
 to 2%. The settling rows hold a sine burst to 1.5 windows and a pulse
@@ -24,9 +24,12 @@ burst to 1.5 windows, and a burst that never settles shows its whole 6 windows.
 ## Reading the figures
 
 The floor and ceiling scale with the input, so the model gives the same figures at every level.
-The filter is stable only while T2 exceeds T1. Opening C1 leaves a first-order lowpass with
-time constant T2, which rises more slowly and passes more ripple than the design.
-Opening C2 lets node 2 feed itself faster than node 1 can hold it back, and node 2 then swings
-between its floor and ceiling. For such a case the ω0, ripple and gain figures are set by the
-ceiling that we assume and by the model's 1 us sampling of the rise, so only the verdicts
+Opening C1 leaves a first-order lowpass with time constant T2 = 100 us, which rises more
+slowly and passes more ripple than the design. Opening C2 leaves a pair of poles
+5.9 times faster than the design's with Q = 3.4, and node 2 is driven
+onto its floor. For a case that reaches a rail the ω0, ripple and gain figures are set by the
+rails that we assume and by the model's 1 us sampling of the rise, so only the verdicts
 carry over to the circuit.
+
+The faults open C1, the only capacitor whose opening breaks the ω0 row, the ripple row and a
+settling row while its nodes stay off the rails.

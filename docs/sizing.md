@@ -12,9 +12,9 @@ leakage.csv, which `make characterise` writes from ngspice sweeps of the kit's
 combined library. The MiM coefficients come from the kit's capacitor parameter
 files under PDK_ROOT.
 
-Every figure below is from the sizing run `make sizing` of 2026-12-22 on the
-characterisation run `python -m rastercells.characterise` of the same day,
-unless a row names another run.
+Every figure below is from the sizing run `python -m rastercells.sizing` of
+2026-12-23 on the characterisation run `python -m rastercells.characterise` of
+2026-12-22, unless a row names another run.
 
 ## The averaging filter
 
@@ -22,18 +22,32 @@ The thesis' Section 2.1 gives 12/(s² + 6s + 12) for a one second window. We
 substitute sτ for s with τ = 200 us and read ω0 and Q from the scaled
 polynomial, which gives ω0 = √12/τ = 17,320.5 rad/s and Q = √12/6 = 0.5774.
 
-The filter is the thesis' log-domain biquad (Sections 2.2 and 3.1) on two
-capacitors. Written for the state currents X1 and X2 of its two capacitor
-nodes, with U the squared input, it is
+The filter is a log-domain biquad on two capacitors, built like the thesis'
+(Sections 2.2 and 3.1) but with a tail on node 2. Written for the state
+currents X1 and X2 of its two capacitor nodes, with U the squared input, it is
 
     T1·dX1/dt = X2 − X1
-    T2·dX2/dt = U − 2·X1 + X2
+    T2·dX2/dt = U − X1
 
-with Ti = n·UT·Ci/I0. X1 is the output, and X1/U is ω0²/(s² + s·ω0/Q + ω0²).
-The thesis' equations 20 and 21 give C1 and C2 once k is the inverse of one
-junction's n·UT and λ is I0/ω0. Their product fixes ω0 = I0/(n·UT·√(C1·C2)) and
-their ratio, 4.79, fixes Q. rastercells/ideal.py integrates the same node
-equations, so the model's node states are the filter's device currents.
+with Ti = n·UT·Ci/I0. X1 is the output, and X1/U is ω0²/(s² + s·ω0/Q + ω0²)
+with ω0 = 1/√(T1·T2) and Q = √(T1/T2). With k the inverse of one junction's
+n·UT and λ = I0/ω0, the capacitors are C1 = k·λ·Q and C2 = k·λ/Q. Their product
+fixes ω0 = I0/(n·UT·√(C1·C2)) and their ratio C1/C2 = Q² = 1/3 fixes Q.
+rastercells/ideal.py integrates the same node equations, so the model's node
+states are the filter's device currents.
+
+Node 1 takes I0 from its level shift ML1 and loses 2·I0 to its tail MNT1,
+which leaves MA its I0·X2/X1. Node 2 takes I0 from its level shift ML2 and
+loses I0 to its tail MNT2, so the two cancel. MC's current enters node 2 once
+and leaves it twice through the copy mirror (MPC0 to MPC1 is 1:2, MNC0 to MNC1
+is 2:2), which gives the term −X1.
+
+The thesis' own form has T2·dX2/dt = U − 2·X1 + X2, in which node 2's only
+pull-down is MC's copied current. There a DC operating point, and a transient
+started from it, latched node 2 at the top rail with MC out of drain voltage.
+ngspice's op at tt with that schematic put S2 at 2.49 V and OUT at 2.94 V, and
+a 2 ms transient from there stayed at 2.56 V, which is why node 2 now has a
+tail.
 
 ## Circuit plan
 
@@ -58,11 +72,21 @@ enters the reading. log_square keeps its reference stack for its own cell bench.
 | lowpass2 | MC | nfet | 10 | 1 | 2 | 1 | I0·X1/X2 into node 2 |
 | lowpass2 | MN0 | nfet | 8 | 8 | 4 | 16 | IBIAS |
 | lowpass2 | MN1, MP0, MP1, MP2 | nfet, pfet | 8 | 8 | 4 | 1 | I0 to the level shifts |
-| lowpass2 | MNT | nfet | 8 | 8 | 4 | 2 | 2·I0 from node 1 |
+| lowpass2 | MK0, MK1, MK2 | pfet | 8 | 8 | 2 | 1 | I0, cascodes of the level shifts |
+| lowpass2 | MD1, MD2 | pfet | 8 | 8 | 4 | 1 | I0, series diodes of the level shifts |
+| lowpass2 | MN2, MN3 | nfet | 8 | 8 | 4 | 1 | I0 to the cascode gate biases |
+| lowpass2 | MKB, MKL | pfet | 0.42 | 20 | 1 | 1 | I0, cascode gate biases |
+| lowpass2 | MNT1 | nfet | 8 | 8 | 4 | 2 | 2·I0 from node 1 |
+| lowpass2 | MNT2 | nfet | 8 | 8 | 4 | 1 | I0 from node 2 |
 | lowpass2 | MPC0 | pfet | 8 | 8 | 4 | 1 | MC's current |
-| lowpass2 | MPC1, MNC0, MNC1 | pfet, nfet | 8 | 8 | 4 | 3 | 3·I0·X1/X2 from node 2 |
+| lowpass2 | MKC0 | pfet | 8 | 8 | 2 | 1 | MC's current, cascode |
+| lowpass2 | MPC1, MNC0, MNC1 | pfet, nfet | 8 | 8 | 4 | 2 | 2·I0·X1/X2 from node 2 |
+| lowpass2 | MKC1 | pfet | 8 | 8 | 2 | 2 | 2·I0·X1/X2, cascode |
 | root_exp | MQ1, MQ2 | nfet | 10 | 1 | 3 | 1 | the output |
+| root_exp | MQB | nfet | 10 | 1 | 1 | 1 | a third of the output, cascode gate bias |
+| root_exp | MKB | pfet | 0.42 | 20 | 1 | 1 | a third of the output, cascode gate bias |
 | root_exp | MPO0, MPO1 | pfet | 8 | 8 | 8 | 1 | the output, to OUT |
+| root_exp | MKO0, MKO1 | pfet | 8 | 8 | 4 | 1 | the output, cascodes |
 
 Every nfet of the loop sits in its own isolated p-well with its body on its
 source. MQ1 has its gate on the filter's output level and its source on the
@@ -79,41 +103,43 @@ current is I0·(MC·MA)/(ML2·ML1) in finger counts.
 
 I0 is IBIAS/16, one unit against the sixteen units of MN0. With PTAT IBIAS it
 is 4.86 nA at −40 °C, 6.25 nA at 27 °C and 7.46 nA at 85 °C, so I0/UT and ω0
-stay flat over temperature. At tt the filter needs C1 = 2.932 pF and
-C2 = 14.049 pF in all. After the island and wiring capacitance of each node,
-the MiM arrays give them with 8 and 39 units of cap_mim_m3_1, each 13.205 um
-square. Eight is the fewest units of C1 that hold Q within 0.5% of 0.5774.
+stay flat over temperature. At tt the filter needs C1 = 3.705 pF and
+C2 = 11.116 pF in all. After the island and wiring capacitance of each node,
+the MiM arrays give them with 14 and 43 units of cap_mim_m3_1, each 11.19 um
+square. Fourteen is the fewest units of C1 that hold Q within 0.5% of 0.5774.
+Fewer units miss, because the nodes' own capacitance puts the ratio of the MiM
+parts at 3.04 rather than 3.
 
 | corner | n at I0 | C1 (pF) | C2 (pF) | ω0 (rad/s) | ω0 against the design | Q |
 |---|---|---|---|---|---|---|
-| tt | 2.174 | 2.940 | 14.016 | 17,317 | 1.000 | 0.5796 |
-| tt_cold | 2.180 | 2.939 | 14.014 | 17,274 | 0.997 | 0.5794 |
-| tt_hot | 2.162 | 2.940 | 14.017 | 17,407 | 1.005 | 0.5796 |
-| ss_cold | 2.181 | 3.320 | 15.847 | 15,273 | 0.882 | 0.5790 |
-| ss_hot | 2.167 | 3.322 | 15.850 | 15,368 | 0.887 | 0.5792 |
-| ff_cold | 2.178 | 2.581 | 12.297 | 19,691 | 1.137 | 0.5799 |
-| ff_hot | 2.156 | 2.583 | 12.299 | 19,882 | 1.148 | 0.5800 |
+| tt | 2.174 | 3.687 | 11.164 | 17,327 | 1.000 | 0.5747 |
+| tt_cold | 2.180 | 3.686 | 11.162 | 17,284 | 0.998 | 0.5746 |
+| tt_hot | 2.162 | 3.687 | 11.164 | 17,417 | 1.006 | 0.5747 |
+| ss_cold | 2.181 | 4.175 | 12.652 | 15,243 | 0.880 | 0.5744 |
+| ss_hot | 2.167 | 4.177 | 12.655 | 15,338 | 0.886 | 0.5745 |
+| ff_cold | 2.178 | 3.229 | 9.770 | 19,754 | 1.140 | 0.5749 |
+| ff_hot | 2.156 | 3.230 | 9.772 | 19,946 | 1.152 | 0.5749 |
 
 The cap corners dominate the spread. The tails may also come out up to 8.3%
 high, as log_square's reference copy did (0.692 dB at ff_hot in the whole
 sign-off run of 2026-12-22), so the fastest case the corner check runs is
-ff_hot with its tails 8.3% high, at 1.243 times the design's ω0.
+ff_hot with its tails 8.3% high, at 1.247 times the design's ω0.
 
 ## Budgets
 
 | budget | figure | limit | worst case |
 |---|---|---|---|
-| settling of a 20 kHz sine burst | 0.844 windows | 1.3 windows | slowest ω0, ss_cold |
-| settling of a 20 kHz pulse burst | 0.777 windows | 1.3 windows | slowest ω0, ss_cold |
+| settling of a 20 kHz sine burst | 0.850 windows | 1.3 windows | slowest ω0, ss_cold |
+| settling of a 20 kHz pulse burst | 0.779 windows | 1.3 windows | slowest ω0, ss_cold |
 | ripple excursion of a sine burst | 0.032 dB | 0.8 dB | fastest ω0, ff_hot |
-| ripple excursion of a pulse burst | 0.361 dB | 0.8 dB | fastest ω0, ff_hot |
+| ripple excursion of a pulse burst | 0.363 dB | 0.8 dB | fastest ω0, ff_hot |
 | inversion coefficient of a loop device | 0.0247 | 0.1 | MI1 at 949 nA, ss_cold |
 | log node recovery after a 0 A gap | 0.904 us | 1.0 us | 30 nA rms pulse, ss_hot |
 | leakage on a filter node | 0.131% of I0 | 1% | node 2 at 85 °C |
 | gain error of the loop from its sizes | 0 dB | 0.01 dB | |
-| supply current at 300 nA rms | 1.160 uA | 5 uA | 85 °C |
-| area of the detector | 57,656 um² | 80,000 um² | |
-| 3σ spread of the gain (stretch) | 1.741 dB | 1.5 dB | largest share from MC |
+| supply current at 300 nA rms | 1.268 uA | 5 uA | 85 °C |
+| area of the detector | 62,909 um² | 80,000 um² | |
+| 3σ spread of the gain (stretch) | 1.179 dB | 1.5 dB | largest shares from MU and MC |
 | log node recovery in a 10 nA pulse burst (not held) | 2.143 us | 0.5 us | ss_hot |
 
 The settling and ripple figures come from the ideal model at the slowest and
@@ -152,22 +178,25 @@ The mismatch budget gives each device its threshold spread from the combined
 library (8.2 mV·um/√(WL) for the nfet, 12 mV·um/√(WL) for the pfet), turns it
 into a current spread with the device's own gm/Id, and weights it by the
 sensitivity of the reading to that device. The weights come from a DC model of
-the loop. They are ½ for each loop junction, 1 for the level shift and tail
-mirrors and for MC, and 1.5 for the feedback copy mirror, whose error the
-filter's coupling of 2 amplifies. The predicted 3σ spread of 1.741 dB misses
-the specification's 1.5 dB stretch row. MC, MPC0 and the four other filter
-devices carry most of it, and MC must keep MU's size, which the recovery budget
-holds small.
+the loop. Node 2 holds MU's current at MC's at DC, so the filter's output level
+follows the input stack, MU and MC alone, and node 1's devices drop out. The
+weights are ½ for each junction of the two stacks and for MU and MC, ½ for
+MN1, MP0, MP2 and MNT2, which set node 2's constant, and 1 for each device of
+the feedback copy and of the output mirror. A copy error counts twice against
+MC's current. The predicted 3σ spread of 1.179 dB meets the specification's
+1.5 dB stretch row. MU and MC carry the largest shares, followed by MPC0, and
+MC must keep MU's size, which the recovery budget holds small.
 
 ## The filter with a capacitor opened
 
 docs/filter_cap_open.md is the generated table of the model run with each
 capacitor opened down to its node's wiring, for the filter_cap_open faults.
-Opening C1 leaves a first-order lowpass with T2 = 126 us. Its ω0 read from the
-rise time falls to 0.573 of the design, its ripple at 100 nA and 20 kHz rises
-to 3.15%, and a pulse burst settles in 1.75 windows, while a sine burst still
-settles in 1.05. Opening C2 sends node 2 between its rails, which breaks every
-row but leaves figures that depend on where the rails are. The faults
-therefore open C1, the output node's capacitor, and aim at lowpass2's ω0 row,
-at settling_pulse and at output_ripple, which holds the ripple row's figure to
-the same 2%.
+Opening C1 leaves a first-order lowpass with T2 = √3/ω0 = 100 us. Its ω0 read
+from the rise time falls to 0.722 of the design, its ripple at 100 nA and
+20 kHz rises to 3.97%, and a pulse burst settles in 2.75 windows, while a sine
+burst still settles in 0.81. Opening C2 leaves a pair of poles 14.9 times
+faster than the design's with Q = 8.6, and node 2 is driven onto its floor.
+That case breaks the same rows, but its figures depend on where the rails are.
+The faults therefore open C1, the output node's capacitor, and aim at
+lowpass2's ω0 row, at settling_pulse and at output_ripple, which holds the
+ripple row's figure to the same 2%.
