@@ -32,7 +32,7 @@ currents X1 and X2 of its two capacitor nodes, with U the squared input, it is
 with Ti = n·UT·Ci/I0. X1 is the output, and X1/U is ω0²/(s² + s·ω0/Q + ω0²)
 with ω0 = 1/√(T1·T2) and Q = √(T1/T2). With k the inverse of one junction's
 n·UT and λ = I0/ω0, the capacitors are C1 = k·λ·Q and C2 = k·λ/Q. Their product
-fixes ω0 = I0/(n·UT·√(C1·C2)) and their ratio C1/C2 = Q² = 1/3 fixes Q.
+fixes ω0 = I0/(n·UT·√(C1·C2)) and their ratio C1/C2 = Q² fixes Q.
 rastercells/ideal.py integrates the same node equations, so the model's node
 states are the filter's device currents.
 
@@ -65,22 +65,22 @@ enters the reading. log_square keeps its reference stack for its own cell bench.
 | log_square | MR1, MR2 | nfet | 10 | 1 | 3 | 1 | the reference copy |
 | log_square | MB1, MB2 | nfet | 8 | 8 | 1 | 1 | IBIAS |
 | log_square | MP1, MP2 | pfet | 8 | 8 | 1 | 1 | IBIAS |
-| lowpass2 | MU | nfet | 10 | 1 | 2 | 1 | I0·U/X2 into node 2 |
-| lowpass2 | ML2 | nfet | 10 | 1 | 2 | 1 | I0, level shift on node 2 |
-| lowpass2 | MA | nfet | 10 | 1 | 2 | 1 | I0·X2/X1 into node 1 |
-| lowpass2 | ML1 | nfet | 10 | 1 | 2 | 1 | I0, level shift on node 1 |
-| lowpass2 | MC | nfet | 10 | 1 | 2 | 1 | I0·X1/X2 into node 2 |
+| lowpass2 | MU | nfet | 5 | 2 | 2 | 1 | I0·U/X2 into node 2 |
+| lowpass2 | ML2 | nfet | 5 | 2 | 2 | 1 | I0, level shift on node 2 |
+| lowpass2 | MA | nfet | 5 | 2 | 2 | 1 | I0·X2/X1 into node 1 |
+| lowpass2 | ML1 | nfet | 5 | 2 | 2 | 1 | I0, level shift on node 1 |
+| lowpass2 | MC | nfet | 5 | 2 | 2 | 1 | I0·X1/X2 into node 2 |
 | lowpass2 | MN0 | nfet | 8 | 8 | 4 | 16 | IBIAS |
 | lowpass2 | MN1, MP0, MP1, MP2 | nfet, pfet | 8 | 8 | 4 | 1 | I0 to the level shifts |
 | lowpass2 | MK0, MK1, MK2 | pfet | 8 | 8 | 2 | 1 | I0, cascodes of the level shifts |
-| lowpass2 | MD1, MD2 | pfet | 8 | 8 | 4 | 1 | I0, series diodes of the level shifts |
+| lowpass2 | MD1, MD2 | pfet | 2 | 2 | 1 | 1 | I0, series diodes of the level shifts |
 | lowpass2 | MN2, MN3 | nfet | 8 | 8 | 4 | 1 | I0 to the cascode gate biases |
 | lowpass2 | MKB, MKL | pfet | 0.42 | 20 | 1 | 1 | I0, cascode gate biases |
 | lowpass2 | MNT1 | nfet | 8 | 8 | 4 | 2 | 2·I0 from node 1 |
 | lowpass2 | MNT2 | nfet | 8 | 8 | 4 | 1 | I0 from node 2 |
-| lowpass2 | MPC0 | pfet | 8 | 8 | 4 | 1 | MC's current |
+| lowpass2 | MPC0 | pfet | 8 | 8 | 1 | 1 | MC's current |
 | lowpass2 | MKC0 | pfet | 8 | 8 | 2 | 1 | MC's current, cascode |
-| lowpass2 | MPC1, MNC0, MNC1 | pfet, nfet | 8 | 8 | 4 | 2 | 2·I0·X1/X2 from node 2 |
+| lowpass2 | MPC1, MNC0, MNC1 | pfet, nfet | 8 | 8 | 1 | 2 | 2·I0·X1/X2 from node 2 |
 | lowpass2 | MKC1 | pfet | 8 | 8 | 2 | 2 | 2·I0·X1/X2, cascode |
 | root_exp | MQ1, MQ2 | nfet | 10 | 1 | 3 | 1 | the output |
 | root_exp | MQB | nfet | 10 | 1 | 1 | 1 | a third of the output, cascode gate bias |
@@ -91,56 +91,78 @@ enters the reading. log_square keeps its reference stack for its own cell bench.
 Every nfet of the loop sits in its own isolated p-well with its body on its
 source. MQ1 has its gate on the filter's output level and its source on the
 diode MQ2, so the pair halves the filter's voltage, and MPO0 and MPO1 copy
-MQ1's drain current to OUT. log_square is drawn from this table. lowpass2 and
-root_exp are drawn in their own change, which may revise their rows here.
+MQ1's drain current to OUT. Every cell is drawn from this table.
 
-All loop devices share one finger shape, W = 10 um and L = 1 um, so that their
-thresholds match and the loop's gain is set by finger counts alone. The counts
-balance (3·3·2·2 up, 2·2·3·3 down), and MC has MU's size because the feedback
-current is I0·(MC·MA)/(ML2·ML1) in finger counts.
+The stacks of log_square and root_exp share one finger shape, W = 10 um and
+L = 1 um, and the filter's five devices share another, W = 5 um and L = 2 um.
+The filter's junctions come in pairs up and down, so each group's thresholds
+cancel within it and the loop's gain is set by finger counts alone. MC has
+MU's size because the feedback current is I0·(MC·MA)/(ML2·ML1) in finger
+counts. The filter's devices are longer than the stacks because MU, MA and MC
+work with their drains far above their sources. At L = 1 um such a drain
+carried 14% more current than a diode at the same gate voltage (ngspice at tt
+and 6.25 nA), which moved the filter's DC currents by a quarter and its ω0 and
+Q with them. At L = 2 um the difference is 3.4%, and W = 5 um keeps MU's gate,
+which the log node has to charge, as small as before.
+
+The pfet mirrors that set loop currents are cascoded, because the drain
+current of a pfet_g5v0d10v5 at these currents rises by about 10% for each volt
+of drain voltage. The level shift currents also drop through the small series
+diodes MD1 and MD2, which give out before MC loses its drain voltage, so that
+node 2 cannot latch at the top. The copy of MC's current is part of the
+filter's loop, and its gates' charge delays it. With units of four fingers the
+delay raised Q by 18% on the schematic, so the copy mirrors have units of one
+finger, at twice the mismatch.
 
 ## Bias and capacitors
 
 I0 is IBIAS/16, one unit against the sixteen units of MN0. With PTAT IBIAS it
 is 4.86 nA at −40 °C, 6.25 nA at 27 °C and 7.46 nA at 85 °C, so I0/UT and ω0
-stay flat over temperature. At tt the filter needs C1 = 3.705 pF and
-C2 = 11.116 pF in all. After the island and wiring capacitance of each node,
-the MiM arrays give them with 14 and 43 units of cap_mim_m3_1, each 11.19 um
-square. Fourteen is the fewest units of C1 that hold Q within 0.5% of 0.5774.
-Fewer units miss, because the nodes' own capacitance puts the ratio of the MiM
-parts at 3.04 rather than 3.
+stay flat over temperature.
+
+The circuit's Q comes out above the node model's, from the charge on the
+feedback copy's gates and on the level shift nodes. lowpass2's bench on the
+schematic (`signoff sim`, 2026-12-23) gave 1.09 to 1.13 times the node model's
+Q over five corners, so the capacitors aim at Q/1.11. At tt the filter then
+needs C1 = 3.283 pF and C2 = 12.135 pF in all, the wiring of each node
+included. The wiring is from `signoff extract` of lowpass2 on 2026-12-23, 220 fF
+on S1 and 350 fF on S2, most of it the MiM array's own and the mirrors'
+tracks. After the island and wiring capacitance of each node, the MiM arrays
+give the capacitors with 6 and 23 units of cap_mim_m3_1, each 15.785 um square.
+Six is the fewest units of C1 that hold Q within 0.5% of its aim. The Q below is
+the node model's times 1.11.
 
 | corner | n at I0 | C1 (pF) | C2 (pF) | ω0 (rad/s) | ω0 against the design | Q |
 |---|---|---|---|---|---|---|
-| tt | 2.174 | 3.687 | 11.164 | 17,327 | 1.000 | 0.5747 |
-| tt_cold | 2.180 | 3.686 | 11.162 | 17,284 | 0.998 | 0.5746 |
-| tt_hot | 2.162 | 3.687 | 11.164 | 17,417 | 1.006 | 0.5747 |
-| ss_cold | 2.181 | 4.175 | 12.652 | 15,243 | 0.880 | 0.5744 |
-| ss_hot | 2.167 | 4.177 | 12.655 | 15,338 | 0.886 | 0.5745 |
-| ff_cold | 2.178 | 3.229 | 9.770 | 19,754 | 1.140 | 0.5749 |
-| ff_hot | 2.156 | 3.230 | 9.772 | 19,946 | 1.152 | 0.5749 |
+| tt | 2.210 | 3.298 | 12.078 | 17,321 | 1.000 | 0.5801 |
+| tt_cold | 2.214 | 3.297 | 12.076 | 17,297 | 0.999 | 0.5800 |
+| tt_hot | 2.203 | 3.299 | 12.078 | 17,377 | 1.003 | 0.5801 |
+| ss_cold | 2.214 | 3.695 | 13.585 | 15,402 | 0.889 | 0.5789 |
+| ss_hot | 2.204 | 3.696 | 13.587 | 15,470 | 0.893 | 0.5790 |
+| ff_cold | 2.213 | 2.924 | 10.658 | 19,558 | 1.129 | 0.5814 |
+| ff_hot | 2.201 | 2.925 | 10.660 | 19,655 | 1.135 | 0.5814 |
 
 The cap corners dominate the spread. The tails may also come out up to 8.3%
 high, as log_square's reference copy did (0.692 dB at ff_hot in the whole
 sign-off run of 2026-12-22), so the fastest case the corner check runs is
-ff_hot with its tails 8.3% high, at 1.247 times the design's ω0.
+ff_hot with its tails 8.3% high, at 1.229 times the design's ω0.
 
 ## Budgets
 
 | budget | figure | limit | worst case |
 |---|---|---|---|
-| settling of a 20 kHz sine burst | 0.850 windows | 1.3 windows | slowest ω0, ss_cold |
-| settling of a 20 kHz pulse burst | 0.779 windows | 1.3 windows | slowest ω0, ss_cold |
-| ripple excursion of a sine burst | 0.032 dB | 0.8 dB | fastest ω0, ff_hot |
-| ripple excursion of a pulse burst | 0.363 dB | 0.8 dB | fastest ω0, ff_hot |
+| settling of a 20 kHz sine burst | 0.839 windows | 1.3 windows | slowest ω0, ss_cold |
+| settling of a 20 kHz pulse burst | 0.775 windows | 1.3 windows | slowest ω0, ss_cold |
+| ripple excursion of a sine burst | 0.031 dB | 0.8 dB | fastest ω0, ff_hot |
+| ripple excursion of a pulse burst | 0.353 dB | 0.8 dB | fastest ω0, ff_hot |
 | inversion coefficient of a loop device | 0.0247 | 0.1 | MI1 at 949 nA, ss_cold |
-| log node recovery after a 0 A gap | 0.904 us | 1.0 us | 30 nA rms pulse, ss_hot |
-| leakage on a filter node | 0.131% of I0 | 1% | node 2 at 85 °C |
+| log node recovery after a 0 A gap | 0.900 us | 1.0 us | 30 nA rms pulse, ss_hot |
+| leakage on a filter node | 0.099% of I0 | 1% | node 2 at 85 °C |
 | gain error of the loop from its sizes | 0 dB | 0.01 dB | |
 | supply current at 300 nA rms | 1.268 uA | 5 uA | 85 °C |
-| area of the detector | 62,909 um² | 80,000 um² | |
-| 3σ spread of the gain (stretch) | 1.179 dB | 1.5 dB | largest shares from MU and MC |
-| log node recovery in a 10 nA pulse burst (not held) | 2.143 us | 0.5 us | ss_hot |
+| area of the detector | 57,934 um² | 80,000 um² | |
+| 3σ spread of the gain (stretch) | 1.477 dB | 1.5 dB | largest share from MPC0 |
+| log node recovery in a 10 nA pulse burst (not held) | 2.133 us | 0.5 us | ss_hot |
 
 The settling and ripple figures come from the ideal model at the slowest and
 fastest ω0 of the corners. The two limits are the design's own margins, 1.3
@@ -183,19 +205,19 @@ follows the input stack, MU and MC alone, and node 1's devices drop out. The
 weights are ½ for each junction of the two stacks and for MU and MC, ½ for
 MN1, MP0, MP2 and MNT2, which set node 2's constant, and 1 for each device of
 the feedback copy and of the output mirror. A copy error counts twice against
-MC's current. The predicted 3σ spread of 1.179 dB meets the specification's
-1.5 dB stretch row. MU and MC carry the largest shares, followed by MPC0, and
-MC must keep MU's size, which the recovery budget holds small.
+MC's current. The predicted 3σ spread of 1.477 dB meets the specification's
+1.5 dB stretch row with little to spare. The feedback copy's one-finger units
+carry the largest shares, MPC0 first, then MPC1, MU and MC.
 
 ## The filter with a capacitor opened
 
 docs/filter_cap_open.md is the generated table of the model run with each
 capacitor opened down to its node's wiring, for the filter_cap_open faults.
 Opening C1 leaves a first-order lowpass with T2 = √3/ω0 = 100 us. Its ω0 read
-from the rise time falls to 0.722 of the design, its ripple at 100 nA and
-20 kHz rises to 3.97%, and a pulse burst settles in 2.75 windows, while a sine
-burst still settles in 0.81. Opening C2 leaves a pair of poles 14.9 times
-faster than the design's with Q = 8.6, and node 2 is driven onto its floor.
+from the rise time falls to 0.735 of the design, its ripple at 100 nA and
+20 kHz rises to 3.53%, and a pulse burst settles in 2.00 windows, while a sine
+burst still settles in 0.81. Opening C2 leaves a pair of poles 14 times
+faster than the design's, and node 2 is driven onto its floor.
 That case breaks the same rows, but its figures depend on where the rails are.
 The faults therefore open C1, the output node's capacitor, and aim at
 lowpass2's ω0 row, at settling_pulse and at output_ripple, which holds the
