@@ -1,8 +1,10 @@
+import copy
 import pathlib
 import re
 import subprocess
 import sys
 
+import gdstk
 import klayout.db as kdb
 import pytest
 
@@ -176,6 +178,62 @@ def test_capacitors_sit_outside_the_deep_n_well_inside_the_guard_ring(layout):
     capm = region(layout, "capm")
     assert not capm.is_empty()
     assert (capm & region(layout, "dnwell")).is_empty()
+
+
+def test_capacitors_sit_over_no_device_layer(layout):
+    capm = region(layout, "capm")
+    for name in ("nwell", "diff", "tap", "poly", "li", "met1"):
+        assert (capm & region(layout, name)).is_empty(), name
+
+
+# other sizes
+def changed(changes):
+    cells = copy.deepcopy(load())
+    for names, values in changes.items():
+        for name in names:
+            cells["lowpass2"][name].update(values)
+    return cells
+
+
+@pytest.mark.parametrize("changes, capacitors", [
+    ({("MD1", "MD2"): {"w": 8.0, "l": 8.0, "fingers": 4}}, (13.205, [8, 39])),
+    ({("MPC0",): {"units": 4}, ("MPC1",): {"units": 8}, ("MNC0", "MNC1"): {"units": 8}}, (20.0, [4, 16])),
+    ({("MU", "ML2", "MC", "MA", "ML1"): {"w": 10.0, "l": 1.0, "fingers": 3}, ("MK0", "MK1", "MK2"): {"fingers": 4}}, (15.785, [6, 23])),
+])
+def test_generator_draws_other_sizes(changes, capacitors):
+    cells = changed(changes)
+    drawn = cell_module.lowpass2(cells=cells, capacitors=capacitors)
+    assert drawn.cell.name == "lowpass2"
+    assert len(cell_module.islands(cells)) == len(cell_module.TRANSLINEAR) + 2
+
+
+# router
+def blocked_router(blocks):
+    cell = gdstk.Cell("router")
+    channel = cell_module.Channel(["A", "B"])
+    channel.bottom = 10.0
+    router = cell_module.Router(cell, [channel])
+    for x in blocks:
+        router.riser("B", x, 5.0, channel.level("B"), join=[channel])
+    return router, channel
+
+
+@pytest.mark.parametrize("block, expected", [(2.1, 1.64), (1.9, 2.36)])
+def test_branch_moves_to_the_nearest_free_place(block, expected):
+    router, channel = blocked_router([block])
+    assert router.branch("A", channel, (0.0, 4.0, 4.0, 4.3), 2.0) == expected
+
+
+def test_branch_on_a_blocked_pin_fails():
+    router, channel = blocked_router([0.6, 1.2])
+    with pytest.raises(ValueError, match="no free place"):
+        router.branch("A", channel, (0.5, 4.0, 1.5, 4.3))
+
+
+def test_riser_meeting_a_track_in_a_channel_fails():
+    router, channel = blocked_router([])
+    with pytest.raises(ValueError, match="too near a channel"):
+        router.riser("A", 1.0, 5.0, channel.level("A"), join=[channel], taps=[channel.bottom - 0.2])
 
 
 # rings

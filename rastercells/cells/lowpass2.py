@@ -1,17 +1,17 @@
 """The second-order log-domain lowpass: five body-tied nfets in their own islands, four mirrors, the cascodes and the MiM array.
 
 The deep n-well ring holds three bands. The bias mirror fills the bottom band.
-The middle band holds the sink mirror on the left and the level shift mirror
-on the right. The top band holds the feedback copy mirror on the left and the
-single devices in three rows on its right, the cascodes at the bottom, the
-level shift diodes in the middle and the translinear islands with the cascode
-bias diodes at the top. The MiM array sits right of the deep n-well ring,
-inside the same guard ring.
+The middle band holds, from the left, the level shift mirror, the feedback copy
+mirror, the two cascode bias diodes one above the other and the sink mirror.
+The top band is one row of single devices, the cascodes and level shift diodes
+on the left and the translinear islands on the right, next to the MiM array.
+The array sits right of the deep n-well ring, inside the same guard ring.
 
-Nets run on met1 along horizontal channels between the rows and on met2 where
-they drop into a channel from a device. Between the channels they rise on met1
-beside the mirrors, whose own tracks are met2, and switch to met2 wherever they
-cross a channel.
+Nets run on met1 along horizontal channels between the bands and on met2 where
+they drop into a channel from a device. Between the channels they rise in
+columns left of the mirrors, whose own tracks are met2, on met1 within a band
+and on met2 across a channel. S1 and S2 rise in a column of their own at the
+right, where they meet the array.
 """
 
 import gdstk
@@ -63,18 +63,42 @@ SINGLES = {
     "MKB": ("PK", "PK", "VDD", False),
 }
 
-# single devices and islands in the rows of the top band, from the left
-ROWS = (
-    ("MKC1", "MKC0", "MK0", "MK1"),
-    ("MK2", "MD1", "MD2"),
-    ("MKL", "MKB", "MU", "ML2", "MC", "MA", "ML1"),
-)
+# the middle band from the left, with the cascode bias diodes stacked from the bottom
+MIDDLE = ("level", "copy", "stack", "sink")
+STACK = ("MKL", "MKB")
+
+# the top row from the left
+ROW = ("MK0", "MK1", "MK2", "MD1", "MD2", "MKC0", "MKC1", "MU", "ML2", "MC", "MA", "ML1")
+
+# channel trunks from the bottom
+# Nets that rise into the upper channel from below come first, so that their
+# risers end below the trunks that the top row drops onto.
+TRUNKS = {
+    "lower": ("VSS", "VDD"),
+    "upper": ("PK", "PL", "FB", "NC", "AC1", "AC0", "S2", "S1", "A0", "A1", "A2", "E1", "E2", "VDD"),
+    "top": ("PB", "PL", "E1", "E2", "FB", "PK", "NC", "OUT", "G2", "VDD", "IN"),
+}
+
+# riser columns from the left, each named after the block on its right
+COLUMNS = {
+    "level": ("PB", "PK", "PL", "A0", "A1", "A2", "FB", "NC", "E1", "E2", "OUT", "IN"),
+    "copy": ("FB", "AC0", "AC1"),
+    "sink": ("NC",),
+    "right": ("S2", "S1"),
+}
 
 # channel wiring
 PITCH = 0.6
 MARGIN = 0.6
 ROW_GAP = 1.0
 ISLAND_GAP = 1.2
+
+# A band keeps this far from a channel, so that a met2 track leaving a mirror
+# stays clear of the vias where a riser enters the channel.
+CLEARANCE = 0.6
+
+# The MiM array keeps this far from the deep n-well ring, whose n-well it must not cross.
+MIM_GAP = 1.0
 
 
 def sizes(cells=None):
@@ -148,6 +172,7 @@ class Part:
         return self.pins(terminal, layer)[0]
 
 
+
 class Channel:
     """A horizontal band of met1 trunks, one level for each net, that met2 branches drop into."""
 
@@ -155,7 +180,6 @@ class Channel:
         self.nets = list(nets)
         self.exits = exits
         self.bottom = None
-        self.left = None
         self.reach = {}
 
     @property
@@ -167,14 +191,15 @@ class Channel:
         return tech.snap(self.bottom + self.height)
 
     def level(self, net):
+        if net not in self.nets:
+            raise ValueError(f"net {net} has no trunk in this channel")
         return tech.snap(self.bottom + MARGIN + WIRE / 2 + self.nets.index(net) * PITCH)
 
     def exit_level(self, index):
         return tech.snap(self.bottom + MARGIN + WIRE / 2 + (len(self.nets) + index) * PITCH)
 
     def connect(self, net, x):
-        if net not in self.nets:
-            raise ValueError(f"net {net} has no trunk in this channel")
+        self.level(net)
         low, high = self.reach.get(net, (x, x))
         self.reach[net] = (min(low, x), max(high, x))
 
@@ -192,36 +217,59 @@ class Router:
         self.channels = channels
         self.verticals = []
 
-    def _vertical(self, net, x, y0, y1):
-        low, high = min(y0, y1), max(y0, y1)
-        apart = VIA_PAD + tech.MET2_SPACING
+    def _clear(self, net, x, low, high):
+        apart = VIA_PAD + tech.MET2_SPACING - 1e-9
         for other, other_x, other_low, other_high in self.verticals:
             if other != net and abs(other_x - x) < apart and other_low < high + apart and low < other_high + apart:
-                raise ValueError(f"met2 of {net} at x = {x} crosses met2 of {other} at x = {other_x}")
+                return other, other_x
+        return None
+
+    def _vertical(self, net, x, y0, y1):
+        low, high = min(y0, y1), max(y0, y1)
+        blocked = self._clear(net, x, low, high)
+        if blocked:
+            raise ValueError(f"met2 of {net} at x = {x} crosses met2 of {blocked[0]} at x = {blocked[1]}")
         self.verticals.append((net, x, low, high))
         rect(self.cell, "met2", x - WIRE / 2, low - VIA_PAD / 2, x + WIRE / 2, high + VIA_PAD / 2)
 
-    def branch(self, net, channel, x, pin):
-        """A via on a device pin and a met2 drop from it to the net's trunk."""
-        x = tech.snap(x)
-        y = tech.snap((pin[1] + pin[3]) / 2)
-        pin_via(self.cell, pin, x)
-        level = channel.level(net)
-        self._vertical(net, x, y, level)
-        via(self.cell, x, level)
-        channel.connect(net, x)
+    def branch(self, net, channel, pin, x=None):
+        """A via on a device pin and a met2 drop from it to the net's trunk.
 
-    def riser(self, net, x, y0, y1, join=()):
+        The drop takes the free place along the pin nearest to x, which is the
+        pin's middle unless given.
+        """
+        y = tech.snap((pin[1] + pin[3]) / 2)
+        level = channel.level(net)
+        first = tech.snap(pin[0] + VIA_PAD / 2)
+        last = tech.snap(pin[2] - VIA_PAD / 2)
+        if last < first:
+            first = last = tech.snap((pin[0] + pin[2]) / 2)
+        wanted = tech.snap((pin[0] + pin[2]) / 2 if x is None else min(max(x, first), last))
+        steps = int(round((last - first) / tech.GRID))
+        places = sorted((tech.snap(first + step * tech.GRID) for step in range(steps + 1)), key=lambda place: abs(place - wanted))
+        for place in places:
+            if not self._clear(net, place, min(y, level), max(y, level)):
+                break
+        else:
+            raise ValueError(f"branch of {net} finds no free place along its pin {pin}")
+        pin_via(self.cell, pin, place)
+        self._vertical(net, place, y, level)
+        via(self.cell, place, level)
+        channel.connect(net, place)
+        return place
+
+    def riser(self, net, x, y0, y1, join=(), taps=()):
         """A vertical from y0 to y1, met1 outside the channels and met2 across them.
 
-        It joins the trunks of the channels in join. An end outside a channel
-        takes a via, for a met2 track or exit that meets it there.
+        It joins the trunks of the channels in join. An end outside a channel,
+        and each height in taps, takes a via for a met2 track that meets the
+        riser there.
         """
         x = tech.snap(x)
         low, high = sorted((tech.snap(y0), tech.snap(y1)))
         crossed = []
         for channel in self.channels:
-            if channel.bottom < high and low < channel.top and (channel.left is None or x > channel.left):
+            if channel.bottom < high and low < channel.top:
                 crossed.append((max(low, channel.bottom), min(high, channel.top)))
         crossed.sort()
         y = low
@@ -235,12 +283,13 @@ class Router:
             y = top
         if y < high:
             rect(self.cell, "met1", x - WIRE / 2, y - VIA_PAD / 2, x + WIRE / 2, high + VIA_PAD / 2)
-        for end in (low, high):
-            if not any(bottom <= end <= top for bottom, top in crossed):
-                near = [channel for channel in self.channels if min(abs(end - channel.bottom), abs(end - channel.top)) < VIA_PAD + tech.MET2_SPACING]
-                if near and any(channel.left is None or x > channel.left for channel in near):
-                    raise ValueError(f"riser of {net} ends at {end}, too near the edge of a channel")
-                via(self.cell, x, end)
+        ends = [end for end in (low, high) if not any(bottom <= end <= top for bottom, top in crossed)]
+        for end in ends + [tech.snap(tap) for tap in taps]:
+            if not low <= end <= high:
+                raise ValueError(f"riser of {net} from {low} to {high} misses its tap at {end}")
+            if any(channel.bottom - VIA_PAD - tech.MET2_SPACING < end < channel.top + VIA_PAD + tech.MET2_SPACING for channel in self.channels):
+                raise ValueError(f"riser of {net} meets a track at {end}, in or too near a channel")
+            via(self.cell, x, end)
         for channel in join:
             level = channel.level(net)
             if not low <= level <= high:
@@ -276,102 +325,102 @@ def track_exit(cell, part, net, side, x, which):
     return tech.snap((track[1] + track[3]) / 2)
 
 
-def _floorplan(sized):
-    """Where every primitive goes, in the coordinates of the deep n-well's interior."""
-    translinear = sized["translinear"]
-    plan = {"mirrors": {}, "singles": {}, "islands": []}
+def zone(nets):
+    """The width of a column of risers."""
+    return tech.snap(2 * MARGIN + (len(nets) - 1) * PITCH + WIRE)
 
-    # mirrors
+
+def _floorplan(sized):
+    """Where every primitive, channel and riser goes, in the coordinates of the deep n-well's interior."""
+    translinear = sized["translinear"]
+    plan = {"mirrors": {}, "singles": {}, "islands": [], "columns": {}}
+
+    # footprints
     boxes = {}
     for key, (_, diode, _, _, _) in MIRRORS.items():
         group = sized["mirrors"][key]
         arguments = (group["device"], group["w"], group["l"], group["ratios"], group["fingers"])
-        box = current_mirror.island(*arguments, diode=diode) if group["device"] == NFET else current_mirror.footprint(*arguments, diode=diode)
-        boxes[key] = box
-    single_boxes = {}
+        boxes[key] = current_mirror.island(*arguments, diode=diode) if group["device"] == NFET else current_mirror.footprint(*arguments, diode=diode)
     for name, entry in sized["singles"].items():
         body = "tap" if SINGLES[name][3] else "source"
-        single_boxes[name] = transistor.footprint(PFET, entry["w"], entry["l"], entry["fingers"], body=body)
+        boxes[name] = transistor.footprint(PFET, entry["w"], entry["l"], entry["fingers"], body=body)
     island_box = transistor.island(NFET, translinear["w"], translinear["l"], translinear["fingers"], body="source")
     for name in TRANSLINEAR:
-        single_boxes[name] = island_box
-
-    channels = {
-        "H1": Channel(["VSS", "VDD"]),
-        "H2": Channel(["AC1", "AC0", "A0", "A1", "A2", "PB", "PK", "PL", "NC", "S2", "VDD"]),
-        "H4": Channel(["VDD", "A2", "E1", "E2", "FB", "NC", "PK", "PL", "PB"]),
-        "H6": Channel(["VDD", "S1", "S2", "E2", "PL", "OUT", "G2"]),
-        "H5": Channel(["VDD", "FB", "PK", "PL", "G2", "OUT", "IN"], exits=2),
-    }
-    plan["channels"] = channels
+        boxes[name] = island_box
+    stack_width = max(size(boxes[name])[0] for name in STACK)
+    stack_height = tech.snap(sum(size(boxes[name])[1] for name in STACK) + (len(STACK) - 1) * ROW_GAP)
 
     # columns
-    left = tech.snap(MARGIN + 7 * PITCH)
-    middle_gap = tech.snap(2 * MARGIN + 5 * PITCH)
-    riser_width = tech.snap(2 * MARGIN + 9 * PITCH)
+    columns = {}
 
-    # bottom band
+    def column(key, left):
+        columns[key] = {net: tech.snap(left + MARGIN + WIRE / 2 + index * PITCH) for index, net in enumerate(COLUMNS[key])}
+        return tech.snap(left + zone(COLUMNS[key]))
+
+    # bottom band, from the left edge
+    start = column("level", 0.0)
     bias = boxes["bias"]
-    plan["mirrors"]["bias"] = (left - bias[0], -bias[1])
-    bias_top = tech.snap(bias[3] - bias[1])
-    channels["H1"].bottom = bias_top
+    plan["mirrors"]["bias"] = (start - bias[0], -bias[1])
+    bias_width, bias_height = size(bias)
 
-    # middle band
-    middle = channels["H1"].top
-    sink = boxes["sink"]
-    plan["mirrors"]["sink"] = (left - sink[0], middle - sink[1])
-    sink_right = tech.snap(left + sink[2] - sink[0])
-    level = boxes["level"]
-    level_left = tech.snap(sink_right + middle_gap)
-    plan["mirrors"]["level"] = (level_left - level[0], middle - level[1])
-    level_right = tech.snap(level_left + level[2] - level[0])
-    middle_top = tech.snap(middle + max(sink[3] - sink[1], level[3] - level[1]))
-    channels["H2"].bottom = middle_top
+    # middle band, x only
+    x = start
+    middle_x = {}
+    for key in MIDDLE:
+        if key in COLUMNS and key != "level":
+            x = column(key, x)
+        elif key != MIDDLE[0]:
+            x = tech.snap(x + ROW_GAP)
+        middle_x[key] = x
+        x = tech.snap(x + (stack_width if key == "stack" else size(boxes[key])[0]))
+    middle_right = x
 
-    # top band
-    top = channels["H2"].top
-    copy = boxes["copy"]
-    plan["mirrors"]["copy"] = (left - copy[0], top - copy[1])
-    copy_right = tech.snap(left + copy[2] - copy[0])
-    plan["risers"] = tech.snap(copy_right + MARGIN)
-    channels["H4"].left = channels["H6"].left = plan["risers"]
-    row_left = tech.snap(copy_right + riser_width)
-    y = top
-    right = max(tech.snap(left + bias[2] - bias[0]), level_right)
-    for index, row in enumerate(ROWS):
-        x = row_left
-        height = max(size(single_boxes[name])[1] for name in row)
-        for name in row:
-            box = single_boxes[name]
-            width, box_height = size(box)
-            if name in TRANSLINEAR:
-                island = (x, y, tech.snap(x + width), tech.snap(y + box_height))
-                plan["islands"].append({"devices": (name,), "net": TRANSLINEAR[name][2], "box": island})
-                plan["singles"][name] = (x - box[0], y - box[1])
-                x = tech.snap(x + width + ISLAND_GAP)
-            else:
-                plan["singles"][name] = (x - box[0], y - box[1])
-                x = tech.snap(x + width + ROW_GAP)
-        right = max(right, x)
-        y = tech.snap(y + height)
-        if index < len(ROWS) - 1:
-            channel = channels[("H4", "H6")[index]]
-            channel.bottom = y
-            y = channel.top
-    copy_top = tech.snap(top + copy[3] - copy[1])
-    channels["H5"].bottom = max(y, copy_top)
+    # top row, x only, placed against the right columns
+    widths = [size(boxes[name])[0] for name in ROW]
+    gaps = [ISLAND_GAP if first in TRANSLINEAR or second in TRANSLINEAR else ROW_GAP for first, second in zip(ROW, ROW[1:])]
+    row_width = tech.snap(sum(widths) + sum(gaps))
+    right = max(tech.snap(start + bias_width), middle_right, tech.snap(start + row_width))
+    row_x = {}
+    x = tech.snap(right - row_width)
+    for index, name in enumerate(ROW):
+        row_x[name] = x
+        x = tech.snap(x + widths[index] + (gaps[index] if index < len(gaps) else 0))
+    plan["width"] = column("right", right)
+    plan["columns"] = columns
 
-    plan["right_risers"] = tech.snap(right + MARGIN)
-    plan["width"] = tech.snap(right + 2 * MARGIN + 2 * PITCH)
-    plan["height"] = channels["H5"].top
-    plan["middle_risers"] = tech.snap(sink_right + MARGIN)
+    # channels and bands from the bottom
+    channels = {key: Channel(nets, exits=2 if key == "top" else 0) for key, nets in TRUNKS.items()}
+    plan["channels"] = channels
+    channels["lower"].bottom = tech.snap(bias_height + CLEARANCE)
+    middle = tech.snap(channels["lower"].top + CLEARANCE)
+    band = max([size(boxes[key])[1] for key in MIDDLE if key != "stack"] + [stack_height])
+    channels["upper"].bottom = tech.snap(middle + band + CLEARANCE)
+    row = tech.snap(channels["upper"].top + CLEARANCE)
+    row_height = max(size(boxes[name])[1] for name in ROW)
+    channels["top"].bottom = tech.snap(row + row_height + CLEARANCE)
+    plan["height"] = channels["top"].top
+
+    # placements
+    for key in MIDDLE:
+        if key == "stack":
+            y = middle
+            for name in STACK:
+                box = boxes[name]
+                plan["singles"][name] = (middle_x[key] - box[0], y - box[1])
+                y = tech.snap(y + size(box)[1] + ROW_GAP)
+        else:
+            box = boxes[key]
+            plan["mirrors"][key] = (middle_x[key] - box[0], middle - box[1])
+    for name in ROW:
+        box = boxes[name]
+        plan["singles"][name] = (row_x[name] - box[0], row - box[1])
+        if name in TRANSLINEAR:
+            island = shift(box, *plan["singles"][name])
+            plan["islands"].append({"devices": (name,), "net": TRANSLINEAR[name][2], "box": island})
 
     # mirror islands
     for key in ("bias", "sink"):
-        x, y = plan["mirrors"][key]
-        box = boxes[key]
-        group = MIRRORS[key][0]
-        plan["islands"].append({"devices": group, "net": "VSS", "box": shift(box, x, y)})
+        plan["islands"].append({"devices": MIRRORS[key][0], "net": "VSS", "box": shift(boxes[key], *plan["mirrors"][key])})
     return plan
 
 
@@ -387,6 +436,8 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     side, units = capacitors
     plan = _floorplan(sized)
     channels = plan["channels"]
+    lower, upper, top = (channels[key] for key in ("lower", "upper", "top"))
+    columns = plan["columns"]
     cell = gdstk.Cell(NAME)
 
     # primitives
@@ -407,102 +458,88 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
         cell.add(gdstk.Reference(part.drawn.cell, origin=(part.x, part.y)))
 
     router = Router(cell, list(channels.values()))
-    h1, h2, h4, h6, h5 = (channels[key] for key in ("H1", "H2", "H4", "H6", "H5"))
+    bias, level, copy, sink = (parts[key] for key in ("bias", "level", "copy", "sink"))
 
     # diode straps
+    straps = {}
     for name in ("MKL", "MKB", "MD1", "MD2", "ML2", "ML1"):
         gate = parts[name].pin("G")
         drain = parts[name].pin("D")
-        rect(cell, "met1", gate[0], gate[1], max(drain[0] + WIRE, gate[2]), drain[3])
+        straps[name] = rect(cell, "met1", gate[0], gate[1], max(drain[0] + WIRE, gate[2]), drain[3])
 
     # left risers
-    left_x = {net: tech.snap(MARGIN + WIRE / 2 + index * PITCH) for index, net in enumerate(("FB", "AC1", "AC0", "NC", "PL", "PK", "PB"))}
-    bias, sink, level, copy = (parts[key] for key in ("bias", "sink", "level", "copy"))
+    left = columns["level"]
+    exits = {}
     for net, terminal in (("PB", "D2"), ("PK", "D3"), ("PL", "D4")):
-        y = track_exit(cell, bias, terminal, "left", left_x[net], "high")
-        router.riser(net, left_x[net], y, h2.level(net), join=[h2])
-    y = track_exit(cell, sink, "D1", "left", left_x["NC"], "low")
-    router.riser("NC", left_x["NC"], y, h2.level("NC"), join=[h2])
-    for net, terminal in (("AC0", "D1"), ("AC1", "D2")):
-        y = track_exit(cell, copy, terminal, "left", left_x[net], "low")
-        router.riser(net, left_x[net], y, h2.level(net), join=[h2])
-    y = track_exit(cell, copy, "G", "left", left_x["FB"], "high")
-    router.riser("FB", left_x["FB"], y, h5.level("FB"), join=[h5])
+        exits[net] = track_exit(cell, bias, terminal, "left", left[net], "high")
+    for net, terminal in (("A0", "D1"), ("A1", "D2"), ("A2", "D3")):
+        exits[net] = track_exit(cell, level, terminal, "left", left[net], "high")
+    level_gate = track_exit(cell, level, "G", "left", left["PB"], "high")
+    router.riser("PB", left["PB"], exits["PB"], top.level("PB"), join=[top], taps=[level_gate])
+    for net in ("PK", "PL"):
+        router.riser(net, left[net], exits[net], top.level(net), join=[upper, top])
+    for net in ("A0", "A1", "A2"):
+        router.riser(net, left[net], exits[net], upper.level(net), join=[upper])
+    for net in ("FB", "NC", "E1", "E2"):
+        router.riser(net, left[net], upper.level(net), top.level(net), join=[upper, top])
+    for index, net in enumerate(("OUT", "IN")):
+        router.riser(net, left[net], top.level(net), top.exit_level(index), join=[top])
 
-    # middle risers
-    middle_x = {net: tech.snap(plan["middle_risers"] + WIRE / 2 + index * PITCH) for index, net in enumerate(("S2", "A2", "A1", "A0", "PB"))}
-    y = track_exit(cell, sink, "D2", "right", middle_x["S2"], "high")
-    router.riser("S2", middle_x["S2"], y, h2.level("S2"), join=[h2])
-    for net, terminal in (("PB", "G"), ("A0", "D1"), ("A1", "D2"), ("A2", "D3")):
-        y = track_exit(cell, level, terminal, "left", middle_x[net], "high")
-        router.riser(net, middle_x[net], y, h2.level(net), join=[h2])
+    # copy and sink risers
+    for net, terminal in (("FB", "G"), ("AC0", "D1"), ("AC1", "D2")):
+        y = track_exit(cell, copy, terminal, "left", columns["copy"][net], "high")
+        router.riser(net, columns["copy"][net], y, upper.level(net), join=[upper])
+    y = track_exit(cell, sink, "D1", "left", columns["sink"]["NC"], "high")
+    router.riser("NC", columns["sink"]["NC"], y, upper.level("NC"), join=[upper])
+
+    # right risers
+    right = columns["right"]
+    s1_exit = track_exit(cell, bias, "D5", "right", right["S1"], "high")
+    router.riser("S1", right["S1"], s1_exit, upper.level("S1"), join=[upper])
+    s2_exit = track_exit(cell, bias, "D6", "right", right["S2"], "high")
+    sink_exit = track_exit(cell, sink, "D2", "right", right["S2"], "high")
+    router.riser("S2", right["S2"], s2_exit, upper.level("S2"), join=[upper], taps=[sink_exit])
 
     # supplies of the mirrors
-    router.branch("VSS", h1, _middle(sink.pin("S")), _bottom_bar(sink))
     spine = bias.pin("S")
-    rect(cell, "met1", spine[0], spine[3] - 1.0, spine[2], h1.bottom)
-    router.riser("VSS", (spine[0] + spine[2]) / 2, tech.snap(h1.bottom - 0.5), h1.level("VSS"), join=[h1])
-    router.branch("VDD", h1, _middle(level.pin("S")), _bottom_bar(level))
-    router.branch("VDD", h2, _middle(copy.pin("S")), _bottom_bar(copy))
+    rect(cell, "met1", spine[0], spine[3] - 1.0, spine[2], lower.level("VSS") + WIRE / 2)
+    lower.connect("VSS", _middle(spine))
+    router.branch("VSS", lower, _bottom_bar(sink))
+    router.branch("VDD", lower, _bottom_bar(level))
+    router.branch("VDD", lower, _bottom_bar(copy))
 
-    # single devices
-    below = {0: h2, 1: h4, 2: h6}
-    above = {0: h4, 1: h6, 2: h5}
-    for index, row in enumerate(ROWS):
-        for name in row:
-            part = parts[name]
-            if name in TRANSLINEAR:
-                drain_net, gate_net, source_net = TRANSLINEAR[name]
-                tapped = False
-            else:
-                drain_net, gate_net, source_net, tapped = SINGLES[name]
-            drain = part.pin("D")
-            gate = part.pin("G")
-            source = part.pin("S")
-            gate_x = tech.snap((gate[0] + gate[2]) / 2)
-            if drain_net == gate_net:
-                router.branch(drain_net, above[index], tech.snap(drain[2] - 0.3), drain)
-            else:
-                router.branch(gate_net, above[index], gate_x, gate)
-                router.branch(drain_net, above[index], tech.snap(drain[2] - 0.3), drain)
-            router.branch(source_net, below[index], tech.snap(source[0] + 0.9), source)
-            if tapped:
-                tap = part.pin("B")
-                router.branch("VDD", below[index], tech.snap(tap[2] - 1.5), tap)
+    # cascode bias diodes
+    for index, name in enumerate(STACK):
+        part = parts[name]
+        drain_net, _, source_net, _ = SINGLES[name]
+        strap = straps[name]
+        source = part.pin("S")
+        router.branch(drain_net, upper, strap, strap[2 - 2 * (index % 2)])
+        router.branch(source_net, lower, source, source[2 * (index % 2)])
 
-    # risers beside the copy mirror
-    riser_x = {net: tech.snap(plan["risers"] + WIRE / 2 + index * PITCH) for index, net in enumerate(("PB", "NC", "A2", "PK", "PL", "FB", "E2", "G2", "OUT"))}
-    router.riser("PB", riser_x["PB"], h2.level("PB"), h4.level("PB"), join=[h2, h4])
-    router.riser("NC", riser_x["NC"], h2.level("NC"), h4.level("NC"), join=[h2, h4])
-    router.riser("A2", riser_x["A2"], h2.level("A2"), h4.level("A2"), join=[h2, h4])
-    router.riser("PK", riser_x["PK"], h2.level("PK"), h5.level("PK"), join=[h2, h4, h5])
-    router.riser("PL", riser_x["PL"], h2.level("PL"), h5.level("PL"), join=[h2, h4, h6, h5])
-    router.riser("FB", riser_x["FB"], h4.level("FB"), h5.level("FB"), join=[h4, h5])
-    router.riser("E2", riser_x["E2"], h4.level("E2"), h6.level("E2"), join=[h4, h6])
-    router.riser("G2", riser_x["G2"], h6.level("G2"), h5.level("G2"), join=[h6, h5])
-    out_exit = h5.exit_level(0)
-    router.riser("OUT", riser_x["OUT"], h6.level("OUT"), out_exit, join=[h6, h5])
-
-    # right risers and capacitor exits
-    right_x = {net: tech.snap(plan["right_risers"] + WIRE / 2 + index * PITCH) for index, net in enumerate(("S1", "S2"))}
-    s1_exit = track_exit(cell, bias, "D5", "right", right_x["S1"], "low")
-    router.riser("S1", right_x["S1"], s1_exit, h6.level("S1"), join=[h6])
-    s2_exit = track_exit(cell, bias, "D6", "right", right_x["S2"], "high")
-    router.riser("S2", right_x["S2"], s2_exit, h6.level("S2"), join=[h2, h6])
-
-    # IN
-    gate = parts["MU"].pin("G")
-    in_x = tech.snap((gate[0] + gate[2]) / 2)
-    in_exit = h5.exit_level(1)
-    router.riser("IN", in_x, h5.level("IN"), in_exit)
+    # top row
+    for name in ROW:
+        part = parts[name]
+        if name in TRANSLINEAR:
+            drain_net, gate_net, source_net = TRANSLINEAR[name]
+            tapped = False
+        else:
+            drain_net, gate_net, source_net, tapped = SINGLES[name]
+        drain = straps.get(name, part.pin("D"))
+        if drain_net != gate_net:
+            router.branch(gate_net, top, part.pin("G"))
+        router.branch(drain_net, top, drain, drain[2])
+        source = part.pin("S")
+        router.branch(source_net, upper, source, source[0])
+        if tapped:
+            tap = part.pin("B")
+            router.branch("VDD", upper, tap, tap[2])
 
     # supply trunks
-    ring_inner = -tech.HV_NWELL_NTAP_ENCLOSURE
     ring_right = tech.snap(plan["width"] + tech.HV_NWELL_NTAP_ENCLOSURE)
-    for channel in (h1, h2, h4, h6, h5):
+    for channel in channels.values():
         if "VDD" in channel.reach:
             channel.connect("VDD", ring_right + VIA_PAD / 2)
-    for channel in channels.values():
         channel.draw(cell)
 
     # rings
@@ -514,30 +551,32 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     # capacitors
     array = mim_array(side, units, name=f"{NAME}_mim_array")
     (array_x0, array_y0), (array_x1, array_y1) = array.cell.bounding_box()
-    landing = tech.snap(2 * tech.MET3_CAPM_SPACING + 2.0)
-    mim_x = tech.snap(ring_x1 + landing + 1.0 - array_x0)
-    mim_y = tech.snap(ring_y0 - array_y0 + 2.0)
+    plate = array.pins["BOTTOM"][0][1]
+    mim_x = tech.snap(ring_x1 + MIM_GAP - plate[0] - tech.MET3_CAPM_ENCLOSURE)
+    mim_y = tech.snap(ring_y0 - array_y0)
     cell.add(gdstk.Reference(array.cell, origin=(mim_x, mim_y)))
     top1 = shift(array.pins["TOP1"][0][1], mim_x, mim_y)
     top2 = shift(array.pins["TOP2"][0][1], mim_x, mim_y)
-    plate = shift(array.pins["BOTTOM"][0][1], mim_x, mim_y)
+    plate = shift(plate, mim_x, mim_y)
     capm_left = tech.snap(plate[0] + tech.MET3_CAPM_ENCLOSURE)
 
     # S1 to TOP1
     pad_right = tech.snap(capm_left - tech.MET3_CAPM_SPACING - 0.6)
     _landing(cell, pad_right, s1_exit)
-    rect(cell, "met2", right_x["S1"], s1_exit - WIRE / 2, pad_right - 1.0, s1_exit + WIRE / 2)
+    rect(cell, "met2", right["S1"], s1_exit - WIRE / 2, pad_right - 1.0, s1_exit + WIRE / 2)
     rect(cell, "met4", pad_right - 0.6, s1_exit - 0.25, top1[2], s1_exit + 0.25)
 
     # S2 to TOP2, over the top of the array
+    # S2 leaves the sink's track above S1's landing, so that its met4 leg up
+    # the side of the array never crosses S1's met4.
     leg = tech.snap(top1[0] - tech.MET4_SPACING - 2.0)
     strap = tech.snap(top2[3] + tech.MET4_SPACING)
     rect(cell, "met4", leg, strap, top2[2], strap + 0.5)
     rect(cell, "met4", top2[0], top2[3] - 0.5, top2[2], strap + 0.5)
-    rect(cell, "met4", leg, s2_exit - 0.25, leg + 0.5, strap + 0.5)
+    rect(cell, "met4", leg, sink_exit - 0.25, leg + 0.5, strap + 0.5)
     pad_right = tech.snap(leg + 0.5)
-    _landing(cell, pad_right, s2_exit)
-    rect(cell, "met2", right_x["S2"], s2_exit - WIRE / 2, pad_right - 1.0, s2_exit + WIRE / 2)
+    _landing(cell, pad_right, sink_exit)
+    rect(cell, "met2", right["S2"], sink_exit - WIRE / 2, pad_right - 1.0, sink_exit + WIRE / 2)
 
     # guard ring
     inner_x0 = ring_x0
@@ -566,12 +605,12 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     cuts(cell, "via", stack, tech.VIA_SIZE, tech.VIA_SPACING, tech.MET1_VIA_ENCLOSURE_ADJACENT)
     cuts(cell, "via2", stack, tech.VIA2_SIZE, tech.VIA2_SPACING, tech.MET2_VIA2_ENCLOSURE_ADJACENT)
 
-    # IBIAS
+    # IBIAS, IN and OUT
     ibias = track_exit(cell, bias, "D1", "left", left_edge, "low")
-
-    # IN and OUT
-    rect(cell, "met2", left_edge, out_exit - WIRE / 2, riser_x["OUT"], out_exit + WIRE / 2)
-    rect(cell, "met2", left_edge, in_exit - WIRE / 2, in_x, in_exit + WIRE / 2)
+    out_exit = top.exit_level(0)
+    in_exit = top.exit_level(1)
+    rect(cell, "met2", left_edge, out_exit - WIRE / 2, left["OUT"], out_exit + WIRE / 2)
+    rect(cell, "met2", left_edge, in_exit - WIRE / 2, left["IN"], in_exit + WIRE / 2)
 
     # ports
     cell.flatten()
