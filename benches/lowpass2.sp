@@ -7,6 +7,12 @@ Vin in 0 dc 1.4 ac 1
 xdut in out ibias vdd vss lowpass2
 Bthermal ut 0 V = 8.617333e-5 * (temper + 273.15)
 
+* A body-tied device of the filter devices' size gives the slope factor n. It
+* sits outside the cell, so that a filter whose devices lost their body ties
+* cannot take its own n with it.
+Islope vdd slope 6.25n
+XSLOPE slope slope 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
+
 * MiM units of the filter's size and counts, each measured by its own AC current
 Vplate1 plate1 0 dc 0 ac 1
 XC1 plate1 0 sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=6
@@ -22,13 +28,12 @@ let offset_mv = (v(out) - v(in)) * 1000
 let ibias_value = @Ibias[dc]
 let i0 = ibias_value / 16
 
-* slope factor of the level shift ML1 at I0
-dc Ibias 50n 200n 5n
-let shift = v(out) - v(xdut.s1)
-meas dc shift_low find shift at=50n
-meas dc shift_high find shift at=200n
-meas dc ut find v(ut) at=50n
-let n = (shift_high - shift_low) / (ut * ln(4))
+* slope factor from 3 nA to 12 nA, around I0
+dc Islope 3n 12n 0.25n
+meas dc slope_low find v(slope) at=3n
+meas dc slope_high find v(slope) at=12n
+meas dc ut find v(ut) at=3n
+let n = (slope_high - slope_low) / (ut * ln(4))
 
 * response from IN to OUT
 ac dec 50 1 1g
@@ -45,7 +50,11 @@ let plate2_f = abs(imag(i(Vplate2))) / (2 * pi * frequency)
 meas ac c1 find plate1_f at=1k
 meas ac c2 find plate2_f at=1k
 
-let omega0_design = op1.i0 / (dc1.n * dc1.ut * sqrt(c1 * c2))
+* The sizing's estimate of each node's island and wiring capacitance adds to
+* the MiM capacitance in the filter's ω0.
+let c1_node = c1 + 251.4f
+let c2_node = c2 + 397.1f
+let omega0_design = op1.i0 / (dc1.n * dc1.ut * sqrt(c1_node * c2_node))
 let omega0_ratio = omega0 / omega0_design
 let n = dc1.n
 let offset_mv = op1.offset_mv

@@ -72,6 +72,23 @@ def test_lowpass2_bench_capacitors_follow_the_sizing():
         assert params == {"W": side, "L": side, "m": count}
 
 
+def test_lowpass2_bench_adds_the_sizing_node_capacitance():
+    capacitors = sizing.load(part="capacitors")
+    text = (BENCHES / "lowpass2.sp").read_text()
+    for node, mim in (("c1", "mim1"), ("c2", "mim2")):
+        added = re.search(rf"^let {node}_node = {node} \+ ([0-9.]+)f$", text, re.M)
+        assert added, f"the bench adds no node capacitance to {node}"
+        assert float(added[1]) * 1e-15 == pytest.approx(capacitors[node] - capacitors[mim], abs=0.1e-15)
+
+
+def test_lowpass2_bench_slope_device_follows_the_sizing():
+    entry = sizing.load()["lowpass2"]["MA"]
+    nets, model, params = bench_devices("lowpass2.sp")["XSLOPE"]
+    assert model == f"sky130_fd_pr__{entry['device']}"
+    assert params == {"W": entry["w"], "L": entry["l"], "m": entry["fingers"] * entry["units"]}
+    assert nets[0] == nets[1] and nets[2] == nets[3], "the slope device must be a diode with its body on its source"
+
+
 def test_lowpass2_bench_divides_ibias_by_the_bias_units():
     text = (BENCHES / "lowpass2.sp").read_text()
     divisor = re.search(r"^let i0 = ibias_value / (\d+)$", text, re.M)
@@ -97,11 +114,14 @@ def test_lowpass2_bench_reads_a_known_biquad(tmp_path):
 
     assert figures["omega0"] == pytest.approx(17320.5, rel=0.005)
     assert figures["q"] == pytest.approx(0.57735, rel=0.005)
-    assert figures["n"] == pytest.approx(2.2, rel=0.001)
+    assert 2.0 < figures["n"] < 2.4
 
     # hand calculation of the design's ω0 from the printed n and capacitors
+    capacitors = sizing.load(part="capacitors")
+    node1 = figures["c1"] + capacitors["c1"] - capacitors["mim1"]
+    node2 = figures["c2"] + capacitors["c2"] - capacitors["mim2"]
     thermal = sizing.thermal_voltage(typical().temp)
-    design = typical().ibias / sizing.BIAS_UNITS / (2.2 * thermal * math.sqrt(figures["c1"] * figures["c2"]))
+    design = typical().ibias / sizing.BIAS_UNITS / (figures["n"] * thermal * math.sqrt(node1 * node2))
     assert figures["omega0_design"] == pytest.approx(design, rel=0.002)
     assert figures["omega0_ratio"] == pytest.approx(17320.5 / design, rel=0.006)
 

@@ -1,0 +1,62 @@
+# root_exp
+
+root_exp halves the filter's output level and exponentiates it. Its input is
+a voltage of 2·n·UT·ln(I) plus a constant, the log of a squared and averaged
+current. It drives the gate of the upper device of two stacked, body-tied
+nfet_g5v0d10v5 devices, MQ1 over the diode MQ2. Both carry the same current,
+so each drops half the input, and that current is the square root of the
+average. A cascoded pfet mirror copies it to OUT.
+
+Each stack device sits in its own isolated p-well with its body tied to its
+source. With MQ1's body on the substrate, MQ2's drop would raise MQ1's
+threshold and the stack would take the input in units of (1 + n)·UT instead of
+2·n·UT. The output would then follow the average to a power of about 0.31
+rather than 0.5.
+
+## Ports
+
+| port | direction | normal level | function |
+|---|---|---|---|
+| IN | voltage in | about 0.8 V to 2.0 V | the filter's output level, 2·n·UT·ln(I) plus a constant |
+| OUT | current out | 10 nA to 1 uA | the reading, into a load held between 1.0 V and 2.3 V |
+| VDD | supply | 3.3 V | deep n-well, n-well and pfet sources |
+| VSS | ground | 0 V | guard ring and the stack |
+
+## Circuit
+
+| device | W (um) | L (um) | m | drain | gate | source | body |
+|---|---|---|---|---|---|---|---|
+| MQ1 | 10 | 1 | 3 | PO | IN | MID | MID |
+| MQ2 | 10 | 1 | 3 | MID | MID | VSS | VSS |
+| MQB | 10 | 1 | 1 | PK | MID | VSS | VSS |
+| MKB (pfet) | 0.42 | 20 | 1 | PK | PK | VDD | VDD |
+| MPO0 (pfet) | 8 | 8 | 8 | A0 | PO | VDD | VDD |
+| MPO1 (pfet) | 8 | 8 | 8 | A1 | PO | VDD | VDD |
+| MKO0 (pfet) | 8 | 8 | 4 | PO | PK | A0 | VDD |
+| MKO1 (pfet) | 8 | 8 | 4 | OUT | PK | A1 | VDD |
+
+The stack devices have the shape of log_square's, so that the stacks that take
+the log and give it back match. schematic/root_exp.spice is the hand-written
+netlist that LVS holds the layout to, and the generator takes every size from
+build/sizing.json.
+
+At these currents the drain current of a pfet_g5v0d10v5 rises by about 10% for
+each volt of drain voltage, so a plain mirror with OUT at 1.65 V gave 0.9 to
+1.4 dB too much and an exponent of 0.487 in a schematic run. The output mirror
+is therefore cascoded. MQB copies a third of the stack current into the narrow
+diode MKB, whose gate voltage holds the drains of MPO0 and MPO1 at the same
+voltage, about a tenth of a volt below VDD, for any output current. The
+cascode of the reference side, MKO0, drives the mirror's gate, so MQ1's drain
+sits one pfet gate voltage below VDD.
+
+## Layout
+
+The deep n-well ring holds a bottom row of the islands of MQ1, MQ2 and MQB,
+then MKB and the two cascodes in the interior's n-well. The output mirror,
+drawn as the mirror_root_exp_output variant draws it, fills the top. The nets
+that join the row to the mirror run on met2 in a channel between them. IN
+enters on met2 from the left and reaches MQ1's gate within a few microns, and
+OUT leaves on met2 to the right. A p-tap guard ring tied to VSS encloses the
+deep n-well ring.
+
+## Sign-off
