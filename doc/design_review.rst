@@ -41,11 +41,17 @@ Findings of the first review
    * - R3
      - A filter capacitor on the source of a substrate-bodied nfet integrates
        with UT instead of n·UT.
-     - open
-     - The sizing's device table puts every nfet of the translinear loop in
-       its own island with its body on its source, and log_slope holds
-       log_square to it. lowpass2's ω0 row and root_exp's exponent row will
-       show it for the other cells.
+     - closed in the cells, open in the detector
+     - Every nfet of the loop sits in its own island with its body on its
+       source. lowpass2_omega0 holds ω0 to I0/(n·UT·√(C1·C2)) with n from a
+       body-tied device of the filter's size in the bench, so that a filter
+       that lost its body ties cannot bring its own n. In the whole sign-off
+       under ``make test`` of 2026-12-23 it gave 0.974 to 0.997 at the seven
+       corners, and root_exponent gave 0.4955 to 0.4974. On the schematic at
+       tt, the same benches gave an ω0 ratio of 1.467 with the five filter
+       devices' bodies on VSS and an exponent of 0.432 with MQ1's body on VSS
+       (``signoff sim`` on copies, 2026-12-23). The reading rows come with
+       the detector.
    * - R4
      - signoff measures no stretch row under a fault, so a fault aimed at the
        ripple row can never be caught.
@@ -55,13 +61,17 @@ Findings of the first review
    * - R5
      - Opening one filter capacitor may leave a first-order filter that still
        settles, and opening the other may latch the state.
-     - study done, faults open
-     - The filter capacitor study (`make study`, 2026-12-22) runs the
-       log-domain node model with each capacitor opened down to its node's
-       wiring. Opening C1 takes ω0 from the rise time to 0.573 of the design,
-       the ripple to 3.15% and pulse burst settling to 1.75 windows, while a
-       sine burst still settles in 1.05. Opening C2 drives node 2 between its
-       rails. The filter_cap_open entries will open C1.
+     - closed for the ω0 row, open for settling and ripple
+     - The filter's node 2 now has a tail, which removes the latch that the
+       thesis' form showed at the top rail, and C1/C2 = Q². The capacitor
+       study (``make study``, 2026-12-23) names C1. Opened, it leaves a
+       first-order lowpass of 100 us whose ω0 read from the rise time is
+       0.735 of the design, with 3.53% ripple and a pulse burst settling in
+       2.00 windows, while a sine burst still settles in 0.81. The
+       filter_cap_open_settling entry opens C1 in schematic and layout and is
+       caught by lowpass2_omega0, 3.39 to 3.89 at all seven corners in the
+       whole sign-off of 2026-12-23. Its second entry on settling_pulse and
+       the ripple entry come with the detector's benches.
    * - R6
      - The model comparison needs figures at tt, rising and falling envelope
        samples, and an end to each burst.
@@ -78,20 +88,28 @@ Findings of the first review
        variants only with drc, lvs and pex passing, and enters
        ring_segment_deleted only with the ring check passing on log_square.
        It drops exactly five rows, those of the three primitives, of the ring
-       check and of that fault.
+       check and of that fault. lowpass2 and root_exp joined the detector's
+       configuration with drc, lvs, pex, the ring check and their cell rows
+       passing, and mirror_double_width and filter_cap_open_settling with
+       root_gain and lowpass2_omega0 passing. That change drops exactly
+       unbuilt:cell:lowpass2, unbuilt:cell:root_exp and
+       unbuilt:fault:mirror_double_width.
    * - R8
      - The whole sign-off must fit CI's hour, also on two cores.
      - open
      - The sizing adds about 5 s to `make test`, and the whole .ci/run took 85 s
-       on a clean clone of 2026-12-22. docs/budget.md and the timed
-       extracted sine run come before the detector's benches.
+       on a clean clone of 2026-12-22. With lowpass2 and root_exp and their
+       two faults, the detector's sign-off alone took 4 min 2 s of wall time
+       and about 11 core-minutes (``signoff run``, 2026-12-23). docs/budget.md
+       and the timed extracted sine run come before the detector's benches.
    * - R9 (not adopted)
      - The legacy mismatch file would need very large devices.
-     - budgeted, stretch unmet
+     - budgeted, stretch met in the sizing
      - With the combined library's σVth the sizing predicts a 3σ gain spread
-       of 1.741 dB against the 1.5 dB stretch row. MC, the feedback copy mirror
-       and the other filter devices carry most of it. The 40-sample run will
-       show the real figure.
+       of 1.477 dB against the 1.5 dB stretch row (``make sizing``,
+       2026-12-23). The feedback copy mirror, whose units have one finger so
+       that its delay does not raise the filter's Q, carries the largest
+       share. The 40-sample run will show the real figure.
    * - R10 (not adopted)
      - The slope factor of 2.2 looked inflated against the model's NFACTOR.
      - closed

@@ -56,4 +56,71 @@ holds the layout to, and the generator takes every size from build/sizing.json.
 
 ## Layout
 
+The deep n-well ring holds three bands of devices. The bias mirror fills the
+bottom band. The middle band holds, from the left, the level shift mirror, the
+copy mirror, the two cascode gate diodes one above the other and the sink
+mirror. The top band is one row of single devices, the cascodes and series
+diodes on the left and the five islands of the filter devices on the right.
+The mirrors are drawn as their variants in the Primitives document draw them.
+Nets run on met1 in channels between the bands and on met2 where they drop from
+a device into a channel.
+
+The MiM array sits right of the deep n-well ring, inside the same p-tap guard
+ring. It may not lie over the devices, because the Periphery Rules (capm.10)
+keep capm off n-well, diffusion, tap, poly, li and met1. S1 and S2 rise in a
+column of their own at the right edge of the ring, next to the filter's
+islands. S1 lands on TOP1 beside the array, and S2 reaches TOP2 over the top
+of the array on met4. IN, OUT and IBIAS leave on met2 at the left edge, IN
+and OUT along the top channel with the top row between them and the S1 and S2
+columns. VDD is the deep n-well ring's met1 and VSS the guard ring's.
+
 ## Sign-off
+The rows below are in signoff/rms_detector.toml. Each binding row holds at all
+seven corners of the specification on the extracted netlist. The figures come
+from the whole run `signoff run signoff/rms_detector.toml` under `make test` of
+2026-12-23 (signoff 1.6c), which ended SIGNOFF OPEN with only the detector's
+rows open.
+
+| row | figure | limit | least | greatest | worst corner |
+|---|---|---|---|---|---|
+| lowpass2_omega0 | lowpass2.omega0_ratio | 0.9 to 1.1 | 0.974 | 0.997 | ff_cold |
+| lowpass2_q | lowpass2.q | 0.5196 to 0.6351 | 0.586 | 0.608 | ff_cold |
+| lowpass2_offset (stretch) | lowpass2.offset_mv | −5 to 5 mV | 0.24 | 1.12 | ss_cold |
+
+The cell passes drc, lvs, pex and the ring check. Its area with both rings is
+47,125 um², and pex gives it 6,419 fF of wiring, of which about 5 pF is the
+deep n-well between VDD and VSS.
+
+benches/lowpass2.sp holds IN at 1.4 V with 1 V of AC on it and runs an AC
+analysis from 1 Hz to 1 GHz. ω0 is the frequency at which OUT lags IN by 90°,
+and Q is the gain there over the gain at 1 Hz, which is exact for a biquad and
+gives a number for any response with two poles, so a broken filter prints a
+figure out of band rather than a failed measure. The row compares ω0 with
+I0/(n·UT·√(C1·C2)). I0 is the corner's IBIAS over 16, n is the slope of a
+body-tied device of the filter devices' size from 3 nA to 12 nA, and C1 and C2
+are MiM units of the filter's size and count at the corner, each with the
+sizing's estimate of its node's island and wiring capacitance added. The slope
+device sits in the bench rather than in the cell, so that a filter whose
+devices lost their body ties cannot bring its own n. With the five devices'
+bodies on VSS the bench gave a ratio of 1.467 on the schematic at tt. A test
+runs the bench on a behavioural biquad of known ω0 and Q.
+
+A latched filter fails the rows as well, since the AC analysis starts from
+the operating point. In transients of the schematic started from two states
+at the top rail and one at the bottom, node 2 came back to its operating point
+within 10 ms at tt, ss_cold and ff_hot (plain ngspice, 2026-12-23).
+
+We ran the bench once outside CI at the crossings, ss at −40 °C with the
+resistor and cap corners low and ff at 85 °C and 3.0 V with them high, from a
+copy of the configuration with those corners (`signoff sim`, 2026-12-23). The
+ω0 ratio was 0.968 and 0.9975, Q 0.607 and 0.582, and the offset 1.12 mV and
+0.15 mV.
+
+The fault filter_cap_open_settling opens C1 by ending the met4 strap from S1 at
+its landing in the layout generator and putting C1's top plate on a net of its
+own in the schematic. In the same whole run it was caught by lowpass2_omega0,
+which gave 3.40 to 3.90 at all seven corners, and lowpass2_q gave 0.14 to
+0.17 in a run of the patched copy with `signoff run --only spec`. The opened
+plate has no DC path, so the detector's configuration gives every node a
+1000 TΩ shunt, without which ngspice finds no operating point for the patched
+cell.

@@ -66,9 +66,8 @@ thick-oxide marker covers the array, for a pfet pair with one n-well under it.
 
 ![matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1](images/matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1.png)
 
-The picture shows matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1, the shape of
-lowpass2's pairs, with one unit of two fingers for each device drawn as four
-half units between two dummies.
+The picture shows matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1, with one unit of two
+fingers for each device drawn as four half units between two dummies.
 
 | argument | unit | meaning |
 |---|---|---|
@@ -244,7 +243,7 @@ small variant and the array of lowpass2's two capacitors. Each passes drc, lvs
 and pex, and a variant with no bench of its own is judged by those three alone.
 
 The figures below are from the whole run `signoff run signoff/primitives.toml`
-under `make test` of 2026-12-22 (signoff 1.6c), which ended with SIGNOFF PASS.
+under `make test` of 2026-12-23 (signoff 1.6c), which ended with SIGNOFF PASS.
 
 | cell | ports | area (um²) | wiring (fF) |
 |---|---|---|---|
@@ -257,13 +256,13 @@ under `make test` of 2026-12-22 (signoff 1.6c), which ended with SIGNOFF PASS.
 | matched_pair_pfet_g5v0d10v5_w5_l1_f1_u2_rows2 | D1 G1 D2 G2 S | 196.69 | 35.61 |
 | mirror_nfet_g5v0d10v5_w5_l1_f2_1x1 | D1 D2 S | 110.10 | 9.67 |
 | mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 | D1 D2 S | 378.60 | 70.92 |
-| mirror_lowpass2_bias (MN0, MN1, MNT) | D1 D2 D3 S | 10521.64 | 420.71 |
-| mirror_lowpass2_level (MP0, MP1, MP2) | D1 D2 D3 S | 2404.26 | 334.39 |
-| mirror_lowpass2_copy (MPC0, MPC1) | D1 D2 S | 2974.19 | 425.62 |
-| mirror_lowpass2_sink (MNC0, MNC1) | D1 D2 S | 3903.30 | 149.06 |
-| mirror_root_exp_output (MPO0, MPO1) | D1 D2 S | 4585.20 | 586.87 |
+| mirror_lowpass2_bias (MN0, MN1, MN2, MN3, MNT1, MNT2) | D1 to D6, S | 12994.43 | 556.38 |
+| mirror_lowpass2_level (MP0, MP1, MP2) | D1 D2 D3 G S | 2519.19 | 356.21 |
+| mirror_lowpass2_copy (MPC0, MPC1) | D1 D2 G S | 985.13 | 133.02 |
+| mirror_lowpass2_sink (MNC0, MNC1) | D1 D2 S | 831.63 | 33.28 |
+| mirror_root_exp_output (MPO0, MPO1) | D1 D2 G S | 4653.38 | 609.94 |
 | mim_array_s5_u4 | TOP BOTTOM | 534.20 | 24.75 |
-| mim_array_lowpass2 | TOP1 TOP2 BOTTOM | 15995.53 | 483.76 |
+| mim_array_lowpass2 | TOP1 TOP2 BOTTOM | 17451.78 | 449.06 |
 
 Every bench runs on the extracted netlists at three corners, all at 3.3 V.
 
@@ -312,8 +311,8 @@ printed 1.266 fF for ISO1, 1.208 fF for ISO2 and 1.7e-40 nA between them.
 benches/primitives/mirror_ratio.sp feeds 100 nA into the reference of the 1:4
 pfet mirror and prints the output's error against four times that current, in
 percent as a magnitude. benches/primitives/bias_mirror.sp does the same for
-lowpass2's bias mirror, whose outputs MN1 and MNT should carry a sixteenth and
-an eighth of the current into MN0. Each mirror runs twice in its deck. In the
+lowpass2's bias mirror, whose outputs MN1, MN2, MN3 and MNT2 should each carry a
+sixteenth of the current into MN0 and MNT1 an eighth. Each mirror runs twice in its deck. In the
 first copy unity-gain sources hold the outputs at the reference's own voltage,
 so that only the sizes and the wiring set the ratio, and the binding rows allow
 1%. In the second the outputs sit at mid-supply, and stretch rows record the
@@ -324,9 +323,12 @@ moves the first figure by a whole ratio.
 
 benches/primitives/mim_capacitance.sp drives one top plate of lowpass2's array at
 a time with 1 V of AC at 1 MHz, holds the other plates at 0 V, and prints each top
-plate's capacitance in pF and their ratio. The bounds are the sizing's C1 and C2,
-which include the 50 fF of wiring it allows each filter node, within 15% to cover
-the cap corners, and their ratio within 1%, since the ratio sets the filter's Q.
+plate's capacitance in pF and their ratio. The bounds are the MiM capacitance
+that the sizing asks of each plate within 18%, since the cap corners move the
+plates by 11% and the array's own wiring adds up to 3%, and their ratio within
+3%, since the array's wiring differs between the plates. The filter's Q, which
+the ratio sets together with the nodes' own capacitance, is held by lowpass2's
+cell row.
 A test holds the bounds to build/sizing.json, so a new sizing that moves the
 capacitors fails until the rows follow it.
 
@@ -338,13 +340,11 @@ outputs at the reference's voltage copy to within 1e-5%. At mid-supply the
 L = 2 um pfet mirror gives up to 9.6% more current, against 1.9% for the
 L = 8 um bias mirror. The island figures are the same at every corner, because
 Magic's capacitances do not change with it. The MiM plates follow the kit's cap
-corners, and at tt TOP1 lies 0.3% above the sizing's C1 of 2.932 pF and TOP2
-0.3% above its C2 of 14.049 pF. The array alone already carries 96 fF on TOP1
-and 142 fF on TOP2 above the kit model's 2.846 pF and 13.944 pF for its units,
-against the 50 fF of wiring that the sizing allows each filter node. The ratio
-stays within 0.1% of the sizing's, but lowpass2's own wiring and junctions come
-on top, so the sizing should take the array's extracted capacitance once lowpass2
-is drawn.
+corners. At tt TOP1 lies 2.9% above the 3.032 pF that the sizing asks of it and
+TOP2 0.6% above its 11.738 pF, from the array's own wiring, so the plate ratio
+is 2.2% below the sizing's 3.871. lowpass2's extracted nodes carry about 194 fF
+and 261 fF of wiring and islands besides (`signoff extract`, 2026-12-23), and
+the sizing allows 220 fF and 350 fF.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -357,13 +357,16 @@ is drawn.
 | island_leakage | island_isolation.island_leak_na | at most 1 nA | 1.7e-40 | 0 | 0 |
 | mirror_ratio | mirror_ratio.ratio_error | at most 1% | 7.53e-9 | 1.10e-8 | 7.53e-9 |
 | mirror_ratio_mid (stretch) | mirror_ratio.ratio_mid_error | at most 10% | 8.575 | 9.537 | 9.595 |
-| bias_mirror_level | bias_mirror.level_error | at most 1% | 4.06e-6 | 2.50e-6 | 4.50e-6 |
-| bias_mirror_tail | bias_mirror.tail_error | at most 1% | 3.50e-6 | 9.47e-7 | 2.83e-6 |
+| bias_mirror_level | bias_mirror.level_error | at most 1% | 4.28e-6 | 1.27e-6 | 4.72e-6 |
+| bias_mirror_copy_bias | bias_mirror.copy_bias_error | at most 1% | 4.28e-6 | 1.50e-6 | 4.72e-6 |
+| bias_mirror_shift_bias | bias_mirror.shift_bias_error | at most 1% | 4.28e-6 | 1.50e-6 | 4.72e-6 |
+| bias_mirror_tail | bias_mirror.tail_error | at most 1% | 3.61e-6 | 1.94e-6 | 3.39e-6 |
+| bias_mirror_second_tail | bias_mirror.second_tail_error | at most 1% | 4.28e-6 | 1.05e-6 | 4.72e-6 |
 | bias_mirror_level_mid (stretch) | bias_mirror.level_mid_error | at most 10% | 1.646 | 1.521 | 1.939 |
 | bias_mirror_tail_mid (stretch) | bias_mirror.tail_mid_error | at most 10% | 1.646 | 1.521 | 1.939 |
-| mim_top1_capacitance | mim_capacitance.top1_pf | 2.49 to 3.37 pF | 2.942 | 3.315 | 2.592 |
-| mim_top2_capacitance | mim_capacitance.top2_pf | 11.94 to 16.16 pF | 14.086 | 15.907 | 12.380 |
-| mim_plate_ratio | mim_capacitance.plate_ratio | 4.74 to 4.84 | 4.788 | 4.798 | 4.777 |
+| mim_top1_capacitance | mim_capacitance.top1_pf | 2.49 to 3.58 pF | 3.119 | 3.510 | 2.752 |
+| mim_top2_capacitance | mim_capacitance.top2_pf | 9.63 to 13.85 pF | 11.814 | 13.313 | 10.406 |
+| mim_plate_ratio | mim_capacitance.plate_ratio | 3.76 to 3.99 | 3.788 | 3.793 | 3.782 |
 
 We ran the three new benches once outside CI at the crossings, ss at −40 °C with
 the resistor and cap corners low and ff at 85 °C and 3.0 V with them high, from
@@ -372,7 +375,10 @@ a copy of the configuration with only those two corners (`signoff sim`,
 1:4 mirror at mid-supply gave 9.54% at the cold crossing and 7.97% at the hot
 one, and the MiM plates gave the same figures as at ff and ss, since only the
 cap corner moves them. The MiM deck uses no supply, so its hot crossing ran at
-3.3 V.
+3.3 V. After lowpass2's bias mirror and MiM array changed, we ran their two
+benches at the crossings again (`signoff sim`, 2026-12-23). The bias mirror's
+binding errors stayed below 5e-6%, its outputs at mid-supply were 1.52% and
+1.79% off, and the MiM plates again gave the ss and ff figures.
 
 Magic extracts no junction between the islands and the deep n-well, only
 capacitance, so the island current shows a resistive path between the islands

@@ -60,3 +60,47 @@ OUT leaves on met2 to the right. A p-tap guard ring tied to VSS encloses the
 deep n-well ring.
 
 ## Sign-off
+
+The rows below are in signoff/rms_detector.toml. Each holds at all seven
+corners of the specification on the extracted netlist. The figures come from
+the whole run `signoff run signoff/rms_detector.toml` under `make test` of
+2026-12-23 (signoff 1.6c), which ended SIGNOFF OPEN with only the detector's
+rows open.
+
+| row | figure | limit | least | greatest | worst corner |
+|---|---|---|---|---|---|
+| root_exponent | root_exp.exponent | 0.49 to 0.51 | 0.4955 | 0.4974 | ff_hot with OUT at 1.0 V |
+| root_gain | root_exp.gain_db | −1 to 1 dB | 0.23 | 0.50 | ff_hot |
+
+The cell passes drc, lvs, pex and the ring check. Its area with both rings is
+7,018 um², and pex gives it 1,018 fF of wiring, most of it the deep n-well
+between VDD and VSS.
+
+benches/root_exp.sp drives IN from a stack of two body-tied kit devices of the
+cell's stack size and sweeps the stack's current from 5 nA to 1.2 uA, with OUT
+held at vout. The exponent is the change of ln I(OUT) from 10 nA to 1 uA over
+the change of IN, in units of n·UT of the bench stack's lower junction. The
+exponent row runs with OUT at 1.0 V, 1.65 V and 2.3 V. The gain is I(OUT) at
+100 nA against the 100 nA in the stack, signed. A dead output is floored at
+1 fA, so it prints a number. Tests run the bench on a copy of its own stack
+whose current goes to OUT times 1, 2 and 0.5, and on one whose output is dead.
+With MQ1's body on VSS the bench gave an exponent of 0.432 and a gain of
+−14.5 dB on the schematic at tt.
+
+The gain of about 0.2 to 0.5 dB is not the mirror's. MQ1 works with its drain
+near VDD while the bench stack's devices are diodes, and at L = 1 um a drain
+that high raises the current for the same gate voltage (by 14% at 2.4 V in a
+sweep of the kit's device at tt and 6.25 nA). log_square's input stack is made
+of diodes too, so the detector's reading will carry the same excess unless
+MQ1's drain is held low.
+
+We ran the bench once outside CI at the crossings, ss at −40 °C with the
+resistor and cap corners low and ff at 85 °C and 3.0 V with them high, with OUT
+at 1.0 V, 1.65 V and 2.3 V (`signoff sim`, 2026-12-23). The exponent stayed
+between 0.4953 and 0.4974 and the gain between 0.23 dB and 0.43 dB.
+
+The fault mirror_double_width draws MPO1 and its cascode MKO1 at twice their
+width in the layout generator and in the schematic. In the same whole run it
+was caught by root_gain, which gave 6.25 to 6.52 dB at all seven corners, and
+a run of the patched copy with `signoff run --only spec` gave the same, with
+the exponent still within its row.
