@@ -1,5 +1,7 @@
 """Layout helpers shared by the tests: write a drawn cell and read its layers back."""
 
+import re
+
 import klayout.db as kdb
 
 from rastercells import tech
@@ -8,6 +10,34 @@ from rastercells.draw import write_gds
 
 def um(value):
     return int(round(value * 1000))
+
+
+def schematic_devices(path):
+    """Every subcircuit instance of a hand-written schematic as its nets, model and parameters."""
+    devices = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        params = dict(re.match(r"(\w+)=(\S+)", word).groups() for word in words if "=" in word)
+        names = [word for word in words[1:] if "=" not in word]
+        devices[words[0][1:]] = (names[:-1], names[-1], {key: float(value) for key, value in params.items()})
+    return devices
+
+
+def subcircuit_ports(path):
+    header = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
+    return header.split()[2:]
+
+
+def port_labels(layout):
+    """The texts on every metal label layer of the top cell."""
+    names = set()
+    for purpose in ("met1_label", "met2_label", "met3_label", "met4_label"):
+        index = layout.find_layer(*tech.layer(purpose))
+        if index is not None:
+            names |= {text.string for text in kdb.Texts(layout.top_cell().begin_shapes_rec(index)).each()}
+    return names
 
 
 def written(drawn, folder):

@@ -1,6 +1,5 @@
 import math
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -15,8 +14,6 @@ ROOT = Path(__file__).parent.parent
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def bench_devices(deck):
@@ -54,6 +51,7 @@ def run_bench(tmp_path, deck, model, instance_params=""):
     ])
     path = tmp_path / "bench.sp"
     path.write_text(f"{title}\n{header}\n{body}")
+    # A missing ngspice raises here, so the test fails rather than passing.
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log[-2000:]
@@ -108,7 +106,6 @@ def test_root_exp_bench_stack_follows_the_sizing():
 
 # measures against stand-ins with known answers
 
-@needs_ngspice
 def test_lowpass2_bench_reads_a_known_biquad(tmp_path):
     figures = run_bench(tmp_path, "lowpass2.sp", "lowpass2_biquad.spice")
 
@@ -126,7 +123,6 @@ def test_lowpass2_bench_reads_a_known_biquad(tmp_path):
     assert figures["omega0_ratio"] == pytest.approx(17320.5 / design, rel=0.006)
 
 
-@needs_ngspice
 def test_lowpass2_bench_capacitors_match_a_hand_calculation(tmp_path):
     # 2 fF/um² over the plate, within 10% for the perimeter and the model's fringe
     side, units = sized_capacitors()
@@ -135,7 +131,6 @@ def test_lowpass2_bench_capacitors_match_a_hand_calculation(tmp_path):
         assert figures[name] == pytest.approx(count * side * side * 2e-15, rel=0.1)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("params, omega0, quality", [
     ("omega=86602.5", 86602.5, 0.57735),
     ("quality=0.05", 17320.5, 0.05),
@@ -147,7 +142,6 @@ def test_lowpass2_bench_prints_a_broken_filter(tmp_path, params, omega0, quality
     assert figures["q"] == pytest.approx(quality, rel=0.02)
 
 
-@needs_ngspice
 @pytest.mark.parametrize("gain, decibels", [(1, 0.0), (2, 20 * math.log10(2)), (0.5, -20 * math.log10(2))])
 def test_root_exp_bench_reads_a_copy_of_its_stack(tmp_path, gain, decibels):
     figures = run_bench(tmp_path, "root_exp.sp", "root_exp_copy.spice", f"gain={gain}")
@@ -156,7 +150,6 @@ def test_root_exp_bench_reads_a_copy_of_its_stack(tmp_path, gain, decibels):
     assert figures["exponent"] == pytest.approx(0.5, abs=0.002)
 
 
-@needs_ngspice
 def test_root_exp_bench_prints_a_dead_output(tmp_path):
     figures = run_bench(tmp_path, "root_exp.sp", "root_exp_copy.spice", "gain=0")
 

@@ -1,5 +1,4 @@
 import pathlib
-import re
 
 import klayout.db as kdb
 import pytest
@@ -9,7 +8,7 @@ from rastercells.cells import log_square as cell_module
 from rastercells.draw import write_gds
 from rastercells.sizing import SizingError, load
 
-from layouts import region
+from layouts import port_labels, region, schematic_devices, subcircuit_ports
 
 SCHEMATIC = pathlib.Path(__file__).parent.parent / "schematic" / "log_square.spice"
 
@@ -29,35 +28,20 @@ def layout(tmp_path_factory):
     return result
 
 
-def schematic_devices():
-    devices = {}
-    for line in SCHEMATIC.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("XM"):
-            continue
-        params = dict(re.match(r"(\w+)=(\S+)", word).groups() for word in words if "=" in word)
-        devices[words[0][1:]] = (words[1:5], words[5], {key: float(value) for key, value in params.items()})
-    return devices
 
 
 # ports
 def test_every_port_is_labelled_on_metal(layout):
-    names = set()
-    for purpose in ("met1_label", "met2_label"):
-        index = layout.find_layer(*tech.layer(purpose))
-        if index is not None:
-            names |= {text.string for text in kdb.Texts(layout.top_cell().begin_shapes_rec(index)).each()}
-    assert names == set(cell_module.PORTS)
+    assert port_labels(layout) == set(cell_module.PORTS)
 
 
 def test_schematic_ports_match_the_generator():
-    header = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(".subckt"))
-    assert header.split()[2:] == cell_module.PORTS
+    assert subcircuit_ports(SCHEMATIC) == cell_module.PORTS
 
 
 # devices
 def test_schematic_carries_the_sizing():
-    devices = schematic_devices()
+    devices = schematic_devices(SCHEMATIC)
     sizing = load()["log_square"]
     assert sorted(devices) == sorted(sizing)
     for name, (_, _, params) in devices.items():
@@ -93,7 +77,7 @@ def test_missing_sizing_fails(tmp_path):
 
 
 def test_every_stack_device_has_its_body_on_its_source():
-    for name, (nets, _, _) in schematic_devices().items():
+    for name, (nets, _, _) in schematic_devices(SCHEMATIC).items():
         if name.startswith(("MI", "MR")):
             drain, gate, source, body = nets
             assert drain == gate and body == source, name

@@ -1,6 +1,5 @@
 import copy
 import pathlib
-import re
 import subprocess
 import sys
 
@@ -14,7 +13,7 @@ from rastercells.draw import write_gds
 from rastercells.sizing import SizingError, load
 from rastercells.variants import sized_capacitors
 
-from layouts import region, um
+from layouts import port_labels, region, schematic_devices, subcircuit_ports, um
 
 ROOT = pathlib.Path(__file__).parent.parent
 SCHEMATIC = ROOT / "schematic" / "lowpass2.spice"
@@ -34,49 +33,33 @@ def layout(gds):
     return result
 
 
-def schematic_devices():
-    devices = {}
-    for line in SCHEMATIC.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        params = dict(re.match(r"(\w+)=(\S+)", word).groups() for word in words if "=" in word)
-        nets = [word for word in words[1:] if "=" not in word][:-1]
-        devices[words[0][1:]] = (nets, {key: float(value) for key, value in params.items()})
-    return devices
 
 
 # ports
 def test_every_port_is_labelled_on_metal(layout):
-    names = set()
-    for purpose in ("met1_label", "met2_label", "met3_label", "met4_label"):
-        index = layout.find_layer(*tech.layer(purpose))
-        if index is not None:
-            names |= {text.string for text in kdb.Texts(layout.top_cell().begin_shapes_rec(index)).each()}
-    assert names == set(cell_module.PORTS)
+    assert port_labels(layout) == set(cell_module.PORTS)
 
 
 def test_schematic_ports_match_the_generator():
-    header = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(".subckt"))
-    assert header.split()[2:] == cell_module.PORTS
+    assert subcircuit_ports(SCHEMATIC) == cell_module.PORTS
 
 
 # sizes
 def test_schematic_carries_the_sizing():
-    devices = schematic_devices()
+    devices = schematic_devices(SCHEMATIC)
     sizing = load()["lowpass2"]
     transistors = {name: entry for name, entry in devices.items() if name.startswith("M")}
     assert sorted(transistors) == sorted(sizing)
-    for name, (_, params) in transistors.items():
+    for name, (_, _, params) in transistors.items():
         expected = sizing[name]
         assert params == {"W": expected["w"], "L": expected["l"], "m": expected["fingers"] * expected["units"]}, name
 
 
 def test_schematic_carries_the_capacitor_counts():
     side, units = sized_capacitors()
-    devices = schematic_devices()
+    devices = schematic_devices(SCHEMATIC)
     for name, count in zip(("C1", "C2"), units):
-        assert devices[name][1] == {"W": side, "L": side, "m": count}, name
+        assert devices[name][2] == {"W": side, "L": side, "m": count}, name
 
 
 def test_generator_draws_the_sizing():
@@ -154,14 +137,14 @@ def test_each_translinear_island_holds_its_one_device(layout):
 
 
 def test_every_translinear_device_has_its_body_on_its_source():
-    devices = schematic_devices()
+    devices = schematic_devices(SCHEMATIC)
     for name in cell_module.TRANSLINEAR:
         drain, gate, source, body = devices[name][0]
         assert body == source == cell_module.TRANSLINEAR[name][2], name
 
 
 def test_cascode_bodies_are_on_vdd():
-    devices = schematic_devices()
+    devices = schematic_devices(SCHEMATIC)
     for name, (_, _, source, tapped) in cell_module.SINGLES.items():
         nets = devices[name][0]
         assert nets[3] == "VDD", name

@@ -1,6 +1,5 @@
 import copy
 import pathlib
-import re
 import subprocess
 import sys
 from types import SimpleNamespace
@@ -14,7 +13,7 @@ from rastercells.cells import root_exp as cell_module
 from rastercells.primitives.mos import mos
 from rastercells.sizing import SizingError, load
 
-from layouts import Nets, island_holds, region, um, written
+from layouts import Nets, island_holds, port_labels, region, schematic_devices, subcircuit_ports, um, written
 
 ROOT = pathlib.Path(__file__).parent.parent
 SCHEMATIC = ROOT / "schematic" / "root_exp.spice"
@@ -41,15 +40,6 @@ def layout(drawn, folder):
     return written(drawn, folder)
 
 
-def schematic_devices():
-    devices = {}
-    for line in SCHEMATIC.read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("XM"):
-            continue
-        params = dict(re.match(r"(\w+)=(\S+)", word).groups() for word in words if "=" in word)
-        devices[words[0][1:]] = (words[1:5], words[5], {key: float(value) for key, value in params.items()})
-    return devices
 
 
 def box_region(box):
@@ -86,17 +76,11 @@ def centre(box):
 
 # ports
 def test_every_port_is_labelled_on_metal(layout):
-    names = set()
-    for purpose in ("met1_label", "met2_label"):
-        index = layout.find_layer(*tech.layer(purpose))
-        if index is not None:
-            names |= {text.string for text in kdb.Texts(layout.top_cell().begin_shapes_rec(index)).each()}
-    assert names == set(cell_module.PORTS)
+    assert port_labels(layout) == set(cell_module.PORTS)
 
 
 def test_schematic_ports_match_the_generator():
-    header = next(line for line in SCHEMATIC.read_text().splitlines() if line.startswith(".subckt"))
-    assert header.split()[2:] == cell_module.PORTS
+    assert subcircuit_ports(SCHEMATIC) == cell_module.PORTS
 
 
 def test_in_and_out_leave_at_the_cell_edges(drawn):
@@ -107,7 +91,7 @@ def test_in_and_out_leave_at_the_cell_edges(drawn):
 
 # devices
 def test_schematic_carries_the_sizing():
-    devices = schematic_devices()
+    devices = schematic_devices(SCHEMATIC)
     sizing = load()["root_exp"]
     assert sorted(devices) == sorted(sizing)
     for name, (_, model, params) in devices.items():
@@ -134,14 +118,14 @@ def test_nfet_gate_count_matches_the_fingers(layout, sized):
 
 
 def test_pfets_with_a_body_tap_have_their_body_on_vdd():
-    for name, (nets, _, _) in schematic_devices().items():
+    for name, (nets, _, _) in schematic_devices(SCHEMATIC).items():
         if name in cell_module.SINGLES and cell_module.SINGLES[name][1] == "tap":
             assert nets[3] == "VDD" and nets[2] != "VDD", name
 
 
 # islands
 def test_islands_name_each_nfet_with_its_body_net():
-    devices = schematic_devices()
+    devices = schematic_devices(SCHEMATIC)
     found = {(island.device, island.net) for island in cell_module.islands()}
     assert found == {("MQ1", "MID"), ("MQ2", "VSS"), ("MQB", "VSS")}
     for device, net in found:
@@ -173,7 +157,7 @@ def test_each_island_holds_its_device_and_its_fingers(layout, sized, folder):
     (("MQ1", "w", 5.0), ("MQ2", "w", 5.0)),
 ], ids=["sized", "shorter_mqb", "taller_mqb"])
 def test_each_island_device_lies_on_its_nets_with_its_body_on_the_island_net(changes, tmp_path):
-    devices = schematic_devices()
+    devices = schematic_devices(SCHEMATIC)
     cells = changed(*changes)
     sized = cell_module.sizes(cells)
     layout = written(cell_module.root_exp(cells=cells), tmp_path)

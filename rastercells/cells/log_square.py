@@ -10,11 +10,9 @@ every net that leaves a column is met2.
 import gdstk
 
 from rastercells import tech
-from rastercells.cells.wiring import STUB, VIA_PAD, WIRE, Placed, end as wire_end, shift, sides, size, via, via_array, wire
+from rastercells.cells.wiring import VIA_PAD, WIRE, Placed, enclose, end as wire_end, size, via, via_array, wire
 from rastercells.draw import Drawn, label, rect
 from rastercells.netlist import Subcircuit
-from rastercells.primitives.dnw_ring import dnw_ring
-from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.mos import footprint, island, mos
 from rastercells.sizing import SizingError, load
 
@@ -91,16 +89,9 @@ def log_square(kit=tech.KIT, cells=None):
         cell.add(gdstk.Reference(placed.drawn.cell, origin=(placed.x, placed.y)))
 
     # rings
-    ring = dnw_ring(inner_width, inner_height, islands=islands, net="VDD")
-    (ring_x0, ring_y0), (ring_x1, ring_y1) = ring.cell.bounding_box()
-    guard = guard_ring(tech.snap(ring_x1 - ring_x0), tech.snap(ring_y1 - ring_y0), kind="p", net="VSS")
-    cell.add(gdstk.Reference(ring.cell))
-    cell.add(gdstk.Reference(guard.cell, origin=(tech.snap(ring_x0), tech.snap(ring_y0))))
-    ring_sides = sides(ring.pins["VDD"])
-    guard_sides = sides([(layer_name, shift(box, ring_x0, ring_y0)) for layer_name, box in guard.pins["VSS"]])
-    (outer_x0, _), (outer_x1, _) = guard.cell.bounding_box()
-    left_edge = tech.snap(ring_x0 + outer_x0 - STUB)
-    right_edge = tech.snap(ring_x0 + outer_x1 + STUB)
+    rings = enclose(cell, inner_width, inner_height, islands)
+    ring_sides, guard_sides = rings.ring_sides, rings.guard_sides
+    left_edge, right_edge = rings.left_edge, rings.right_edge
 
     # diode connections
     for device in ("MI1", "MI2", "MR1", "MR2", "MB1", "MP1"):
@@ -178,7 +169,7 @@ def log_square(kit=tech.KIT, cells=None):
     label(cell, "met2", "IBIAS", wire_end(ibias, "left"))
     label(cell, "met2", "REF", wire_end(ref, "right"))
     label(cell, "met1", "VDD", ring_sides["top"])
-    label(cell, "met1", "VSS", shift(guard.pin("VSS", "met1"), ring_x0, ring_y0))
+    label(cell, "met1", "VSS", guard_sides["bottom"])
 
     # The hand-written schematic is the cell's LVS reference, so the generator
     # gives only the ports.

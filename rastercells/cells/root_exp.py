@@ -13,12 +13,10 @@ from typing import NamedTuple
 import gdstk
 
 from rastercells import tech
-from rastercells.cells.wiring import STUB, VIA_PAD, WIRE, Placed, end as wire_end, shift, sides, via, via_array, wire
+from rastercells.cells.wiring import VIA_PAD, WIRE, Placed, enclose, end as wire_end, shift, via, via_array, wire
 from rastercells.draw import Drawn, cuts, label, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives import mirror as current_mirror
-from rastercells.primitives.dnw_ring import dnw_ring
-from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.mos import footprint, island, mos
 from rastercells.sizing import SizingError, load
 
@@ -160,16 +158,9 @@ def root_exp(kit=tech.KIT, cells=None):
         return shift(mirrored.pins[terminal][index][1], mirror_x, mirror_y)
 
     # rings
-    ring = dnw_ring(inner_width, inner_height, islands=island_boxes, net="VDD")
-    (ring_x0, ring_y0), (ring_x1, ring_y1) = ring.cell.bounding_box()
-    guard = guard_ring(tech.snap(ring_x1 - ring_x0), tech.snap(ring_y1 - ring_y0), kind="p", net="VSS")
-    cell.add(gdstk.Reference(ring.cell))
-    cell.add(gdstk.Reference(guard.cell, origin=(tech.snap(ring_x0), tech.snap(ring_y0))))
-    ring_sides = sides(ring.pins["VDD"])
-    guard_sides = sides([(layer_name, shift(box, ring_x0, ring_y0)) for layer_name, box in guard.pins["VSS"]])
-    (outer_x0, _), (outer_x1, _) = guard.cell.bounding_box()
-    left_edge = tech.snap(ring_x0 + outer_x0 - STUB)
-    right_edge = tech.snap(ring_x0 + outer_x1 + STUB)
+    rings = enclose(cell, inner_width, inner_height, island_boxes)
+    ring_sides, guard_sides = rings.ring_sides, rings.guard_sides
+    left_edge, right_edge = rings.left_edge, rings.right_edge
 
     # diode connections
     for name in ("MQ2", "MKB"):

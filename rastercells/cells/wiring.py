@@ -1,7 +1,13 @@
 """Placement and met1/met2 wiring shared by the cell generators."""
 
+from dataclasses import dataclass
+
+import gdstk
+
 from rastercells import tech
 from rastercells.draw import cuts, rect
+from rastercells.primitives.dnw_ring import dnw_ring
+from rastercells.primitives.guard_ring import guard_ring
 
 WIRE = 0.3
 VIA_PAD = tech.snap(tech.VIA_SIZE + 2 * tech.MET1_VIA_ENCLOSURE_ADJACENT)
@@ -19,6 +25,32 @@ class Placed:
     def pin(self, terminal):
         x0, y0, x1, y1 = self.drawn.pin(terminal, "met1")
         return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
+
+
+@dataclass
+class Rings:
+    """The met1 sides of a cell's deep n-well ring and guard ring, and the x of its port ends."""
+
+    ring_sides: dict
+    guard_sides: dict
+    left_edge: float
+    right_edge: float
+
+
+def enclose(cell, inner_width, inner_height, islands):
+    """Put a deep n-well ring on VDD round the interior and a p-tap guard ring on VSS round that."""
+    ring = dnw_ring(inner_width, inner_height, islands=islands, net="VDD")
+    (ring_x0, ring_y0), (ring_x1, ring_y1) = ring.cell.bounding_box()
+    guard = guard_ring(tech.snap(ring_x1 - ring_x0), tech.snap(ring_y1 - ring_y0), kind="p", net="VSS")
+    cell.add(gdstk.Reference(ring.cell))
+    cell.add(gdstk.Reference(guard.cell, origin=(tech.snap(ring_x0), tech.snap(ring_y0))))
+    (outer_x0, _), (outer_x1, _) = guard.cell.bounding_box()
+    return Rings(
+        ring_sides=sides(ring.pins["VDD"]),
+        guard_sides=sides([(layer_name, shift(box, ring_x0, ring_y0)) for layer_name, box in guard.pins["VSS"]]),
+        left_edge=tech.snap(ring_x0 + outer_x0 - STUB),
+        right_edge=tech.snap(ring_x0 + outer_x1 + STUB),
+    )
 
 
 def size(box):
