@@ -28,8 +28,6 @@ def layout(tmp_path_factory):
     return result
 
 
-
-
 # ports
 def test_every_port_is_labelled_on_metal(layout):
     assert port_labels(layout) == set(cell_module.PORTS)

@@ -33,8 +33,6 @@ def layout(gds):
     return result
 
 
-
-
 # ports
 def test_every_port_is_labelled_on_metal(layout):
     assert port_labels(layout) == set(cell_module.PORTS)

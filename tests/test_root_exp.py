@@ -40,8 +40,6 @@ def layout(drawn, folder):
     return written(drawn, folder)
 
 
-
-
 def box_region(box):
     return kdb.Region(kdb.Box(*(um(value) for value in box)))
 
