@@ -1016,6 +1016,15 @@ def load(path=OUTPUT, part="cells"):
         raise SizingError(f"{path} is not a sizing result with {part}: {error!r}") from None
 
 
+def sized_capacitors(path=OUTPUT):
+    """The MiM unit side in um and the unit counts that the sizing gives lowpass2."""
+    capacitors = load(path, "capacitors")
+    try:
+        return capacitors["unit_side_um"], capacitors["units"]
+    except (KeyError, TypeError) as error:
+        raise SizingError(f"{path} gives no capacitors: {error!r}") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Sizes the RMS detector and checks its budgets.")
     parser.add_argument("output", nargs="?", default=str(OUTPUT), help="where to write the sizing, default build/sizing.json")

@@ -16,7 +16,7 @@ from rastercells.primitives.mim_array import mim_array
 from rastercells.primitives.mirror import mirror
 from rastercells.primitives.mirror import sizes as mirror_sizes
 from rastercells.primitives.mos import footprint, island, mos
-from rastercells.sizing import OUTPUT, SizingError, load
+from rastercells.sizing import sized_capacitors
 
 
 # wells and rings
@@ -130,15 +130,6 @@ def mim_array_lowpass2():
     """The two capacitors of lowpass2 on one bottom plate, as the sizing gives them."""
     side, units = sized_capacitors()
     return mim_array(side, units, name="mim_array_lowpass2")
-
-
-def sized_capacitors(path=OUTPUT):
-    """The MiM unit side in um and the unit counts that the sizing gives lowpass2."""
-    capacitors = load(path, "capacitors")
-    try:
-        return capacitors["unit_side_um"], capacitors["units"]
-    except (KeyError, TypeError) as error:
-        raise SizingError(f"{path} gives no capacitors: {error!r}") from None
 
 
 # matched pairs

@@ -6,7 +6,6 @@ from pathlib import Path
 import pytest
 
 from rastercells import characterise, sizing
-from rastercells.variants import sized_capacitors
 
 from spice import statements
 
@@ -62,7 +61,7 @@ def run_bench(tmp_path, deck, model, instance_params=""):
 # decks against the sizing
 
 def test_lowpass2_bench_capacitors_follow_the_sizing():
-    side, units = sized_capacitors()
+    side, units = sizing.sized_capacitors()
     devices = bench_devices("lowpass2.sp")
     for name, count in zip(("XC1", "XC2"), units):
         nets, model, params = devices[name]
@@ -125,7 +124,7 @@ def test_lowpass2_bench_reads_a_known_biquad(tmp_path):
 
 def test_lowpass2_bench_capacitors_match_a_hand_calculation(tmp_path):
     # 2 fF/um² over the plate, within 10% for the perimeter and the model's fringe
-    side, units = sized_capacitors()
+    side, units = sizing.sized_capacitors()
     figures = run_bench(tmp_path, "lowpass2.sp", "lowpass2_biquad.spice")
     for name, count in zip(("c1", "c2"), units):
         assert figures[name] == pytest.approx(count * side * side * 2e-15, rel=0.1)

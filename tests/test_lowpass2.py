@@ -10,8 +10,7 @@ import pytest
 from rastercells import tech
 from rastercells.cells import lowpass2 as cell_module
 from rastercells.draw import write_gds
-from rastercells.sizing import SizingError, load
-from rastercells.variants import sized_capacitors
+from rastercells.sizing import SizingError, load, sized_capacitors
 
 from layouts import port_labels, region, schematic_devices, subcircuit_ports, um
 

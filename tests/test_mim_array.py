@@ -297,7 +297,7 @@ def test_wrong_kit_fails():
 
 # the lowpass2 variant and its sizing
 def test_sized_capacitors_read_the_sizing(tmp_path):
-    from rastercells.variants import sized_capacitors
+    from rastercells.sizing import sized_capacitors
 
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps({"cells": {}, "capacitors": {"unit_side_um": 13.205, "units": [8, 39]}}))
@@ -305,7 +305,7 @@ def test_sized_capacitors_read_the_sizing(tmp_path):
 
 
 def test_missing_sizing_fails(tmp_path):
-    from rastercells.variants import sized_capacitors
+    from rastercells.sizing import sized_capacitors
 
     with pytest.raises(SizingError, match="no sizing at .*run make sizing"):
         sized_capacitors(tmp_path / "sizing.json")
@@ -317,7 +317,7 @@ def test_missing_sizing_fails(tmp_path):
     json.dumps({"capacitors": [13.205, [8, 39]]}),
 ])
 def test_garbled_sizing_fails(tmp_path, text):
-    from rastercells.variants import sized_capacitors
+    from rastercells.sizing import sized_capacitors
 
     path = tmp_path / "sizing.json"
     path.write_text(text)
@@ -326,7 +326,7 @@ def test_garbled_sizing_fails(tmp_path, text):
 
 
 def test_sizing_without_capacitors_fails(tmp_path):
-    from rastercells.variants import sized_capacitors
+    from rastercells.sizing import sized_capacitors
 
     path = tmp_path / "sizing.json"
     path.write_text(json.dumps({"cells": {}}))
@@ -335,7 +335,8 @@ def test_sizing_without_capacitors_fails(tmp_path):
 
 
 def test_lowpass2_variant_draws_the_sizing():
-    from rastercells.variants import mim_array_lowpass2, sized_capacitors
+    from rastercells.sizing import sized_capacitors
+    from rastercells.variants import mim_array_lowpass2
 
     side, units = sized_capacitors()
     drawn = mim_array_lowpass2()

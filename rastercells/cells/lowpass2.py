@@ -25,7 +25,7 @@ from rastercells.primitives import mos as transistor
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.mim_array import mim_array
-from rastercells.sizing import SizingError, load
+from rastercells.sizing import SizingError, load, sized_capacitors
 
 NAME = "lowpass2"
 PORTS = ["IN", "OUT", "IBIAS", "VDD", "VSS"]
@@ -429,9 +429,6 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     tech.check_kit(kit)
     sized = sizes(cells)
     if capacitors is None:
-        # The variants module imports this one, so take it only when drawing.
-        from rastercells.variants import sized_capacitors
-
         capacitors = sized_capacitors()
     side, units = capacitors
     plan = _floorplan(sized)
