@@ -62,12 +62,17 @@ def shift(box, dx, dy):
 
 
 def sides(pins):
+    """The four sides of a ring from its met1 pins.
+
+    The corners of a ring belong to two sides, so a tie on the outer edge goes
+    to the longer box, the upright one for left and right.
+    """
     boxes = [box for _, box in pins]
     return {
-        "left": min(boxes, key=lambda box: box[0]),
-        "right": max(boxes, key=lambda box: box[2]),
-        "bottom": min(boxes, key=lambda box: box[1]),
-        "top": max(boxes, key=lambda box: box[3]),
+        "left": min(boxes, key=lambda box: (box[0], box[1] - box[3])),
+        "right": max(boxes, key=lambda box: (box[2], box[3] - box[1])),
+        "bottom": min(boxes, key=lambda box: (box[1], box[0] - box[2])),
+        "top": max(boxes, key=lambda box: (box[3], box[2] - box[0])),
     }
 
 
