@@ -40,12 +40,16 @@ def port_labels(layout):
     return names
 
 
-def written(drawn, folder):
-    path = folder / f"{drawn.cell.name}.gds"
-    write_gds(drawn.cell, path)
+def read(path):
     layout = kdb.Layout()
     layout.read(str(path))
     return layout
+
+
+def written(drawn, folder):
+    path = folder / f"{drawn.cell.name}.gds"
+    write_gds(drawn.cell, path)
+    return read(path)
 
 
 def region(layout, name, merged=True):

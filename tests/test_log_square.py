@@ -5,10 +5,9 @@ import pytest
 
 from rastercells import tech
 from rastercells.cells import log_square as cell_module
-from rastercells.draw import write_gds
 from rastercells.sizing import SizingError, load
 
-from layouts import port_labels, region, schematic_devices, subcircuit_ports
+from layouts import port_labels, region, schematic_devices, subcircuit_ports, written
 
 SCHEMATIC = pathlib.Path(__file__).parent.parent / "schematic" / "log_square.spice"
 
@@ -21,11 +20,7 @@ def sized():
 
 @pytest.fixture(scope="module")
 def layout(tmp_path_factory):
-    path = tmp_path_factory.mktemp("log_square") / "log_square.gds"
-    write_gds(cell_module.log_square().cell, path)
-    result = kdb.Layout()
-    result.read(str(path))
-    return result
+    return written(cell_module.log_square(), tmp_path_factory.mktemp("log_square"))
 
 
 # ports

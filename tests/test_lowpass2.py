@@ -12,7 +12,7 @@ from rastercells.cells import lowpass2 as cell_module
 from rastercells.draw import write_gds
 from rastercells.sizing import SizingError, load, sized_capacitors
 
-from layouts import port_labels, region, schematic_devices, subcircuit_ports, um
+from layouts import port_labels, read, region, schematic_devices, subcircuit_ports, um
 
 ROOT = pathlib.Path(__file__).parent.parent
 SCHEMATIC = ROOT / "schematic" / "lowpass2.spice"
@@ -27,9 +27,7 @@ def gds(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def layout(gds):
-    result = kdb.Layout()
-    result.read(str(gds))
-    return result
+    return read(gds)
 
 
 # ports

@@ -10,8 +10,8 @@ every net that leaves a column is met2.
 import gdstk
 
 from rastercells import tech
-from rastercells.cells.wiring import VIA_PAD, WIRE, Placed, enclose, end as wire_end, size, via, via_array, wire
-from rastercells.draw import Drawn, label, rect
+from rastercells.cells.wiring import VIA_PAD, WIRE, Placed, enclose, end as wire_end, port_pins, size, via, via_array, wire
+from rastercells.draw import Drawn, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives.mos import footprint, island, mos
 from rastercells.sizing import SizingError, load
@@ -165,21 +165,14 @@ def log_square(kit=tech.KIT, cells=None):
     entry = wire(cell, [start, (left_edge, start[1])])
 
     # ports
-    label(cell, "met2", "IN", wire_end(entry, "left"))
-    label(cell, "met2", "IBIAS", wire_end(ibias, "left"))
-    label(cell, "met2", "REF", wire_end(ref, "right"))
-    label(cell, "met1", "VDD", ring_sides["top"])
-    label(cell, "met1", "VSS", guard_sides["bottom"])
-
     # The hand-written schematic is the cell's LVS reference, so the generator
     # gives only the ports.
     cell.flatten()
-    netlist = Subcircuit(NAME, PORTS)
-    pins = {
-        "IN": [("met2", wire_end(entry, "left"))],
-        "IBIAS": [("met2", wire_end(ibias, "left"))],
-        "REF": [("met2", wire_end(ref, "right"))],
-        "VDD": [("met1", box) for box in ring_sides.values()],
-        "VSS": [("met1", box) for box in guard_sides.values()],
+    signals = {
+        "IN": ("met2", wire_end(entry, "left")),
+        "IBIAS": ("met2", wire_end(ibias, "left")),
+        "REF": ("met2", wire_end(ref, "right")),
     }
+    pins = port_pins(cell, signals, ring_sides, guard_sides)
+    netlist = Subcircuit(NAME, PORTS)
     return Drawn(cell, netlist, pins)

@@ -17,8 +17,8 @@ right, where they meet the array.
 import gdstk
 
 from rastercells import tech
-from rastercells.cells.wiring import STUB, VIA_PAD, WIRE, shift, sides, size, via
-from rastercells.draw import Drawn, cuts, label, rect
+from rastercells.cells.wiring import STUB, VIA_PAD, WIRE, port_pins, shift, sides, size, via
+from rastercells.draw import Drawn, cuts, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives import mirror as current_mirror
 from rastercells.primitives import mos as transistor
@@ -616,21 +616,15 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     for layer_name in ("met1_pin", "met2_pin", "met3_pin", "met4_pin"):
         layer, datatype = tech.layer(layer_name)
         cell.filter([(layer, datatype)], remove=True)
-    ports = {
+    signals = {
         "IN": ("met2", (left_edge, in_exit - WIRE / 2, left_edge + STUB, in_exit + WIRE / 2)),
         "OUT": ("met2", (left_edge, out_exit - WIRE / 2, left_edge + STUB, out_exit + WIRE / 2)),
         "IBIAS": ("met2", (left_edge, ibias - VIA_PAD / 2, left_edge + STUB, ibias + VIA_PAD / 2)),
-        "VDD": ("met1", ring_sides["top"]),
-        "VSS": ("met1", guard_sides["top"]),
     }
-    for port, (layer_name, box) in ports.items():
-        label(cell, layer_name, port, box)
 
     # The hand-written schematic is the cell's LVS reference, so the generator
     # gives only the ports.
-    pins = {port: [(layer_name, box)] for port, (layer_name, box) in ports.items()}
-    pins["VDD"] = [("met1", box) for box in ring_sides.values()]
-    pins["VSS"] = [("met1", box) for box in guard_sides.values()]
+    pins = port_pins(cell, signals, ring_sides, guard_sides, vss="top")
     return Drawn(cell, Subcircuit(NAME, PORTS), pins)
 
 

@@ -13,8 +13,8 @@ from typing import NamedTuple
 import gdstk
 
 from rastercells import tech
-from rastercells.cells.wiring import VIA_PAD, WIRE, Placed, enclose, end as wire_end, shift, via, via_array, wire
-from rastercells.draw import Drawn, cuts, label, rect
+from rastercells.cells.wiring import VIA_PAD, WIRE, Placed, enclose, end as wire_end, port_pins, shift, via, via_array, wire
+from rastercells.draw import Drawn, cuts, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives import mirror as current_mirror
 from rastercells.primitives.mos import footprint, island, mos
@@ -247,21 +247,15 @@ def root_exp(kit=tech.KIT, cells=None):
     entry = wire(cell, [start, (left_edge, start[1])])
 
     # ports
-    label(cell, "met2", "IN", wire_end(entry, "left"))
-    label(cell, "met2", "OUT", wire_end(exit_wire, "right"))
-    label(cell, "met1", "VDD", ring_sides["top"])
-    label(cell, "met1", "VSS", guard_sides["bottom"])
-
     # The hand-written schematic is the cell's LVS reference, so the generator
     # gives only the ports.
     cell.flatten()
-    netlist = Subcircuit(NAME, PORTS)
-    pins = {
-        "IN": [("met2", wire_end(entry, "left"))],
-        "OUT": [("met2", wire_end(exit_wire, "right"))],
-        "VDD": [("met1", box) for box in ring_sides.values()],
-        "VSS": [("met1", box) for box in guard_sides.values()],
+    signals = {
+        "IN": ("met2", wire_end(entry, "left")),
+        "OUT": ("met2", wire_end(exit_wire, "right")),
     }
+    pins = port_pins(cell, signals, ring_sides, guard_sides)
+    netlist = Subcircuit(NAME, PORTS)
     return Drawn(cell, netlist, pins)
 
 

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import gdstk
 
 from rastercells import tech
-from rastercells.draw import cuts, rect
+from rastercells.draw import cuts, label, rect
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
 
@@ -51,6 +51,24 @@ def enclose(cell, inner_width, inner_height, islands):
         left_edge=tech.snap(ring_x0 + outer_x0 - STUB),
         right_edge=tech.snap(ring_x0 + outer_x1 + STUB),
     )
+
+
+def port_pins(cell, signals, ring_sides, guard_sides, vss="bottom"):
+    """Label each port on metal and return the pins.
+
+    signals maps each signal port to its layer and box. VDD is labelled on the
+    top of the deep n-well ring and VSS on one side of the guard ring, and both
+    give every side of their ring as pins.
+    """
+    ports = dict(signals)
+    ports["VDD"] = ("met1", ring_sides["top"])
+    ports["VSS"] = ("met1", guard_sides[vss])
+    for port, (layer_name, box) in ports.items():
+        label(cell, layer_name, port, box)
+    pins = {port: [(layer_name, box)] for port, (layer_name, box) in signals.items()}
+    pins["VDD"] = [("met1", box) for box in ring_sides.values()]
+    pins["VSS"] = [("met1", box) for box in guard_sides.values()]
+    return pins
 
 
 def size(box):
