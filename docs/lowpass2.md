@@ -39,7 +39,8 @@ current enters node 2 once, and the copy mirrors (MPC0 to MPC1 is 1:2, MNC0 to
 MNC1 is 2:2) take it out twice, which leaves node 2 with I0·(U − X1)/X2.
 
 The pfet mirrors are cascoded, because a pfet_g5v0d10v5 at these currents
-runs about 10% more current for each volt of drain voltage. The level mirror
+runs about 10% more current for each volt of drain voltage (a plain ngspice
+sweep of a W = 8 um, L = 8 um mirror at tt and 6.25 nA, 2026-12-23). The level mirror
 MP0 to MP2 has its cascodes MK0 to MK2 on a gate bias from the narrow diode MKL,
 and the copy mirror MPC0 to MPC1 has MKC0 and MKC1 on one from MKB. MK0 and
 MKC0 drive their mirrors' gates, so MC's drain sits one pfet gate voltage below

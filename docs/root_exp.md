@@ -41,8 +41,10 @@ netlist that LVS holds the layout to, and the generator takes every size from
 build/sizing.json.
 
 At these currents the drain current of a pfet_g5v0d10v5 rises by about 10% for
-each volt of drain voltage, so a plain mirror with OUT at 1.65 V gave 0.9 to
-1.4 dB too much and an exponent of 0.487 in a schematic run. The output mirror
+each volt of drain voltage, so a plain mirror with OUT at 1.65 V gave 0.7 to
+1.0 dB too much and an exponent of 0.490 to 0.492 at five corners, in plain ngspice runs
+of root_exp's bench on the schematic (2026-12-23). With OUT at 1.0 V it gave up
+to 1.4 dB and 0.487. The output mirror
 is therefore cascoded. MQB copies a third of the stack current into the narrow
 diode MKB, whose gate voltage holds the drains of MPO0 and MPO1 at the same
 voltage, about a tenth of a volt below VDD, for any output current. The

@@ -107,11 +107,12 @@ which the log node has to charge, as small as before.
 
 The pfet mirrors that set loop currents are cascoded, because the drain
 current of a pfet_g5v0d10v5 at these currents rises by about 10% for each volt
-of drain voltage. The level shift currents also drop through the small series
+of drain voltage (a plain ngspice sweep at tt and 6.25 nA, 2026-12-23). The level shift currents also drop through the small series
 diodes MD1 and MD2, which give out before MC loses its drain voltage, so that
 node 2 cannot latch at the top. The copy of MC's current is part of the
 filter's loop, and its gates' charge delays it. With units of four fingers the
-delay raised Q by 18% on the schematic, so the copy mirrors have units of one
+delay raised Q by about 18% in lowpass2's bench on the schematic at three
+corners (plain ngspice, 2026-12-23), so the copy mirrors have units of one
 finger, at twice the mismatch.
 
 ## Bias and capacitors
