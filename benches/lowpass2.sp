@@ -11,13 +11,13 @@ Bthermal ut 0 V = 8.617333e-5 * (temper + 273.15)
 * sits outside the cell, so that a filter whose devices lost their body ties
 * cannot take its own n with it.
 Islope vdd slope 6.25n
-XSLOPE slope slope 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
+XSLOPE slope slope 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
 
 * MiM units of the filter's size and counts, each measured by its own AC current
 Vplate1 plate1 0 dc 0 ac 1
-XC1 plate1 0 sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=6
+XC1 plate1 0 sky130_fd_pr__cap_mim_m3_1 W=15.805 L=15.805 m=6
 Vplate2 plate2 0 dc 0 ac 1
-XC2 plate2 0 sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=23
+XC2 plate2 0 sky130_fd_pr__cap_mim_m3_1 W=15.805 L=15.805 m=23
 
 .control
 set num_threads=1
@@ -52,8 +52,8 @@ meas ac c2 find plate2_f at=1k
 
 * The sizing's estimate of each node's island and wiring capacitance adds to
 * the MiM capacitance in the filter's ω0.
-let c1_node = c1 + 251.4f
-let c2_node = c2 + 397.1f
+let c1_node = c1 + 247.2f
+let c2_node = c2 + 390.7f
 let omega0_design = op1.i0 / (dc1.n * dc1.ut * sqrt(c1_node * c2_node))
 let omega0_ratio = omega0 / omega0_design
 let n = dc1.n

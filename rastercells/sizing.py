@@ -383,7 +383,12 @@ class Device:
 
 # Each translinear nfet sits in its own isolated p-well with its body on its
 # source. A mirror's devices are whole units of one size, repeated.
-LOG_STACK = {"w": 10.0, "l": 1.0, "fingers": 3}
+# The stacks have L = 2 um, like the filter, so that a drain at another
+# voltage than its diode partner's moves their current little. Narrow fingers
+# raise the slope factor, and 13 fingers of W = 1.5 um bring the stack's n
+# over 10 nA to 300 nA within 0.6% of the filter device's n at I0 at every
+# corner (ngspice, 2026-12-23). The squaring exponent 2·n_s/n_f follows it.
+LOG_STACK = {"w": 1.5, "l": 2.0, "fingers": 13}
 LOG_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 1}
 FILTER_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 4}
 
@@ -391,10 +396,9 @@ FILTER_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 4}
 # source carried 14% more current than a diode at the same gate voltage
 # (ngspice at tt and 6.25 nA), which moved the filter's DC currents by a
 # quarter and its ω0 and Q with them. At L = 2 um the difference is 3.4%.
-# W = 5 um keeps MU's gate, which the log node charges, as it was. The
-# filter's junctions come in pairs up and down, so their shape need not be the
-# stacks'.
-FILTER_DEVICE = {"w": 5.0, "l": 2.0, "fingers": 2}
+# One finger of W = 7 um gives the n that the stacks match, and keeps MU's
+# gate, which the log node charges, within the recovery budget.
+FILTER_DEVICE = {"w": 7.0, "l": 2.0, "fingers": 1}
 
 # The copy of MC's current is part of the filter's loop, and the charge of its
 # gates delays it. Units of four fingers raised Q by 18% on the schematic, and
@@ -413,7 +417,12 @@ OUT_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 8}
 CASCODE = {"w": 8.0, "l": 8.0, "fingers": 2}
 OUT_CASCODE = {"w": 8.0, "l": 8.0, "fingers": 4}
 CASCODE_BIAS = {"w": 0.42, "l": 20.0, "fingers": 1}
-ROOT_BIAS = {"w": 10.0, "l": 1.0, "fingers": 1}
+ROOT_BIAS = {"w": 1.5, "l": 2.0, "fingers": 4}
+
+# The cascode holds MQ1's drain about one junction above its gate, near the
+# drain voltage of its diode-connected partner in log_square, instead of one
+# pfet gate voltage below VDD.
+ROOT_CASCODE = {"w": 1.5, "l": 2.0, "fingers": 2}
 
 # I0 is IBIAS scaled by one unit against BIAS_UNITS units of the bias mirror.
 BIAS_UNITS = 16
@@ -474,6 +483,7 @@ def devices():
     # root_exp
     add("root_exp", "MQ1", NFET, ROOT_STACK, "output", True, source="MID", drain="PO")
     add("root_exp", "MQ2", NFET, ROOT_STACK, "output", True, drain="MID")
+    add("root_exp", "MQC", NFET, ROOT_CASCODE, "output", False, drain="PO")
     add("root_exp", "MQB", NFET, ROOT_BIAS, "output", False, drain="PK")
     add("root_exp", "MKB", PFET, CASCODE_BIAS, "output", False, drain="PK")
     add("root_exp", "MPO0", PFET, OUT_MIRROR, "output", False, drain="A0")
@@ -485,18 +495,17 @@ def devices():
 
 # Currents from VDD, as multiples of a current key, at the supply condition.
 # The tails MNT1 and MNT2 and the copy MNC1 return node currents to VSS and
-# draw nothing from VDD of their own.
+# draw nothing from VDD of their own. log_square's reference stack draws
+# nothing in the detector, whose schematic ties its bias input to VSS.
 SUPPLY_BRANCHES = (
     ("IBIAS", "bias", 1),
-    ("log_square reference diode", "bias", 1),
-    ("log_square reference", "reference", 1),
     ("lowpass2 bias copy", "bias", 1),
     ("lowpass2 level shifts and their diode, node 2's through its tail MNT2", "level", 3),
     ("lowpass2 cascode gate diodes, MN2 through MKB and MN3 through MKL", "level", 2),
     ("lowpass2 input and coupling devices", "level", 2),
     ("lowpass2 feedback device and its copy", "level", 3),
     ("root_exp stack and its output diode", "output", 1),
-    ("root_exp cascode gate diode, MQB through MKB", "output", 1 / 3),
+    ("root_exp cascode gate diode, MQB through MKB", "output", ROOT_BIAS["fingers"] / LOG_STACK["fingers"]),
     ("root_exp OUT", "output", 1),
 )
 

@@ -2,20 +2,20 @@
 * translinear nfet body-tied in its own isolated p-well, tails mirrored from
 * IBIAS
 
-.subckt lowpass2 IN OUT IBIAS VDD VSS
+.subckt lowpass2 IN OUT SHIFTED IBIAS VDD VSS
 
 * node 2: input, level shift and feedback
-XMU VDD IN S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
-XML2 G2 G2 S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
-XMC FB OUT S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
+XMU VDD IN S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
+XML2 G2 G2 S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
+XMC FB OUT S2 S2 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
 
 * node 1: coupling device and level shift to the output
-XMA VDD G2 S1 S1 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
-XML1 OUT OUT S1 S1 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 m=2
+XMA VDD G2 S1 S1 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
+XML1 OUT OUT S1 S1 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
 
 * capacitors
-XC1 S1 VSS sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=6
-XC2 S2 VSS sky130_fd_pr__cap_mim_m3_1 W=15.785 L=15.785 m=23
+XC1 S1 VSS sky130_fd_pr__cap_mim_m3_1 W=15.805 L=15.805 m=6
+XC2 S2 VSS sky130_fd_pr__cap_mim_m3_1 W=15.805 L=15.805 m=23
 
 * bias mirror, IBIAS in sixteen units
 XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=64
@@ -28,14 +28,15 @@ XMNT2 S2 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
 * Level shift currents, cascoded so that every mirror device sees the
 * reference's drain voltage. Each output also drops through a pfet diode, so
 * that a level shift gives out before MC loses its drain voltage and node 2
-* cannot latch at the top.
+* cannot latch at the top. SHIFTED, one pfet diode above OUT, biases
+* root_exp's cascode.
 XMP0 A0 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=4
 XMP1 A1 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=4
 XMP2 A2 PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=4
 XMK0 PB PL A0 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
-XMK1 E1 PL A1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
+XMK1 SHIFTED PL A1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
 XMK2 E2 PL A2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=8 m=2
-XMD1 OUT OUT E1 VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
+XMD1 OUT OUT SHIFTED VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
 XMD2 G2 G2 E2 VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
 
 * cascode gate biases

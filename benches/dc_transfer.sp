@@ -1,0 +1,24 @@
+* rms_detector static transfer at one DC input current
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vout out 0 {vout}
+Ibias feed ibias {ibias}
+Vfeed feed 0 {vdd}
+Iin feed in {idc}
+xdut in out ibias vdd vss rms_detector
+
+.control
+set num_threads=1
+op
+
+let reading = i(Vout)
+let input = @Iin[dc]
+let dc_gain_db = 20 * log10(reading / input)
+let dc_error_db = abs(dc_gain_db)
+let supply_ua = (-i(Vdd) + @Ibias[dc]) * 1e6
+print dc_error_db
+print dc_gain_db
+print supply_ua
+.endc
+.end

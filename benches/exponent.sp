@@ -1,0 +1,48 @@
+* rms_detector squaring exponent, the log stack's slope factor against the filter's
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vout out 0 {vout}
+Vfeed feed 0 {vdd}
+Ibias feed ibias {ibias}
+Iin feed in 100n
+xdut in out ibias vdd vss rms_detector
+Bthermal ut 0 V = 8.617333e-5 * (temper + 273.15)
+
+* A body-tied device of the filter devices' size, with its drain at VDD like
+* MU's, gives n_f. The source that feeds its gate is made to equal its drain
+* current, so the gate finds the voltage for each test current. It sits outside
+* the detector, so that the filter's devices and the stack never share a unit.
+Itest 0 gate 6.25n
+Bfollow gate 0 I = i(Vdrain)
+Vdrain vdd drain 0
+XFILTER drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
+
+.control
+set num_threads=1
+
+* stack slope factor from 10 nA to 300 nA, half of the log node's slope
+dc Iin 5n 400n 1n
+meas dc in_low find v(in) at=10n
+meas dc in_high find v(in) at=300n
+meas dc ut find v(ut) at=10n
+let stack_n = (in_high - in_low) / (2 * ut * ln(30))
+
+* filter device's slope factor from I0/2 to 2·I0
+let i0 = @Ibias[dc] / 16
+let test_low = i0 / 2
+let test_high = i0 * 2
+let test_step = i0 / 100
+dc Itest $&test_low $&test_high $&test_step
+let gate_voltage = v(gate)
+let gate_low = gate_voltage[0]
+let gate_high = gate_voltage[length(gate_voltage) - 1]
+let filter_n = (gate_high - gate_low) / (dc1.ut * ln(4))
+
+let exponent = 2 * dc1.stack_n / filter_n
+let stack_n = dc1.stack_n
+print stack_n
+print filter_n
+print exponent
+.endc
+.end
