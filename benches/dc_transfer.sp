@@ -12,7 +12,9 @@ xdut in out ibias vdd vss rms_detector
 set num_threads=1
 op
 
+* A dead output would make the logarithm fail, so floor it at 1 fA.
 let reading = i(Vout)
+let reading = reading * (reading gt 1e-15) + 1e-15 * (reading le 1e-15)
 let input = @Iin[dc]
 let dc_gain_db = 20 * log10(reading / input)
 let dc_error_db = abs(dc_gain_db)

@@ -1,10 +1,11 @@
 Design review cases
 ===================
 
-The first review of the plan raised findings R1 to R10, and a second review
-raised the cases numbered from 1. Each row says in our words what the finding
-is, what we ran to show where it stands, and what will close it where it is
-still open.
+The first review of the plan raised findings R1 to R10, a second review
+raised the cases numbered from 1, and a third review of the assembled loop
+raised R12 with R12a to R12c. Each row says in our words what the finding is,
+what we ran to show where it stands, and what will close it where it is still
+open.
 
 Findings of the first review
 ----------------------------
@@ -32,12 +33,11 @@ Findings of the first review
        a large stack recovers slowly after a 0 A gap.
      - closed in the sizing, open in the detector
      - The sizing holds every loop device to an inversion coefficient of 0.1
-       from the kit's own sweeps (0.025 for MI1 at ss_cold) and the log node's
-       recovery to a tenth of the pulse bench's pulse (0.90 us against 1 us),
-       both from `make sizing` of 2026-12-22.
-       The stack went from six fingers to three for the recovery, and
-       log_square's rows still pass after extraction. The crest_error row
-       stays pending until the pulse bench.
+       from the kit's own sweeps and the log node's recovery to a tenth of the
+       pulse bench's pulse. With the stacks at thirteen fingers of W = 1.5 um
+       and L = 2 um for the squaring exponent (R12c), MI1 reaches 0.0956 at
+       ss_cold and the recovery 0.950 us against 1 us (`make sizing`,
+       2026-12-23). The crest_error row stays pending until the pulse bench.
    * - R3
      - A filter capacitor on the source of a substrate-bodied nfet integrates
        with UT instead of n·UT.
@@ -106,7 +106,7 @@ Findings of the first review
      - The legacy mismatch file would need very large devices.
      - budgeted, stretch met in the sizing
      - With the combined library's σVth the sizing predicts a 3σ gain spread
-       of 1.477 dB against the 1.5 dB stretch row (``make sizing``,
+       of 1.491 dB against the 1.5 dB stretch row (``make sizing``,
        2026-12-23). The feedback copy mirror, whose units have one finger so
        that its delay does not raise the filter's Q, carries the largest
        share. The 40-sample run will show the real figure.
@@ -117,6 +117,65 @@ Findings of the first review
        for the filter device at I0 over the seven corners, and log_stack gives
        2.154 to 2.181 after extraction in the whole sign-off run of
        2026-12-22 under `make test`.
+
+Findings of the third review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - what we found
+     - status
+     - shown by
+   * - R12
+     - The three cells wired in series read high at every corner, by up to
+       1.254 dB at ff_hot with 10 nA DC in, 3.6 V and OUT at 1.0 V, which
+       spends the whole reading budget before extraction.
+     - closed on the schematic
+     - The detector schematic joins the configuration with the dc bench and
+       its binding dc_error row, 0.5 dB from 10 nA to 300 nA at every corner,
+       OUT at 1.0, 1.65 and 2.3 V and VDD at 3.0, 3.3 and 3.6 V. The first
+       assembly missed it at 137 of 252 points. With the changes of R12a to
+       R12c it gave at most 0.401 dB, at ff_hot with 10 nA, 3.6 V and OUT at
+       1.0 V (``signoff sim`` on the schematic, 2026-12-23). The row moves to
+       the extracted detector when its layout is drawn.
+   * - R12a
+     - root_exp is the larger source. MQ1's drain sat one pfet gate voltage
+       below VDD against diode-connected partners, and root_gain was held at
+       100 nA only.
+     - closed
+     - The stacks now have L = 2 um, and the new cascode MQC, biased from
+       lowpass2's SHIFTED, holds MQ1's drain about one junction above its
+       gate. docs/sizing.md gives root_exp 0.2 dB of the static error, and
+       root_gain now takes the gain farthest from 0 dB of 10, 30, 100 and
+       300 nA at the three VDD and OUT, within ±0.2 dB. On the schematic it
+       gave −0.078 to 0.150 dB, against 0.23 to 0.50 dB at 100 nA before
+       (``signoff sim``, 2026-12-23). lowpass2's share is 0.3 dB, and its
+       offset row is now binding over the detector's range of IN at each
+       corner, where it gave 0.111 to 0.260 dB.
+   * - R12b
+     - The error grew with VDD, because the drains of MQ1, MU and MA follow
+       VDD while their partners are diodes.
+     - closed
+     - dc_error, root_gain and lowpass2_offset run at 3.0, 3.3 and 3.6 V.
+       MQ1's drain no longer follows VDD. At ff_hot with 10 nA the reading now
+       moves from 0.323 dB at 3.0 V to 0.401 dB at 3.6 V, against 1.080 to
+       1.254 dB before. What remains is MU's and MA's drains.
+   * - R12c
+     - Nothing held the squaring exponent 2·n_s/n_f, and the stacks' n was
+       2% to 3% below the filter devices'.
+     - closed
+     - The squaring_exponent row holds 2·n_s/n_f to 2 ± 0.02 at every
+       corner, n_s from the detector's own log node over 10 nA to 300 nA and
+       n_f from a body-tied device of the filter's size with its drain at
+       VDD, from I0/2 to 2·I0. It gave 1.934 to 1.938 on the first assembly
+       and 2.006 to 2.013 with the stacks at thirteen fingers of W = 1.5 um
+       and the filter's devices at one finger of W = 7 um (``signoff sim``,
+       2026-12-23). Tests show that a filter device with L = 1 um and a stack
+       with L = 0.5 um fail it. A 10% pulse of 300 nA rms read 0.572 dB below
+       a sine at tt on the first assembly and 0.334 dB below now, in a rough
+       transient. The crest_error row holds the rest with the pulse bench.
 
 Cases of the second review
 --------------------------

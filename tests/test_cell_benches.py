@@ -1,61 +1,11 @@
 import math
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-from rastercells import characterise, sizing
+from rastercells import sizing
 
-from spice import statements
-
-ROOT = Path(__file__).parent.parent
-BENCHES = ROOT / "benches"
-CASES = Path(__file__).parent / "cases"
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
-def bench_devices(deck):
-    found = {}
-    for line in statements(BENCHES / deck):
-        words = line.split()
-        if words[0].upper().startswith("X") and words[0].lower() != "xdut":
-            params = dict(word.split("=") for word in words if "=" in word)
-            found[words[0]] = (words[1:-1 - len(params)], words[-1 - len(params)], {key: float(value) for key, value in params.items()})
-    return found
-
-
-def typical():
-    corners, _ = sizing.read_limits()
-    return next(corner for corner in corners if corner.name == "tt")
-
-
-def typical_kit():
-    corner = next(corner for corner in characterise.read_corners() if corner.name == "tt")
-    return characterise.kit(characterise.library(), corner)
-
-
-def run_bench(tmp_path, deck, model, instance_params=""):
-    """Run a cell bench at tt with a stand-in for its cell, and return its printed figures."""
-    corner = typical()
-    text = (BENCHES / deck).read_text()
-    title, body = text.split("\n", 1)
-    if instance_params:
-        body = re.sub(r"^(xdut .*)$", rf"\1 {instance_params}", body, count=1, flags=re.M)
-    header = "\n".join([
-        typical_kit(),
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} ibias={corner.ibias:g} vout=1.65",
-        f".include {CASES / model}",
-    ])
-    path = tmp_path / "bench.sp"
-    path.write_text(f"{title}\n{header}\n{body}")
-    # A missing ngspice raises here, so the test fails rather than passing.
-    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log[-2000:]
-    assert "failed" not in log and "Error" not in log, log[-2000:]
-    return {name: float(value) for name, value in FIGURE.findall(log)}
+from decks import BENCHES, bench_devices, run_bench, typical
 
 
 # decks against the sizing
@@ -152,5 +102,91 @@ def test_root_exp_bench_reads_a_copy_of_its_stack(tmp_path, gain, decibels):
 def test_root_exp_bench_prints_a_dead_output(tmp_path):
     figures = run_bench(tmp_path, "root_exp.sp", "root_exp_copy.spice", "gain=0")
 
-    assert figures["gain_db"] == pytest.approx(-160, abs=0.1)
+    # the 1 fA floor against 300 nA
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1e-15 / 300e-9), abs=0.01)
     assert figures["exponent"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("decibels, tilt, worst, level", [
+    (0, 0.3, -0.3, "10n"),
+    (0, -0.3, 0.3, "10n"),
+    (-0.1, -0.1, -0.1 - 0.1 * math.log10(3), "300n"),
+    (0.1, 0.1, 0.1 + 0.1 * math.log10(3), "300n"),
+])
+def test_root_exp_bench_prints_the_gain_farthest_from_zero(tmp_path, decibels, tilt, worst, level):
+    figures = run_bench(tmp_path, "root_exp.sp", "root_exp_copy.spice", f"gain={10 ** (decibels / 20)} tilt={tilt}")
+
+    assert figures["gain_db"] == pytest.approx(worst, abs=0.005)
+    assert figures["gain_db"] == figures[f"gain_{level}_db"]
+
+
+def test_root_exp_bench_prints_a_gain_just_past_its_share(tmp_path):
+    # root_exp's share of the static error is 0.2 dB
+    figures = run_bench(tmp_path, "root_exp.sp", "root_exp_copy.spice", f"gain={10 ** (0.21 / 20)}")
+
+    assert figures["gain_db"] == pytest.approx(0.21, abs=0.002)
+
+
+def test_root_exp_bench_cascode_follows_lowpass2():
+    cells = sizing.load()
+    entry = cells["lowpass2"]["MD1"]
+    nets, model, params = bench_devices("root_exp.sp")["XSHIFT"]
+    assert model == f"sky130_fd_pr__{entry['device']}"
+    assert params == {"W": entry["w"], "L": entry["l"], "m": entry["fingers"] * entry["units"]}
+    text = (BENCHES / "root_exp.sp").read_text()
+    assert re.search(rf"^Ishift feed cascode \{{ibias / {sizing.BIAS_UNITS}\}}$", text, re.M)
+
+
+def test_lowpass2_bench_stack_copy_follows_log_square():
+    entry = sizing.load()["log_square"]["MI1"]
+    devices = bench_devices("lowpass2.sp")
+    for name in ("XL1", "XL2"):
+        nets, model, params = devices[name]
+        assert model == f"sky130_fd_pr__{entry['device']}"
+        assert params == {"W": entry["w"], "L": entry["l"], "m": entry["fingers"] * entry["units"]}
+        assert nets[0] == nets[1] and nets[2] == nets[3], f"{name} must be a diode with its body on its source"
+
+
+def test_lowpass2_bench_offset_matches_a_hand_calculation(tmp_path):
+    figures = run_bench(tmp_path, "lowpass2.sp", "lowpass2_biquad.spice", "offset=2m")
+
+    assert figures["offset_worst_mv"] == pytest.approx(2.0, abs=0.01)
+    # 20 log10(e) times the offset over twice n·UT
+    expected = 20 / math.log(10) * 2e-3 / (2 * figures["n"] * figures["ut"])
+    assert figures["offset_db"] == pytest.approx(expected, rel=0.002)
+    assert figures["offset_db"] == pytest.approx(0.152, abs=0.003)
+
+
+def test_lowpass2_bench_offset_just_past_its_share(tmp_path):
+    # lowpass2's share of the static error is 0.3 dB, about 3.95 mV at tt
+    figures = run_bench(tmp_path, "lowpass2.sp", "lowpass2_biquad.spice", "offset=-4m")
+
+    assert figures["offset_worst_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert 0.3 < figures["offset_db"] < 0.31
+
+
+@pytest.mark.parametrize("offset, slope, end, other", [
+    (0, 0.01, "in_highest", "in_lowest"),
+    (5.5e-3, -0.01, "in_lowest", "in_highest"),
+    (-5.5e-3, 0.01, "in_lowest", "in_highest"),
+    (0, -0.01, "in_highest", "in_lowest"),
+])
+def test_lowpass2_bench_offset_picks_the_worst_end_of_the_range(tmp_path, offset, slope, end, other):
+    # The stand-in's offset moves by 10 mV for each volt of IN, so it is
+    # largest at one end of the range, with either sign.
+    figures = run_bench(tmp_path, "lowpass2.sp", "lowpass2_biquad.spice", f"offset={offset} slope={slope}")
+
+    def at(level):
+        return (offset + slope * (figures[level] - 1)) * 1000
+
+    assert figures["offset_worst_mv"] == pytest.approx(at(end), abs=0.02)
+    assert abs(at(end)) > abs(at(other)) + 1
+
+
+def test_lowpass2_bench_range_is_the_stack_at_10_and_300_nanoamperes(tmp_path):
+    # two junctions of n·UT over a factor of 30
+    figures = run_bench(tmp_path, "lowpass2.sp", "lowpass2_biquad.spice")
+
+    assert 0.8 < figures["in_lowest"] < figures["in_highest"] < 1.8
+    span = 2 * 2.22 * figures["ut"] * math.log(30)
+    assert figures["in_highest"] - figures["in_lowest"] == pytest.approx(span, rel=0.02)

@@ -304,12 +304,13 @@ def test_leakage_past_its_limit_fails(design, result, monkeypatch):
 
 
 def test_supply_by_hand(design):
-    # At tt, IBIAS three times, the reference copy, ten I0 in lowpass2 and
-    # seven thirds of the largest sine in root_exp, the copies 8.3% high.
+    # At tt, IBIAS twice, ten I0 in lowpass2 with its copies 8.3% high, and
+    # the largest sine twice in root_exp with 4/13 of it in the cascode gate
+    # diode.
     design.checks = []
     figures = dict(design.check_supply())
     high = 1 + sizing.COPY_ERROR
-    expected = 3 * 100e-9 + 100e-9 * high + 10 * 100e-9 / 16 * high + 7 / 3 * 300e-9
+    expected = 2 * 100e-9 + 10 * 100e-9 / 16 * high + (2 + 4 / 13) * 300e-9
 
     assert figures["tt"] == pytest.approx(expected, rel=1e-12)
 
@@ -453,7 +454,7 @@ def test_recovery_refuses_a_bad_argument(argument):
 
 def test_result_carries_every_cell(result):
     assert set(result["cells"]) == {"log_square", "lowpass2", "root_exp"}
-    assert result["cells"]["log_square"]["MI1"] == {"device": sizing.NFET, "w": 10.0, "l": 1.0, "fingers": 3, "units": 1}
+    assert result["cells"]["log_square"]["MI1"] == {"device": sizing.NFET, "w": 1.5, "l": 2.0, "fingers": 13, "units": 1}
 
 
 def test_load_of_a_garbled_file_fails(tmp_path):

@@ -1,0 +1,126 @@
+import re
+
+import pytest
+
+from rastercells import sizing
+
+from decks import BENCHES, SCHEMATICS, bench_devices, run_bench, schematics, simulate, typical
+
+DETECTOR = ("log_square", "lowpass2", "root_exp", "rms_detector")
+FILTER_DEVICE = "XFILTER drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1"
+
+# A diode of emission coefficient 2 in place of the filter device, its
+# current drawn from the drain by a copy of the gate voltage
+IDEAL_FILTER_DEVICE = """Ecopy copy 0 gate 0 1
+Vdiode copy anode 0
+Dfilter anode 0 filter
+.model filter D(IS=1e-15 N={n})
+Ffilter drain 0 Vdiode 1"""
+
+
+# dc bench
+
+@pytest.mark.parametrize("decibels", [0.0, 0.51, -0.51, 3.0])
+def test_dc_bench_reads_a_detector_of_known_gain(tmp_path, decibels):
+    gain = 10 ** (decibels / 20)
+    figures = run_bench(tmp_path, "dc_transfer.sp", "rms_detector_gain.spice", f"gain={gain}", params="idc=100n")
+
+    assert figures["dc_gain_db"] == pytest.approx(decibels, abs=1e-4)
+    assert figures["dc_error_db"] == pytest.approx(abs(decibels), abs=1e-4)
+
+
+def test_dc_bench_supply_matches_a_hand_calculation(tmp_path):
+    # 2 uA drawn inside, the output's 1.5 times 100 nA from VDD, and IBIAS
+    figures = run_bench(tmp_path, "dc_transfer.sp", "rms_detector_gain.spice", "gain=1.5 supply=2u", params="idc=100n")
+
+    assert figures["supply_ua"] == pytest.approx(2 + 0.15 + typical().ibias * 1e6, rel=1e-4)
+
+
+def test_dc_bench_prints_a_dead_output(tmp_path):
+    figures = run_bench(tmp_path, "dc_transfer.sp", "rms_detector_gain.spice", "gain=0", params="idc=100n")
+
+    assert figures["dc_error_db"] == pytest.approx(160, abs=0.01)
+
+
+def test_dc_bench_without_a_detector_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no detector\n")
+    code, log = simulate(tmp_path, "dc_transfer.sp", [empty], params="idc=100n")
+
+    assert code != 0 or "rror" in log
+    assert "dc_error_db = " not in log
+
+
+def test_dc_bench_without_its_input_level_fails(tmp_path):
+    code, log = simulate(tmp_path, "dc_transfer.sp", ["rms_detector_gain.spice"])
+
+    assert code != 0 or "rror" in log
+    assert "dc_error_db = " not in log
+
+
+# exponent bench
+
+def test_exponent_bench_filter_device_follows_the_sizing():
+    entry = sizing.load()["lowpass2"]["MU"]
+    nets, model, params = bench_devices("exponent.sp")["XFILTER"]
+    assert model == f"sky130_fd_pr__{entry['device']}"
+    assert params == {"W": entry["w"], "L": entry["l"], "m": entry["fingers"] * entry["units"]}
+    assert nets[0] == "drain" and nets[2] == nets[3], "the filter device must have its drain held and its body on its source"
+    assert FILTER_DEVICE in (BENCHES / "exponent.sp").read_text()
+
+
+def test_exponent_bench_divides_ibias_by_the_bias_units():
+    text = (BENCHES / "exponent.sp").read_text()
+    divisor = re.search(r"^let i0 = @Ibias\[dc\] / (\d+)$", text, re.M)
+    assert divisor and int(divisor[1]) == sizing.BIAS_UNITS
+
+
+@pytest.mark.parametrize("stack, filter_n", [(2.2, 2.0), (2.0, 2.2), (2.1, 2.1)])
+def test_exponent_bench_reads_ideal_junctions(tmp_path, stack, filter_n):
+    def ideal(body):
+        return body.replace(FILTER_DEVICE, IDEAL_FILTER_DEVICE.replace("{n}", str(filter_n)))
+
+    figures = run_bench(tmp_path, "exponent.sp", "rms_detector_slopes.spice", f"n={stack}", edit=ideal)
+
+    assert figures["stack_n"] == pytest.approx(stack, rel=0.003)
+    assert figures["filter_n"] == pytest.approx(filter_n, rel=0.003)
+    assert figures["exponent"] == pytest.approx(2 * stack / filter_n, rel=0.005)
+
+
+def test_exponent_of_the_detector_schematic(tmp_path):
+    figures = run_bench(tmp_path, "exponent.sp", schematics(*DETECTOR))
+
+    assert 1.98 <= figures["exponent"] <= 2.02
+
+
+def test_exponent_fails_with_a_filter_device_of_another_length(tmp_path):
+    figures = run_bench(tmp_path, "exponent.sp", schematics(*DETECTOR), edit=lambda body: body.replace("W=7 L=2 m=1", "W=7 L=1 m=1"))
+
+    assert figures["exponent"] > 2.02
+
+
+def test_exponent_fails_with_a_stack_of_another_length(tmp_path):
+    # At W = 1.5 um the stack's n barely moves between L = 1 um and 8 um
+    # (2.018 and 2.001 at tt), so the case takes L = 0.5 um.
+    stack = tmp_path / "log_square.spice"
+    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=1.5 L=2 m=13", "W=1.5 L=0.5 m=13"))
+    figures = run_bench(tmp_path, "exponent.sp", [stack, *schematics(*DETECTOR[1:])])
+
+    assert figures["exponent"] < 1.98
+
+
+def test_exponent_fails_with_the_first_stack(tmp_path):
+    stack = tmp_path / "log_square.spice"
+    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=1.5 L=2 m=13", "W=10 L=1 m=3"))
+    figures = run_bench(tmp_path, "exponent.sp", [stack, *schematics(*DETECTOR[1:])])
+
+    assert figures["exponent"] < 1.98
+
+
+def test_exponent_bench_without_a_detector_fails(tmp_path):
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* no detector\n")
+    code, log = simulate(tmp_path, "exponent.sp", [empty])
+
+    assert code != 0 or "rror" in log
+    assert "exponent = " not in log

@@ -12,9 +12,10 @@ leakage.csv, which `make characterise` writes from ngspice sweeps of the kit's
 combined library. The MiM coefficients come from the kit's capacitor parameter
 files under PDK_ROOT.
 
-Every figure below is from the sizing run `python -m rastercells.sizing` of
-2026-12-23 on the characterisation run `python -m rastercells.characterise` of
-2026-12-22, unless a row names another run.
+Every figure below is from the sizing run `make sizing` of 2026-12-23 with
+the stack and filter shapes of the detector schematic, on the characterisation
+run `python -m rastercells.characterise` of 2026-12-22, unless a row names
+another run.
 
 ## The averaging filter
 
@@ -57,19 +58,20 @@ at each of its two nodes, and root_exp drops the result across two stacked
 junctions that carry the output current. Four junctions go up and four come
 down, so the output equals the input's rms as long as the loop's devices are
 equal and carry equal bias currents. Neither IBIAS nor any reference stack
-enters the reading. log_square keeps its reference stack for its own cell bench.
+enters the reading. log_square keeps its reference stack for its own cell bench,
+and the detector ties its bias input to VSS, so it draws nothing there.
 
 | cell | device | kind | W (um) | L (um) | fingers | units | carries |
 |---|---|---|---|---|---|---|---|
-| log_square | MI1, MI2 | nfet | 10 | 1 | 3 | 1 | the input |
-| log_square | MR1, MR2 | nfet | 10 | 1 | 3 | 1 | the reference copy |
+| log_square | MI1, MI2 | nfet | 1.5 | 2 | 13 | 1 | the input |
+| log_square | MR1, MR2 | nfet | 1.5 | 2 | 13 | 1 | the reference copy |
 | log_square | MB1, MB2 | nfet | 8 | 8 | 1 | 1 | IBIAS |
 | log_square | MP1, MP2 | pfet | 8 | 8 | 1 | 1 | IBIAS |
-| lowpass2 | MU | nfet | 5 | 2 | 2 | 1 | I0·U/X2 into node 2 |
-| lowpass2 | ML2 | nfet | 5 | 2 | 2 | 1 | I0, level shift on node 2 |
-| lowpass2 | MA | nfet | 5 | 2 | 2 | 1 | I0·X2/X1 into node 1 |
-| lowpass2 | ML1 | nfet | 5 | 2 | 2 | 1 | I0, level shift on node 1 |
-| lowpass2 | MC | nfet | 5 | 2 | 2 | 1 | I0·X1/X2 into node 2 |
+| lowpass2 | MU | nfet | 7 | 2 | 1 | 1 | I0·U/X2 into node 2 |
+| lowpass2 | ML2 | nfet | 7 | 2 | 1 | 1 | I0, level shift on node 2 |
+| lowpass2 | MA | nfet | 7 | 2 | 1 | 1 | I0·X2/X1 into node 1 |
+| lowpass2 | ML1 | nfet | 7 | 2 | 1 | 1 | I0, level shift on node 1 |
+| lowpass2 | MC | nfet | 7 | 2 | 1 | 1 | I0·X1/X2 into node 2 |
 | lowpass2 | MN0 | nfet | 8 | 8 | 4 | 16 | IBIAS |
 | lowpass2 | MN1, MP0, MP1, MP2 | nfet, pfet | 8 | 8 | 4 | 1 | I0 to the level shifts |
 | lowpass2 | MK0, MK1, MK2 | pfet | 8 | 8 | 2 | 1 | I0, cascodes of the level shifts |
@@ -82,28 +84,40 @@ enters the reading. log_square keeps its reference stack for its own cell bench.
 | lowpass2 | MKC0 | pfet | 8 | 8 | 2 | 1 | MC's current, cascode |
 | lowpass2 | MPC1, MNC0, MNC1 | pfet, nfet | 8 | 8 | 1 | 2 | 2·I0·X1/X2 from node 2 |
 | lowpass2 | MKC1 | pfet | 8 | 8 | 2 | 2 | 2·I0·X1/X2, cascode |
-| root_exp | MQ1, MQ2 | nfet | 10 | 1 | 3 | 1 | the output |
-| root_exp | MQB | nfet | 10 | 1 | 1 | 1 | a third of the output, cascode gate bias |
-| root_exp | MKB | pfet | 0.42 | 20 | 1 | 1 | a third of the output, cascode gate bias |
+| root_exp | MQ1, MQ2 | nfet | 1.5 | 2 | 13 | 1 | the output |
+| root_exp | MQC | nfet | 1.5 | 2 | 2 | 1 | the output, cascode of MQ1 |
+| root_exp | MQB | nfet | 1.5 | 2 | 4 | 1 | 4/13 of the output, cascode gate bias |
+| root_exp | MKB | pfet | 0.42 | 20 | 1 | 1 | 4/13 of the output, cascode gate bias |
 | root_exp | MPO0, MPO1 | pfet | 8 | 8 | 8 | 1 | the output, to OUT |
 | root_exp | MKO0, MKO1 | pfet | 8 | 8 | 4 | 1 | the output, cascodes |
 
 Every nfet of the loop sits in its own isolated p-well with its body on its
 source. MQ1 has its gate on the filter's output level and its source on the
 diode MQ2, so the pair halves the filter's voltage, and MPO0 and MPO1 copy
-MQ1's drain current to OUT. Every cell is drawn from this table.
+MQ1's drain current to OUT. MQC, whose gate lowpass2 biases one pfet diode
+above its output level, holds MQ1's drain near that level. Every cell is drawn
+from this table.
 
-The stacks of log_square and root_exp share one finger shape, W = 10 um and
-L = 1 um, and the filter's five devices share another, W = 5 um and L = 2 um.
+The stacks of log_square and root_exp share one finger shape, W = 1.5 um and
+L = 2 um, and the filter's five devices share another, W = 7 um and L = 2 um.
 The filter's junctions come in pairs up and down, so each group's thresholds
 cancel within it and the loop's gain is set by finger counts alone. MC has
 MU's size because the feedback current is I0·(MC·MA)/(ML2·ML1) in finger
-counts. The filter's devices are longer than the stacks because MU, MA and MC
-work with their drains far above their sources. At L = 1 um such a drain
-carried 14% more current than a diode at the same gate voltage (ngspice at tt
-and 6.25 nA), which moved the filter's DC currents by a quarter and its ω0 and
-Q with them. At L = 2 um the difference is 3.4%, and W = 5 um keeps MU's gate,
-which the log node has to charge, as small as before.
+counts. All loop devices are 2 um long because MU, MA, MC and MQ1 work with
+their drains above those of their diode-connected partners. At L = 1 um such a
+drain 2.4 V high carried 14% more current than a diode at the same gate
+voltage (ngspice at tt and 6.25 nA), which moved the filter's DC currents by a
+quarter. At L = 2 um the difference is 3.4%.
+
+The two shapes also set the squaring exponent 2·n_s/n_f, the stacks' slope
+factor from 10 nA to 300 nA against the filter device's at I0. The slope factor
+of nfet_g5v0d10v5 falls as the current per micron of width rises, and rises as
+the fingers get narrower. Thirteen fingers of W = 1.5 um put the stacks' n
+within 0.7% of the n of one W = 7 um finger at I0 at every corner, and the
+exponent at 2.006 to 2.013 (the exponent bench in the rms_detector document).
+The stacks' W/L of 9.75 keeps the inversion coefficient just inside its limit,
+and one finger of W = 7 um keeps MU's gate, which the log node has to charge,
+inside the recovery budget.
 
 The pfet mirrors that set loop currents are cascoded, because the drain
 current of a pfet_g5v0d10v5 at these currents rises by about 10% for each volt
@@ -125,23 +139,23 @@ The circuit's Q comes out above the node model's, from the charge on the
 feedback copy's gates and on the level shift nodes. lowpass2's bench on the
 schematic (`signoff sim`, 2026-12-23) gave 1.09 to 1.13 times the node model's
 Q over five corners, so the capacitors aim at Q/1.11. At tt the filter then
-needs C1 = 3.283 pF and C2 = 12.135 pF in all, the wiring of each node
+needs C1 = 3.288 pF and C2 = 12.153 pF in all, the wiring of each node
 included. The wiring is from `signoff extract` of lowpass2 on 2026-12-23, 220 fF
 on S1 and 350 fF on S2, most of it the MiM array's own and the mirrors'
 tracks. After the island and wiring capacitance of each node, the MiM arrays
-give the capacitors with 6 and 23 units of cap_mim_m3_1, each 15.785 um square.
+give the capacitors with 6 and 23 units of cap_mim_m3_1, each 15.805 um square.
 Six is the fewest units of C1 that hold Q within 0.5% of its aim. The Q below is
 the node model's times 1.11.
 
 | corner | n at I0 | C1 (pF) | C2 (pF) | ω0 (rad/s) | ω0 against the design | Q |
 |---|---|---|---|---|---|---|
-| tt | 2.210 | 3.298 | 12.078 | 17,321 | 1.000 | 0.5801 |
-| tt_cold | 2.214 | 3.297 | 12.076 | 17,297 | 0.999 | 0.5800 |
-| tt_hot | 2.203 | 3.299 | 12.078 | 17,377 | 1.003 | 0.5801 |
-| ss_cold | 2.214 | 3.695 | 13.585 | 15,402 | 0.889 | 0.5789 |
-| ss_hot | 2.204 | 3.696 | 13.587 | 15,470 | 0.893 | 0.5790 |
-| ff_cold | 2.213 | 2.924 | 10.658 | 19,558 | 1.129 | 0.5814 |
-| ff_hot | 2.201 | 2.925 | 10.660 | 19,655 | 1.135 | 0.5814 |
+| tt | 2.207 | 3.302 | 12.101 | 17,322 | 1.000 | 0.5798 |
+| tt_cold | 2.210 | 3.301 | 12.099 | 17,301 | 0.999 | 0.5798 |
+| tt_hot | 2.200 | 3.302 | 12.101 | 17,369 | 1.003 | 0.5798 |
+| ss_cold | 2.211 | 3.699 | 13.610 | 15,408 | 0.890 | 0.5786 |
+| ss_hot | 2.201 | 3.700 | 13.612 | 15,465 | 0.893 | 0.5787 |
+| ff_cold | 2.210 | 2.927 | 10.679 | 19,560 | 1.129 | 0.5811 |
+| ff_hot | 2.200 | 2.928 | 10.680 | 19,641 | 1.134 | 0.5812 |
 
 The cap corners dominate the spread. The tails may also come out up to 8.3%
 high, as log_square's reference copy did (0.692 dB at ff_hot in the whole
@@ -156,14 +170,14 @@ ff_hot with its tails 8.3% high, at 1.229 times the design's ω0.
 | settling of a 20 kHz pulse burst | 0.775 windows | 1.3 windows | slowest ω0, ss_cold |
 | ripple excursion of a sine burst | 0.031 dB | 0.8 dB | fastest ω0, ff_hot |
 | ripple excursion of a pulse burst | 0.353 dB | 0.8 dB | fastest ω0, ff_hot |
-| inversion coefficient of a loop device | 0.0247 | 0.1 | MI1 at 949 nA, ss_cold |
-| log node recovery after a 0 A gap | 0.900 us | 1.0 us | 30 nA rms pulse, ss_hot |
-| leakage on a filter node | 0.099% of I0 | 1% | node 2 at 85 °C |
+| inversion coefficient of a loop device | 0.0956 | 0.1 | MI1 at 949 nA, ss_cold |
+| log node recovery after a 0 A gap | 0.950 us | 1.0 us | 30 nA rms pulse, ss_hot |
+| leakage on a filter node | 0.112% of I0 | 1% | node 2 at 85 °C |
 | gain error of the loop from its sizes | 0 dB | 0.01 dB | |
-| supply current at 300 nA rms | 1.268 uA | 5 uA | 85 °C |
-| area of the detector | 57,934 um² | 80,000 um² | |
-| 3σ spread of the gain (stretch) | 1.477 dB | 1.5 dB | largest share from MPC0 |
-| log node recovery in a 10 nA pulse burst (not held) | 2.133 us | 0.5 us | ss_hot |
+| supply current at 300 nA rms | 1.012 uA | 5 uA | 85 °C |
+| area of the detector | 59,133 um² | 80,000 um² | |
+| 3σ spread of the gain (stretch) | 1.491 dB | 1.5 dB | largest share from MPC0 |
+| log node recovery in a 10 nA pulse burst (not held) | 2.199 us | 0.5 us | ss_hot |
 
 The settling and ripple figures come from the ideal model at the slowest and
 fastest ω0 of the corners. The two limits are the design's own margins, 1.3
@@ -173,10 +187,10 @@ inside the 1 dB band.
 The inversion coefficient is a device's largest current over its specific
 current, which we take from the sweeps as the current at which gm/Id has fallen
 to 0.618 of its weak-inversion value. The kit's model of nfet_g5v0d10v5 has a
-specific current of about 1.5 uA per square at L = 1 um, far above what its
-n of 2.2 would suggest. The log stack would therefore stay in weak inversion
-with a W/L of 5 to 8, and its size is set by the recovery budget and by
-mismatch instead. Below 1 nA the hot corners' junction leakage bends the sweeps,
+specific current of about 1.5 uA per square at L = 1 um and about 1 uA at
+L = 2 um, far above what its n of 2.2 would suggest. The log stack's W/L of
+9.75 therefore keeps it in weak inversion, and its size is set by the recovery
+budget, mismatch and the squaring exponent. Below 1 nA the hot corners' junction leakage bends the sweeps,
 so that part is left out of the weak-inversion value.
 
 The recovery budget models the log stack's two nodes with their capacitance
@@ -184,10 +198,12 @@ The recovery budget models the log stack's two nodes with their capacitance
 kit's coefficients and 15 fF of wiring, as `signoff extract` of the six-finger
 log_square on 2026-12-22 gave its IN net 11 fF). The stack sits at the pulse peak, is left at 0 A for the gap and is then
 driven again, and the figure is the time until MI1 carries 90% of the peak.
-It must lie within a tenth of the pulse bench's 10 us pulse. A sizing run with
-six fingers per stack device gave 1.14 us, which is why the stack now has
-three. The drain junctions of MI1 and MI2 are not in the model. In a 10 nA rms
-burst of 5 us pulses the log node needs 2.1 us, which costs that burst's
+It must lie within a tenth of the pulse bench's 10 us pulse. MU's gate is a
+large part of it. With the filter's devices at two fingers of W = 5 um and the
+stacks at thirteen fingers of W = 1.5 um, sizing runs gave 1.05 us, and with
+the first stacks of six fingers of W = 10 um and L = 1 um, 1.14 us. The drain
+junctions of MI1 and MI2 are not in the model. In a 10 nA rms
+burst of 5 us pulses the log node needs 2.2 us, which costs that burst's
 reading but not its settling figure, since the settling rows measure each burst
 against its own reading. We print that figure and do not hold it.
 
@@ -206,9 +222,28 @@ follows the input stack, MU and MC alone, and node 1's devices drop out. The
 weights are ½ for each junction of the two stacks and for MU and MC, ½ for
 MN1, MP0, MP2 and MNT2, which set node 2's constant, and 1 for each device of
 the feedback copy and of the output mirror. A copy error counts twice against
-MC's current. The predicted 3σ spread of 1.477 dB meets the specification's
+MC's current. The predicted 3σ spread of 1.491 dB meets the specification's
 1.5 dB stretch row with little to spare. The feedback copy's one-finger units
 carry the largest shares, MPC0 first, then MPC1, MU and MC.
+
+## Static loop error
+
+The reading budget gives the static loop error at most 0.5 dB at every corner,
+for a DC input from 10 nA to 300 nA with OUT at 1.0, 1.65 and 2.3 V and VDD at
+3.0, 3.3 and 3.6 V. We split it between the two cells whose devices set it.
+
+| cell | share | held by | what sets it |
+|---|---|---|---|
+| root_exp | 0.2 dB | root_gain, ±0.2 dB from 10 nA to 300 nA at the three VDD and OUT | MQ1's drain against its diode-connected partner in log_square |
+| lowpass2 | 0.3 dB | lowpass2_offset, OUT against IN over the detector's range of IN at the three VDD | the tails and level shift currents at different drain voltages, and the doubled copy of MC's current |
+
+lowpass2's share is the larger, because its error is largest when its nodes
+are low, at the hot corners and 10 nA, where the tails' drains sit near
+0.3 V and those of the level shift mirror's reference near 2.3 V. log_square
+adds nothing of its own, since its stack is the loop's reference. The
+dc_error row of the detector holds the sum. On the schematic the worst of
+each part was 0.150 dB for root_gain at ss_cold, 0.260 dB for lowpass2_offset
+at ff_hot and 0.401 dB for dc_error at ff_hot (`signoff sim`, 2026-12-23).
 
 ## The filter with a capacitor opened
 

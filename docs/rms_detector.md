@@ -1,0 +1,147 @@
+# rms_detector
+
+rms_detector is the RMS-to-DC converter. It takes a rectified input current at
+IN and gives its RMS value as a current at OUT. It is log_square, lowpass2 and
+root_exp wired in series and nothing else, one translinear loop from VSS to
+VSS. log_square takes twice the log of the input, lowpass2 averages it and
+root_exp halves and exponentiates the result. The loop's bias mirrors live
+inside the cells. The detector is assembled in schematic so far, and its
+layout is not drawn yet.
+
+## Ports
+
+| port | direction | normal level | function |
+|---|---|---|---|
+| IN | current in | 0 to 1 uA | the rectified input, flowing into the pin |
+| OUT | current out | 10 nA to 300 nA | the reading, into a load held between 1.0 V and 2.3 V |
+| IBIAS | current in | 100 nA at 27 °C | PTAT reference current sunk by the block |
+| VDD | supply | 3.0 V to 3.6 V | deep n-well, n-well and pfet sources |
+| VSS | ground | 0 V | guard rings, capacitors and tails |
+
+## Circuit
+
+| instance | cell | IN | OUT | other pins |
+|---|---|---|---|---|
+| x1 | log_square | IN | REF, not used | IBIAS on VSS |
+| x2 | lowpass2 | IN | FILTERED | SHIFTED, IBIAS |
+| x3 | root_exp | FILTERED | OUT | CASCODE on SHIFTED |
+
+log_square's reference stack and its mirror serve only log_square's own cell
+bench. In the detector its bias input is tied to VSS, so it draws nothing and
+lowpass2's bias diode takes all of IBIAS. Fed from the one IBIAS pin, the
+reference would cost 2·IBIAS from VDD (0.2 uA at 27 °C and 0.24 uA at 85 °C),
+and log_square's bias diode of one unit beside lowpass2's sixty-four would
+take 1.5% of IBIAS from the filter's I0.
+
+SHIFTED is lowpass2's OUT raised by the series diode MD1, one pfet gate
+voltage above FILTERED. It biases the gate of root_exp's cascode MQC, which
+holds MQ1's drain near FILTERED, about where the drain of its diode-connected
+partner in log_square sits. SHIFTED comes from lowpass2's level shift current,
+which IBIAS sets, so the cascode has its bias whenever IBIAS flows and cannot
+hold the output off at start-up.
+
+The reading depends on the loop's junctions alone. Four junctions go up, two
+in log_square and one at each filter node, and four come down, so neither
+IBIAS nor the devices' specific current enters it to first order. What is left
+is the static loop error of this document, the squaring exponent, and
+mismatch.
+
+## Static loop error
+
+The reading budget gives the static loop error at most 0.5 dB, at a DC input
+from 10 nA to 300 nA with OUT at 1.0, 1.65 and 2.3 V and VDD at 3.0, 3.3 and
+3.6 V. The sizing document splits it into 0.2 dB for root_exp and 0.3 dB for
+lowpass2, and each cell's bench holds its share.
+
+The first assembly of the three cells read high everywhere, by up to 1.254 dB
+at ff_hot with 10 nA, 3.6 V and OUT at 1.0 V. MQ1 worked with its drain one
+pfet gate voltage below VDD against diode-connected partners, and at L = 1 um
+that drain raised its current. The filter's OUT also sat above its IN when its
+nodes were low, at the hot corners and 10 nA. Three changes bring the error to
+0.401 dB at the same point.
+
+- The stacks of log_square and root_exp have L = 2 um, like the filter's
+  devices, so a drain voltage moves their current about four times less.
+- root_exp's cascode MQC holds MQ1's drain at about one junction above its
+  gate, from lowpass2's SHIFTED, so it follows neither VDD nor the output.
+- Narrower stack devices raise the log node, and with it the filter's nodes
+  and the drain voltage of their tails, by about 0.1 V.
+
+| corner | before, 10 nA | before, 300 nA | now, 10 nA | now, 300 nA |
+|---|---|---|---|---|
+| tt | 0.618 to 0.815 | 0.310 to 0.473 | 0.183 to 0.280 | 0.006 to 0.056 |
+| tt_cold | 0.422 to 0.697 | 0.199 to 0.393 | 0.092 to 0.264 | −0.017 to 0.032 |
+| tt_hot | 0.896 to 1.065 | 0.382 to 0.526 | 0.280 to 0.358 | 0.011 to 0.062 |
+| ss_cold | 0.350 to 0.642 | 0.144 to 0.334 | 0.062 to 0.265 | −0.032 to 0.014 |
+| ss_hot | 0.769 to 0.934 | 0.336 to 0.478 | 0.247 to 0.325 | 0.005 to 0.053 |
+| ff_cold | 0.494 to 0.759 | 0.255 to 0.454 | 0.118 to 0.267 | −0.003 to 0.048 |
+| ff_hot | 1.080 to 1.254 | 0.431 to 0.579 | 0.323 to 0.401 | 0.018 to 0.070 |
+
+The table gives dc.dc_gain_db in dB over the nine combinations of VDD and
+OUT at each corner and level, from `signoff sim signoff/rms_detector.toml dc
+--schematic` of 2026-12-23, before on the first assembly and now on this
+schematic. At 3 nA the hot corners still read high, 1.14 dB at ff_hot,
+because junction leakage reaches a few percent of the input there. The
+stretch rows dc_error_low and dc_error_high record 3 nA and 1 uA.
+
+## Squaring exponent
+
+log_square gives 2·n_s·UT·ln(Iin) with its stack's slope factor n_s, and the
+filter's input device exponentiates it with its own n_f, so the filter
+averages the input to the power p = 2·n_s/n_f. A pulse of duty d then reads
+d^(1/p − 1/2) of its RMS value. A DC input cannot show p, so the
+squaring_exponent row holds it by itself to 2 ± 0.02, which keeps a 10% pulse
+within 0.1 dB.
+
+The slope factor of nfet_g5v0d10v5 falls as the current per micron of width
+rises, and rises as the fingers get narrower. The first stacks, three fingers
+of W = 10 um and L = 1 um, ran at a higher current density than the filter's
+two fingers of W = 5 um and L = 2 um, and p was 1.934 to 1.938. The stacks now
+have thirteen fingers of W = 1.5 um and L = 2 um, and the filter's devices one
+finger of W = 7 um, which gives p = 2.006 to 2.013 over the seven corners
+(`signoff sim signoff/rms_detector.toml exponent --schematic`, 2026-12-23).
+
+benches/exponent.sp takes n_s from the detector's own log node, half its
+slope against ln Iin from 10 nA to 300 nA in units of UT. It takes n_f from a
+body-tied device of the filter devices' size in the bench, with its drain at
+VDD like MU's, as its gate voltage's slope from I0/2 to 2·I0. A source that
+follows the device's drain current feeds its gate, so the gate finds the
+voltage for each test current. Each slope factor comes from its own device, so
+a stack or filter device that changes its n moves p. Tests run the bench on
+ideal junctions of known n, and on copies of the schematic in which the filter
+device has L = 1 um (p = 2.033) or the stack has L = 0.5 um (1.967) or its first
+shape (1.954). At W = 1.5 um the stack's n moves little with length, and L =
+1 um and 4 um gave 2.018 and 2.001 at tt.
+
+A rough transient of the schematic at tt, a 10% pulse train of 300 nA rms at
+10 kHz against a rectified sine of the same RMS value and both read over the
+sixth window, gave −0.572 dB on the first assembly and −0.334 dB now (`signoff
+sim` of a scratch bench, 2026-12-23). The rest of that gap is not the
+exponent over 10 nA to 300 nA. The pulse peaks at 949 nA, where the stack's n
+is lower, and the log node recovers after each gap. The pulse bench will hold
+it to the crest_error row.
+
+## Sign-off
+
+The rows below are in signoff/rms_detector.toml and hold the detector's
+schematic at all seven corners until its layout is drawn.
+
+| row | figure | limit | conditions |
+|---|---|---|---|
+| dc_error | dc.dc_error_db | at most 0.5 dB | 10, 30, 100 and 300 nA, OUT at 1.0, 1.65 and 2.3 V, VDD at 3.0, 3.3 and 3.6 V |
+| dc_error_low (stretch) | dc.dc_error_db | at most 0.5 dB | 3 nA, the same OUT and VDD |
+| dc_error_high (stretch) | dc.dc_error_db | at most 0.5 dB | 1 uA, the same OUT and VDD |
+| squaring_exponent | exponent.exponent | 1.98 to 2.02 | |
+
+benches/dc_transfer.sp drives IN with a DC current, holds OUT at vout and
+prints dc_gain_db, the signed 20·log10 of I(OUT) against the input, its
+magnitude dc_error_db and supply_ua, the current from VDD and IBIAS together.
+The input and IBIAS come from a supply of their own, so that their currents
+stay out of VDD's. A dead output is floored at 1 fA. Tests run it on a
+stand-in of known gain and supply current.
+
+We ran the dc and exponent benches once outside CI at the crossings, ss at
+−40 °C with the resistor and cap corners low and ff at 85 °C and 3.0 V with
+them high, at 10 nA and 300 nA with OUT at 1.0, 1.65 and 2.3 V (`signoff sim`
+of a copy of the configuration with those corners, 2026-12-23). dc_error was
+at most 0.226 dB and 0.341 dB, and the exponent 2.0085 and 2.0098.
