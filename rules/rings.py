@@ -34,17 +34,13 @@ class Verdict:
 
     name: str
     failures: list = field(default_factory=list)
-    drawn: bool = True
 
     @property
     def passed(self):
-        return self.drawn and not self.failures
+        return not self.failures
 
     def line(self):
-        if not self.drawn:
-            text = "not drawn yet, not checked"
-        else:
-            text = "; ".join(self.failures) if self.failures else "pass"
+        text = "; ".join(self.failures) if self.failures else "pass"
         return text if self.name is None else f"{self.name}: {text}"
 
 
@@ -74,7 +70,7 @@ def check_config(config, root=None):
         pairs = configured(config, root)
     except RingError as error:
         return [Verdict(None, [str(error)])]
-    return [check_gds(path, cell) if path else Verdict(cell, drawn=False) for cell, path in pairs]
+    return [check_gds(path, cell) for cell, path in pairs]
 
 
 def configured(config, root=None):
@@ -106,12 +102,11 @@ def configured(config, root=None):
         name = entry.get("name") if isinstance(entry, dict) else None
         if not isinstance(name, str) or not name:
             raise RingError(f"{config} has a [[cell]] entry {index + 1} without a name")
-        # An empty layout is a cell that is not drawn yet, as signoff takes it.
         layout = entry.get("layout", layouts.get(name, pattern))
-        if not isinstance(layout, str):
+        if not isinstance(layout, str) or not layout:
             raise RingError(f"{config} gives {name} no layout, so its rings cannot be checked")
         layouts[name] = layout
-    return [(cell, root / layout.replace("{cell}", cell) if layout else None) for cell, layout in layouts.items()]
+    return [(cell, root / layout.replace("{cell}", cell)) for cell, layout in layouts.items()]
 
 
 def read(path):
@@ -362,7 +357,7 @@ def main(argv=None):
         verdicts += check_config(args.config)
     for verdict in verdicts:
         print(verdict.line())
-    return 1 if any(verdict.failures for verdict in verdicts) else 0
+    return 0 if all(verdict.passed for verdict in verdicts) else 1
 
 
 if __name__ == "__main__":

@@ -274,7 +274,7 @@ def test_configuration_top_cell_must_be_the_cell(cases, tmp_path):
         ('[library]\ncells = []\nlayout = "{cell}.gds"\n', "gives no list of cell names"),
         ('[library]\ncells = ["closed"]\n', "gives no layout pattern"),
         ('[library]\ncells = ["closed"]\nlayout = "{cell}.gds"\n[[cell]]\nlayout = "x.gds"\n', "has a [[cell]] entry 1 without a name"),
-        ('[library]\ncells = ["closed"]\nlayout = "{cell}.gds"\n[[cell]]\nname = "closed"\nlayout = 5\n', "gives closed no layout"),
+        ('[library]\ncells = ["closed"]\nlayout = "{cell}.gds"\n[[cell]]\nname = "closed"\nlayout = ""\n', "gives closed no layout"),
     ],
 )
 def test_unreadable_configuration_fails_and_names_it(tmp_path, capsys, text, words):
@@ -284,23 +284,6 @@ def test_unreadable_configuration_fails_and_names_it(tmp_path, capsys, text, wor
     assert rings.main(["--config", str(config)]) == 1
     (line,) = capsys.readouterr().out.splitlines()
     assert line.startswith(f"{config} {words}"), line
-
-
-def test_a_cell_not_drawn_yet_is_named_and_not_passed(cases, tmp_path, capsys):
-    folder = cases["closed"].path.parent
-    config = configuration(tmp_path, f'[library]\ncells = ["closed"]\nlayout = "{folder}/{{cell}}.gds"\n[[cell]]\nname = "later"\nlayout = ""\n')
-    verdicts = rings.check_config(config)
-
-    assert [verdict.line() for verdict in verdicts] == ["closed: pass", "later: not drawn yet, not checked"]
-    assert not verdicts[1].passed
-    assert rings.main(["--config", str(config)]) == 0
-
-
-def test_a_cell_not_drawn_yet_does_not_hide_a_broken_one(cases, tmp_path):
-    folder = cases["closed"].path.parent
-    config = configuration(tmp_path, f'[library]\ncells = ["side_missing"]\nlayout = "{folder}/{{cell}}.gds"\n[[cell]]\nname = "later"\nlayout = ""\n')
-
-    assert rings.main(["--config", str(config)]) == 1
 
 
 def test_no_input_is_refused():

@@ -14,11 +14,13 @@ current at OUT. The log_square stage takes twice the log of the input, lowpass2
 averages it in a second-order log-domain lowpass, and root_exp halves and
 exponentiates the result. The squared signal never exists as a current, so the
 input range is not halved. The three cells are built, each with a document of
-its own in docs/, and pass drc, lvs, pex and their own cell rows. The detector's
-sign-off stays open until the detector that joins them is built. The sizing script gives every capacitor, current and
-device size of the detector from the averaging function and the kit's devices,
-and an ODE model of the ideal detector gives the readings that the benches will
-be held to.
+its own in docs/, and pass drc, lvs, pex and their own cell rows. The detector
+that joins them is assembled in schematic and held to its static loop error
+and its squaring exponent, and its layout and transient benches are still to
+come, so its sign-off stays open. The sizing script gives every capacitor,
+current and device size of the detector from the averaging function and the
+kit's devices, and an ODE model of the ideal detector gives the readings that
+the benches will be held to.
 
 ## Tools
 

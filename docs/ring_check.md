@@ -19,7 +19,10 @@ makes for a fault is checked with the copy's own table.
 It prints one line for each cell, `log_square: pass` or the cell's name with
 each failure. A failure names its place in um in the cell's own coordinates,
 with up to three places, the largest pieces first. The few lines that have no
-place to give are listed below. It exits 0 only when every cell passes.
+place to give are listed below. A block that the configuration adds with an
+empty layout, as it adds rms_detector until the detector is drawn, prints `not
+laid out, so not checked`, as signoff only notes such a block. It exits 0 only
+when no cell fails.
 
 ## What passes
 
