@@ -1,16 +1,18 @@
 """The log-and-square stage: two stacks of two body-tied nfets and the reference mirror.
 
-The interior of the deep n-well holds three columns of isolated p-wells. The
-input stack sits on the left, the nfet mirror in the middle and the reference
-stack on the right, each stack with its lower device at the bottom. The pfet
-mirror runs along the top in the interior's n-well. Local wiring is met1, and
-every net that leaves a column is met2.
+The interior of the deep n-well holds three columns. The stacks' long narrow
+devices lie one above the other in the left column, the input stack at the
+bottom and each stack with its lower device below, every device in an isolated
+p-well of its own. The nfet mirror fills the middle column in two more islands,
+and the pfet mirror the right column in the interior's n-well. Local wiring is
+met1, and every net that leaves a column is met2, except IBIAS and PBIAS, which
+climb on met1 in the gaps either side of the nfet mirror.
 """
 
 import gdstk
 
 from rastercells import tech
-from rastercells.cells.wiring import VIA_PAD, WIRE, Placed, enclose, end as wire_end, port_pins, size, via, via_array, wire
+from rastercells.cells.wiring import VIA_PAD, WIRE, Island, Placed, enclose, end as wire_end, port_pins, size, via, via_array, wire
 from rastercells.draw import Drawn, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives.mos import footprint, island, mos
@@ -24,7 +26,13 @@ PFET = "pfet_g5v0d10v5"
 STACKS = ("MI1", "MI2", "MR1", "MR2")
 MIRRORS = ("MB1", "MB2", "MP1", "MP2")
 
-# Columns keep more than the n-well width apart to leave room for met2.
+# columns from the left, each with its devices from the bottom
+COLUMNS = (("MI2", "MI1", "MR2", "MR1"), ("MB1", "MB2"), ("MP1", "MP2"))
+
+# each nfet's island and its net, the nfet's source
+ISLAND_NETS = {"MI2": "VSS", "MI1": "MID", "MR2": "VSS", "MR1": "RMID", "MB1": "VSS", "MB2": "VSS"}
+
+# Columns and rows keep more than the n-well width apart to leave room for risers.
 GAP = 1.6
 
 # Straps stay under 3 um wide so that the wide-metal spacing never applies.
@@ -51,47 +59,58 @@ def sizes(cells=None):
     return tuple(found)
 
 
+def islands(cells=None):
+    """Every isolated p-well that the cell draws, as its device, its net and its box in um."""
+    return [Island(name, ISLAND_NETS[name], box) for name, (_, box, _) in _floorplan(*sizes(cells)).items() if name in ISLAND_NETS]
+
+
+def _floorplan(stack_size, mirror_size):
+    """Each device's drawing, box in the cell and origin, by name.
+
+    An nfet's box is its island and a pfet's its footprint.
+    """
+    drawings = []
+    for device, entry in ((NFET, stack_size), (NFET, mirror_size), (PFET, mirror_size)):
+        arguments = (device, entry["w"], entry["l"], entry["fingers"])
+        outline = island(*arguments, body="source") if device == NFET else footprint(*arguments, body="source")
+        drawings.append((mos(*arguments, body="source", labels=False), outline))
+
+    plan = {}
+    left = 0.0
+    for names, (drawn, outline) in zip(COLUMNS, drawings):
+        width, height = size(outline)
+        for row, name in enumerate(names):
+            bottom = tech.snap(row * (height + GAP))
+            box = (left, bottom, tech.snap(left + width), tech.snap(bottom + height))
+            plan[name] = (drawn, box, (tech.snap(left - outline[0]), tech.snap(bottom - outline[1])))
+        left = tech.snap(left + width + GAP)
+    return plan
+
+
 def log_square(kit=tech.KIT, cells=None):
     tech.check_kit(kit)
     cell = gdstk.Cell(NAME)
-    stack_size, mirror_size = sizes(cells)
-
-    stack = mos(NFET, stack_size["w"], stack_size["l"], stack_size["fingers"], body="source", labels=False)
-    stack_island = island(NFET, stack_size["w"], stack_size["l"], stack_size["fingers"], body="source")
-    nmirror = mos(NFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source", labels=False)
-    nmirror_island = island(NFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source")
-    pmirror = mos(PFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source", labels=False)
-    pmirror_box = footprint(PFET, mirror_size["w"], mirror_size["l"], mirror_size["fingers"], body="source")
 
     # floorplan
-    stack_width, stack_height = size(stack_island)
-    mirror_width, mirror_height = size(nmirror_island)
-    columns = [0.0, tech.snap(stack_width + GAP), tech.snap(stack_width + mirror_width + 2 * GAP)]
-    widths = [stack_width, mirror_width, stack_width]
-    heights = [stack_height, mirror_height, stack_height]
-    islands = []
-    devices = {}
-    names = [("MI2", "MI1"), ("MB1", "MB2"), ("MR2", "MR1")]
-    for column, (left, width, height, (lower, upper)) in enumerate(zip(columns, widths, heights, names)):
-        drawn, box = (nmirror, nmirror_island) if column == 1 else (stack, stack_island)
-        for row, device in enumerate((lower, upper)):
-            bottom = tech.snap(row * (height + GAP))
-            islands.append((left, bottom, tech.snap(left + width), tech.snap(bottom + height)))
-            devices[device] = Placed(drawn, left - box[0], bottom - box[1])
-    top_row = tech.snap(2 * stack_height + GAP + GAP)
-    for device, left in (("MP1", columns[1]), ("MP2", columns[2])):
-        devices[device] = Placed(pmirror, left - pmirror_box[0], top_row - pmirror_box[1])
-    pfet_width, pfet_height = size(pmirror_box)
-    inner_width = tech.snap(max(columns[2] + stack_width, columns[2] + pfet_width))
-    inner_height = tech.snap(top_row + pfet_height)
+    plan = _floorplan(*sizes(cells))
+    devices = {name: Placed(drawn, *origin) for name, (drawn, _, origin) in plan.items()}
+    boxes = {name: box for name, (_, box, _) in plan.items()}
+    island_boxes = [boxes[name] for name in ISLAND_NETS]
+    inner_width = max(box[2] for box in boxes.values())
+    inner_height = max(box[3] for box in boxes.values())
 
     for placed in devices.values():
         cell.add(gdstk.Reference(placed.drawn.cell, origin=(placed.x, placed.y)))
 
     # rings
-    rings = enclose(cell, inner_width, inner_height, islands)
+    rings = enclose(cell, inner_width, inner_height, island_boxes)
     ring_sides, guard_sides = rings.ring_sides, rings.guard_sides
     left_edge, right_edge = rings.left_edge, rings.right_edge
+
+    # gaps beside the nfet mirror
+    vss_x = tech.snap(boxes["MB1"][0] - 2 * GAP / 3)
+    ibias_x = tech.snap(boxes["MB1"][0] - GAP / 3)
+    pbias_x = tech.snap(boxes["MP1"][0] - GAP / 2)
 
     # diode connections
     for device in ("MI1", "MI2", "MR1", "MR2", "MB1", "MP1"):
@@ -106,47 +125,49 @@ def log_square(kit=tech.KIT, cells=None):
         rect(cell, "met1", drain[0], drain[1], min(drain[2], drain[0] + STRAP), source[3])
 
     # supply to the pfet sources
-    source = devices["MP1"].pin("S")
-    rect(cell, "met1", ring_sides["left"][0], source[1], source[2], source[3])
-    source = devices["MP2"].pin("S")
-    rect(cell, "met1", source[0], source[1], ring_sides["right"][2], source[3])
+    for device in ("MP1", "MP2"):
+        source = devices[device].pin("S")
+        rect(cell, "met1", source[0], source[1], ring_sides["right"][2], source[3])
 
     # ground bus along the bottom row
-    bottom_sources = [devices[device].pin("S") for device in ("MI2", "MB1", "MR2")]
+    bottom_sources = [devices[device].pin("S") for device in ("MI2", "MB1")]
     bus = (bottom_sources[0][0], bottom_sources[0][1], bottom_sources[-1][2], bottom_sources[0][3])
     rect(cell, "met2", *bus)
     for source in bottom_sources:
         via_array(cell, source)
-    for source in (bottom_sources[0], bottom_sources[-1]):
         drop = (source[0], guard_sides["bottom"][1], source[0] + 1.0, bus[3])
         rect(cell, "met2", *drop)
         via_array(cell, (drop[0], guard_sides["bottom"][1], drop[2], guard_sides["bottom"][3]))
-    source = devices["MB2"].pin("S")
-    riser_x = tech.snap(columns[2] - GAP / 2)
-    via(cell, source[2] - VIA_PAD / 2, (source[1] + source[3]) / 2)
-    wire(cell, [(source[2] - VIA_PAD / 2, (source[1] + source[3]) / 2), (riser_x, (source[1] + source[3]) / 2), (riser_x, bus[1] + WIRE / 2)])
 
-    # IBIAS
+    # ground of MR2 and MB2 down the gap left of the nfet mirror
+    source = devices["MR2"].pin("S")
+    lower = (tech.snap(source[2] - VIA_PAD / 2), tech.snap((source[1] + source[3]) / 2))
+    source = devices["MB2"].pin("S")
+    upper = (tech.snap(source[0] + VIA_PAD / 2), tech.snap((source[1] + source[3]) / 2))
+    via(cell, *lower)
+    via(cell, *upper)
+    wire(cell, [lower, (vss_x, lower[1])])
+    wire(cell, [upper, (vss_x, upper[1]), (vss_x, tech.snap((bus[1] + bus[3]) / 2))])
+
+    # IBIAS up the same gap
+    # IBIAS leaves between the two reference stack devices, above the ground.
     strap = devices["MB1"].pin("G")
     gate = devices["MB2"].pin("G")
-    column_x = tech.snap(gate[0] + VIA_PAD / 2)
-    strap_y = tech.snap((strap[1] + devices["MB1"].pin("D")[3]) / 2)
-    gate_y = tech.snap((gate[1] + gate[3]) / 2)
-    via(cell, column_x, strap_y)
-    via(cell, column_x, gate_y)
-    wire(cell, [(column_x, strap_y), (column_x, gate_y)])
-    ibias = wire(cell, [(column_x, strap_y), (left_edge, strap_y)])
+    rect(cell, "met1", ibias_x - WIRE / 2, strap[1], ibias_x + WIRE / 2, gate[3])
+    for pad in (strap, gate):
+        rect(cell, "met1", ibias_x - WIRE / 2, pad[1], pad[2], pad[3])
+    ibias_y = tech.snap((boxes["MR2"][3] + boxes["MR1"][1]) / 2)
+    via(cell, ibias_x, ibias_y)
+    ibias = wire(cell, [(ibias_x, ibias_y), (left_edge, ibias_y)])
 
-    # PBIAS
+    # PBIAS up the gap right of the nfet mirror
     drain = devices["MB2"].pin("D")
-    strap = devices["MP1"].pin("D")
-    start = (tech.snap((drain[0] + drain[2]) / 2), tech.snap((drain[1] + drain[3]) / 2))
-    end = (tech.snap((strap[0] + strap[2]) / 2), tech.snap((strap[1] + strap[3]) / 2))
-    via(cell, *start)
-    via(cell, *end)
-    wire(cell, [start, (start[0], end[1]), end])
+    strap = devices["MP1"].pin("G")
     gate = devices["MP2"].pin("G")
-    rect(cell, "met1", strap[2] - WIRE, gate[1], gate[2], gate[3])
+    rect(cell, "met1", drain[0], drain[1], pbias_x + WIRE / 2, drain[3])
+    rect(cell, "met1", pbias_x - WIRE / 2, strap[1], pbias_x + WIRE / 2, max(drain[3], gate[3]))
+    for pad in (strap, gate):
+        rect(cell, "met1", pbias_x - WIRE / 2, pad[1], pad[2], pad[3])
 
     # REF
     drain = devices["MP2"].pin("D")

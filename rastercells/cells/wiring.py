@@ -1,6 +1,7 @@
 """Placement and met1/met2 wiring shared by the cell generators."""
 
 from dataclasses import dataclass
+from typing import NamedTuple
 
 import gdstk
 
@@ -25,6 +26,14 @@ class Placed:
     def pin(self, terminal):
         x0, y0, x1, y1 = self.drawn.pin(terminal, "met1")
         return (self.x + x0, self.y + y0, self.x + x1, self.y + y1)
+
+
+class Island(NamedTuple):
+    """An isolated p-well, the device that it holds and the well's net."""
+
+    device: str
+    net: str
+    box: tuple
 
 
 @dataclass
