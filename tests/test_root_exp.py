@@ -51,7 +51,8 @@ def gates(layout):
 def offset_in(layout, island, sized, folder):
     """The island's nfet drawn alone, and the offset that puts its gates on the cell's gates in the island."""
     entry = sized[island.device]
-    device = mos(cell_module.NFET, entry["w"], entry["l"], entry["fingers"], body="source", labels=False)
+    body = cell_module.SINGLES[island.device][1]
+    device = mos(cell_module.NFET, entry["w"], entry["l"], entry["fingers"], body=body, labels=False)
     alone = gates(written(device, folder)).bbox()
     inside = (gates(layout) & box_region(island.box)).bbox()
     return device, ((inside.left - alone.left) / 1000, (inside.bottom - alone.bottom) / 1000)
@@ -81,9 +82,10 @@ def test_schematic_ports_match_the_generator():
     assert subcircuit_ports(SCHEMATIC) == cell_module.PORTS
 
 
-def test_in_and_out_leave_at_the_cell_edges(drawn):
+def test_signal_ports_leave_at_the_cell_edges(drawn):
     (x0, _), (x1, _) = drawn.cell.bounding_box()
     assert drawn.pin("IN", "met2")[0] == pytest.approx(x0)
+    assert drawn.pin("CASCODE", "met2")[0] == pytest.approx(x0)
     assert drawn.pin("OUT", "met2")[2] == pytest.approx(x1)
 
 
@@ -115,20 +117,26 @@ def test_nfet_gate_count_matches_the_fingers(layout, sized):
     assert nfet_gates.count() == expected
 
 
-def test_pfets_with_a_body_tap_have_their_body_on_vdd():
-    for name, (nets, _, _) in schematic_devices(SCHEMATIC).items():
-        if name in cell_module.SINGLES and cell_module.SINGLES[name][1] == "tap":
-            assert nets[3] == "VDD" and nets[2] != "VDD", name
+def test_devices_with_a_body_tap_have_their_body_on_their_supply():
+    supplies = {cell_module.PFET: "VDD", cell_module.NFET: "VSS"}
+    devices = schematic_devices(SCHEMATIC)
+    tapped = [name for name, (_, body, _) in cell_module.SINGLES.items() if body == "tap"]
+    assert sorted(tapped) == ["MKO0", "MKO1", "MQC"]
+    for name in tapped:
+        nets = devices[name][0]
+        supply = supplies[cell_module.SINGLES[name][0]]
+        assert nets[3] == supply and nets[2] != supply, name
 
 
 # islands
 def test_islands_name_each_nfet_with_its_body_net():
     devices = schematic_devices(SCHEMATIC)
     found = {(island.device, island.net) for island in cell_module.islands()}
-    assert found == {("MQ1", "MID"), ("MQ2", "VSS"), ("MQB", "VSS")}
+    assert found == {("MQ1", "MID"), ("MQ2", "VSS"), ("MQC", "VSS"), ("MQB", "VSS")}
     for device, net in found:
         _, _, source, body = devices[device][0]
-        assert source == body == net, device
+        assert body == net, device
+        assert (source == body) == (cell_module.SINGLES[device][1] == "source"), device
 
 
 def test_islands_are_the_isolated_p_wells(layout):
@@ -148,12 +156,14 @@ def test_each_island_holds_its_device_and_its_fingers(layout, sized, folder):
         assert island_holds(written(alone, folder), alone, island.box), island.device
 
 
-# MQ2's drain reaches MQB's gate over whichever of the two is shorter.
+# MQ2's drain reaches MQB's gate over whichever of the two is shorter, and PK
+# leaves a narrow MQB's drain right of MQC.
 @pytest.mark.parametrize("changes", [
     (),
-    (("MQB", "w", 5.0),),
     (("MQ1", "w", 5.0), ("MQ2", "w", 5.0)),
-], ids=["sized", "shorter_mqb", "taller_mqb"])
+    (("MQB", "w", 5.0),),
+    (("MQB", "fingers", 1),),
+], ids=["sized", "shorter_mqb", "taller_mqb", "narrow_mqb"])
 def test_each_island_device_lies_on_its_nets_with_its_body_on_the_island_net(changes, tmp_path):
     devices = schematic_devices(SCHEMATIC)
     cells = changed(*changes)
@@ -167,7 +177,7 @@ def test_each_island_device_lies_on_its_nets_with_its_body_on_the_island_net(cha
     # name the inner nets at one terminal each
     islands = cell_module.islands(cells)
     placements = {island.device: offset_in(layout, island, sized, tmp_path) for island in islands}
-    for device_name, terminal, net in (("MQ2", "G", "MID"), ("MQ1", "D", "PO"), ("MQB", "D", "PK")):
+    for device_name, terminal, net in (("MQ2", "G", "MID"), ("MQ1", "D", "D1"), ("MQC", "D", "PO"), ("MQB", "D", "PK")):
         device, offset = placements[device_name]
         x, y = centre(shifted(device.pin(terminal), offset))
         top.shapes(text_layer).insert(kdb.Text(net, kdb.Trans(kdb.Point(um(x), um(y)))))
@@ -184,7 +194,7 @@ def test_each_island_device_lies_on_its_nets_with_its_body_on_the_island_net(cha
 
 
 def test_islands_follow_a_changed_sizing(tmp_path):
-    cells = changed(("MQB", "fingers", 2))
+    cells = changed(("MQB", "fingers", 6))
     redrawn = written(cell_module.root_exp(cells=cells), tmp_path)
     boxes = {island.device: island.box for island in cell_module.islands(cells)}
     assert well_boxes(redrawn) == sorted(boxes.values())
@@ -249,10 +259,11 @@ def test_a_device_the_layout_does_not_draw_fails():
         cell_module.sizes(cells)
 
 
-def test_missing_device_fails():
+@pytest.mark.parametrize("name", ["MKB", "MQC"])
+def test_missing_device_fails(name):
     cells = copy.deepcopy(load())
-    del cells["root_exp"]["MKB"]
-    with pytest.raises(SizingError, match="no MKB"):
+    del cells["root_exp"][name]
+    with pytest.raises(SizingError, match=f"no {name}"):
         cell_module.sizes(cells)
 
 

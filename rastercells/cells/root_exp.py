@@ -1,11 +1,13 @@
-"""The root-and-exponentiate stage: a body-tied nfet stack and the cascoded pfet mirror that copies its current to OUT.
+"""The root-and-exponentiate stage: a body-tied nfet stack with its cascode, and the cascoded pfet mirror that copies its current to OUT.
 
-The devices that the stack and the cascode bias need sit in one row along the
-bottom of the deep n-well's interior. From the left come the isolated p-wells of
-MQ1, MQ2 and MQB, then MKB and the cascodes MKO0 and MKO1 in the interior's
-n-well. The output mirror fills the top. Local wiring is met1. The nets that
-join the row to the mirror run on met2 tracks in a channel between them, and
-met1 risers climb to the tracks from the row and from the mirror's spines.
+The devices that the stack and the cascode bias need sit in a band along the
+bottom of the deep n-well's interior. On the left the nfets sit in two rows of
+isolated p-wells, MQ2 and MQB below and MQ1 and its cascode MQC above, with
+MKB over the stack in the interior's n-well. The output cascodes MKO0 and MKO1
+follow on the right. The output mirror fills the top. Local wiring is met1.
+The nets that join the band to the mirror run on met2 tracks in a channel
+between them, and met1 risers climb to the tracks from the band and from the
+mirror's spines.
 """
 
 from typing import NamedTuple
@@ -13,7 +15,7 @@ from typing import NamedTuple
 import gdstk
 
 from rastercells import tech
-from rastercells.cells.wiring import VIA_PAD, WIRE, Placed, enclose, end as wire_end, port_pins, shift, via, via_array, wire
+from rastercells.cells.wiring import VIA_PAD, WIRE, Island, Placed, enclose, end as wire_end, port_pins, shift, via, via_array, wire
 from rastercells.draw import Drawn, cuts, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives import mirror as current_mirror
@@ -21,15 +23,16 @@ from rastercells.primitives.mos import footprint, island, mos
 from rastercells.sizing import SizingError, load
 
 NAME = "root_exp"
-PORTS = ["IN", "OUT", "VDD", "VSS"]
+PORTS = ["IN", "CASCODE", "OUT", "VDD", "VSS"]
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
 
-# device, body and body net of each single device, in the row's order from the left
+# device, body and body net of each single device
 SINGLES = {
     "MQ1": (NFET, "source", "MID"),
     "MQ2": (NFET, "source", "VSS"),
+    "MQC": (NFET, "tap", "VSS"),
     "MQB": (NFET, "source", "VSS"),
     "MKB": (PFET, "source", "VDD"),
     "MKO0": (PFET, "tap", "VDD"),
@@ -41,17 +44,21 @@ OUTPUT_MIRROR = ("MPO0", "MPO1")
 # Channel tracks from the bottom up. A0 and A1 climb on met2 over their
 # cascodes, so they take the lowest tracks, and no track above them reaches
 # that far right.
-TRACKS = ("A0", "A1", "PO", "PK")
+TRACKS = ("A0", "A1", "PO", "PK", "CASCODE")
 TRACK_PITCH = 0.5
 
 # width of the VSS drop to the guard ring
 DROP = 1.0
 
+# Straps stay under 3 um wide so that the wide-metal spacing never applies.
+STRAP = 2.5
 
-class Island(NamedTuple):
-    device: str
-    net: str
-    box: tuple
+
+class Band(NamedTuple):
+    """The bottom band's devices, each as its name, drawing, box in the cell and origin, and the x where PK climbs."""
+
+    devices: list
+    climb: float
 
 
 def sizes(cells=None):
@@ -94,31 +101,64 @@ def sizes(cells=None):
 
 def islands(cells=None):
     """Every isolated p-well that the cell draws, as its device, its net and its box in um."""
-    return [Island(name, SINGLES[name][2], box) for name, _, box, _ in _row(sizes(cells)) if SINGLES[name][0] == NFET]
+    return [Island(name, SINGLES[name][2], box) for name, _, box, _ in _band(sizes(cells)).devices if SINGLES[name][0] == NFET]
 
 
-def _row(size):
-    """Each device of the bottom row as its name, drawing, box in the cell and origin.
+def _band(size):
+    """Where each device of the bottom band goes, and where PK climbs from MQB's drain.
 
     An nfet's box is its island. A pfet's is its footprint, whose n-well already
     keeps the thick-oxide spacings to an island, so a pfet may abut an island.
-    Two islands keep the n-well width between them.
+    Two islands keep the n-well width between them. PK climbs at the right end
+    of MQB's drain bus, or right of MQC where MQC reaches further.
     """
-    placed = []
-    x = 0.0
-    previous = None
+    outlines = {}
+    drawings = {}
     for name, (device, body, _) in SINGLES.items():
         entry = size[name]
         arguments = (device, entry["w"], entry["l"], entry["fingers"])
-        outline = island(*arguments, body=body) if device == NFET else footprint(*arguments, body=body)
-        if previous == NFET and device == NFET:
-            x = tech.snap(x + tech.NWELL_WIDTH)
-        box = (x, 0.0, tech.snap(x + outline[2] - outline[0]), tech.snap(outline[3] - outline[1]))
-        drawn = mos(*arguments, body=body, labels=False)
-        placed.append((name, drawn, box, (tech.snap(x - outline[0]), tech.snap(-outline[1]))))
-        x = box[2]
-        previous = device
-    return placed
+        outlines[name] = island(*arguments, body=body) if device == NFET else footprint(*arguments, body=body)
+        drawings[name] = mos(*arguments, body=body, labels=False)
+
+    def width(name):
+        return tech.snap(outlines[name][2] - outlines[name][0])
+
+    def height(name):
+        return tech.snap(outlines[name][3] - outlines[name][1])
+
+    def origin(name):
+        left, bottom = corners[name]
+        return tech.snap(left - outlines[name][0]), tech.snap(bottom - outlines[name][1])
+
+    # nfet rows, with MKB over the stack
+    right_column = tech.snap(max(width("MQ2"), width("MQ1"), width("MKB")) + tech.NWELL_WIDTH)
+    upper_row = tech.snap(max(height("MQ2"), height("MQB")) + tech.NWELL_WIDTH)
+    stack_top = tech.snap(upper_row + max(height("MQ1"), height("MQC")))
+    corners = {
+        "MQ2": (0.0, 0.0),
+        "MQB": (right_column, 0.0),
+        "MQ1": (0.0, upper_row),
+        "MQC": (right_column, upper_row),
+        "MKB": (0.0, stack_top),
+    }
+
+    # PK's climb
+    drain = shift(drawings["MQB"].pin("D"), *origin("MQB"))
+    cascode_right = tech.snap(right_column + width("MQC"))
+    climb = max(tech.snap(drain[2] - WIRE / 2), tech.snap(cascode_right + tech.MET1_SPACING + WIRE / 2))
+
+    # output cascodes
+    x = tech.snap(max(right_column + width("MQB"), cascode_right, climb + WIRE / 2 + tech.MET1_SPACING))
+    for name in ("MKO0", "MKO1"):
+        corners[name] = (x, 0.0)
+        x = tech.snap(x + width(name))
+
+    placed = []
+    for name in SINGLES:
+        left, bottom = corners[name]
+        box = (left, bottom, tech.snap(left + width(name)), tech.snap(bottom + height(name)))
+        placed.append((name, drawings[name], box, origin(name)))
+    return Band(placed, climb)
 
 
 def root_exp(kit=tech.KIT, cells=None):
@@ -126,12 +166,12 @@ def root_exp(kit=tech.KIT, cells=None):
     size = sizes(cells)
     cell = gdstk.Cell(NAME)
 
-    # bottom row
-    row = _row(size)
-    devices = {name: Placed(drawn, *origin) for name, drawn, _, origin in row}
-    island_boxes = [box for name, _, box, _ in row if SINGLES[name][0] == NFET]
-    row_right = max(box[2] for _, _, box, _ in row)
-    row_top = max(box[3] for _, _, box, _ in row)
+    # bottom band
+    band = _band(size)
+    devices = {name: Placed(drawn, *origin) for name, drawn, _, origin in band.devices}
+    island_boxes = [box for name, _, box, _ in band.devices if SINGLES[name][0] == NFET]
+    band_right = max(box[2] for _, _, box, _ in band.devices)
+    band_top = max(box[3] for _, _, box, _ in band.devices)
 
     # channel tracks
     first = tech.snap(max(placed.pin("D")[3] for placed in devices.values()) + tech.MET1_SPACING + VIA_PAD / 2)
@@ -146,8 +186,8 @@ def root_exp(kit=tech.KIT, cells=None):
 
     # The mirror's lowest metal clears the top track's vias, and its n-well stays above the islands.
     mirror_x = tech.snap(-mirror_box[0])
-    mirror_y = tech.snap(max(levels["PK"] + VIA_PAD / 2 + tech.MET1_SPACING - lowest, row_top - mirror_box[1]))
-    inner_width = tech.snap(max(row_right, mirror_box[2] - mirror_box[0]))
+    mirror_y = tech.snap(max(levels[TRACKS[-1]] + VIA_PAD / 2 + tech.MET1_SPACING - lowest, band_top - mirror_box[1]))
+    inner_width = tech.snap(max(band_right, mirror_box[2] - mirror_box[0]))
     inner_height = tech.snap(mirror_y + mirror_box[3])
 
     for placed in devices.values():
@@ -168,14 +208,10 @@ def root_exp(kit=tech.KIT, cells=None):
         drain = devices[name].pin("D")
         rect(cell, "met1", gate[0], gate[1], max(drain[0] + WIRE, gate[2]), drain[3])
 
-    # MID from the foot of MQ1 to the gates of MQ2 and MQB
+    # MID from MQ2's drain up to the foot of MQ1
+    drain = devices["MQ2"].pin("D")
     source = devices["MQ1"].pin("S")
-    drain = devices["MQ1"].pin("D")
-    gate = devices["MQ2"].pin("G")
-    riser_left = tech.snap(drain[2] + tech.MET1_SPACING)
-    rect(cell, "met1", source[2], source[1], riser_left + WIRE, source[3])
-    rect(cell, "met1", riser_left, source[1], riser_left + WIRE, gate[3])
-    rect(cell, "met1", riser_left, gate[1], gate[2], gate[3])
+    rect(cell, "met1", drain[0], drain[1], min(drain[2], drain[0] + STRAP), source[3])
 
     # The crossing to MQB's gate runs at the height of MQ2's drain bus or of
     # MQB's gate pad, whichever is higher, so that it passes over the shorter device.
@@ -186,6 +222,15 @@ def root_exp(kit=tech.KIT, cells=None):
     rect(cell, "met1", drain[2] - WIRE, low, gate[2], high)
     rect(cell, "met1", gate[0], gate[1], gate[2], high)
 
+    # D1 from MQ1's drain down the gap to MQC's source
+    drain = devices["MQ1"].pin("D")
+    source = devices["MQC"].pin("S")
+    gate = devices["MQC"].pin("G")
+    x = tech.snap((drain[2] + min(source[0], gate[0])) / 2)
+    rect(cell, "met1", drain[0], drain[1], x + WIRE / 2, drain[3])
+    rect(cell, "met1", x - WIRE / 2, source[1], x + WIRE / 2, drain[3])
+    rect(cell, "met1", x - WIRE / 2, source[1], source[2], source[3])
+
     # VSS from MQ2 and MQB down to the guard ring
     left = devices["MQ2"].pin("S")
     right = devices["MQB"].pin("S")
@@ -195,9 +240,19 @@ def root_exp(kit=tech.KIT, cells=None):
     rect(cell, "met2", bridge[0], bottom[1], bridge[0] + DROP, bridge[3])
     via_array(cell, (bridge[0], bottom[1], bridge[0] + DROP, bottom[3]))
 
+    # MQC's body tap down to MQB's source on met2
+    tap = devices["MQC"].pin("B")
+    x = tech.snap((tap[0] + tap[2]) / 2)
+    _bus_via(cell, tap, x)
+    source_y = tech.snap((right[1] + right[3]) / 2)
+    via(cell, x, source_y)
+    wire(cell, [(x, tech.snap((tap[1] + tap[3]) / 2)), (x, source_y)])
+
     # VDD from the pfets to the deep n-well ring
-    for name, terminal in (("MKB", "S"), ("MKO0", "B"), ("MKO1", "B")):
-        tap = devices[name].pin(terminal)
+    source = devices["MKB"].pin("S")
+    rect(cell, "met1", ring_sides["left"][0], source[1], source[2], source[3])
+    for name in ("MKO0", "MKO1"):
+        tap = devices[name].pin("B")
         rect(cell, "met1", tap[0], ring_sides["bottom"][1], tap[2], tap[3])
     spine = mirror_pin("S")
     for index in range(1, len(mirrored.pins["S"])):
@@ -217,19 +272,17 @@ def root_exp(kit=tech.KIT, cells=None):
     for name, net in (("MKO0", "A0"), ("MKO1", "A1")):
         bus = devices[name].pin("S")
         x = tech.snap((bus[0] + bus[2]) / 2)
-        # The bus is too low for a square via pad, so the via takes the wider
-        # enclosure along the bus and the narrower one across it.
-        pad = (tech.snap(x - VIA_PAD / 2), bus[1], tech.snap(x + VIA_PAD / 2), bus[3])
-        rect(cell, "met2", *pad)
-        cuts(cell, "via", pad, tech.VIA_SIZE, tech.VIA_SPACING, (tech.MET1_VIA_ENCLOSURE_ADJACENT, tech.MET1_VIA_ENCLOSURE))
+        _bus_via(cell, bus, x)
         wire(cell, [(x, tech.snap((bus[1] + bus[3]) / 2)), (x, levels[net]), (starts[net], levels[net])])
 
     # PO
-    risers = [_riser_at_left(cell, devices[name].pin("D"), levels["PO"]) for name in ("MQ1", "MKO0")]
+    risers = [_riser_at_left(cell, devices[name].pin("D"), levels["PO"]) for name in ("MQC", "MKO0")]
     wire(cell, [(starts["PO"], levels["PO"]), (max(risers), levels["PO"])])
 
     # PK
-    risers = [_riser_at_centre(cell, devices["MQB"].pin("D"), levels["PK"])]
+    drain = devices["MQB"].pin("D")
+    rect(cell, "met1", drain[0], drain[1], band.climb + WIRE / 2, drain[3])
+    risers = [_riser(cell, band.climb, drain[1], levels["PK"])]
     diode = devices["MKB"].pin("D")
     risers.append(_riser(cell, tech.snap(diode[0] + WIRE / 2), diode[3], levels["PK"]))
     risers += [_riser_at_centre(cell, devices[name].pin("G"), levels["PK"]) for name in ("MKO0", "MKO1")]
@@ -239,6 +292,10 @@ def root_exp(kit=tech.KIT, cells=None):
     drain = devices["MKO1"].pin("D")
     x = _riser(cell, tech.snap(drain[2] - WIRE / 2), drain[3], levels["PK"])
     exit_wire = wire(cell, [(x, levels["PK"]), (right_edge, levels["PK"])])
+
+    # CASCODE
+    x = _riser_at_centre(cell, devices["MQC"].pin("G"), levels["CASCODE"])
+    cascode = wire(cell, [(x, levels["CASCODE"]), (left_edge, levels["CASCODE"])])
 
     # IN
     gate = devices["MQ1"].pin("G")
@@ -252,6 +309,7 @@ def root_exp(kit=tech.KIT, cells=None):
     cell.flatten()
     signals = {
         "IN": ("met2", wire_end(entry, "left")),
+        "CASCODE": ("met2", wire_end(cascode, "left")),
         "OUT": ("met2", wire_end(exit_wire, "right")),
     }
     pins = port_pins(cell, signals, ring_sides, guard_sides)
@@ -265,6 +323,16 @@ def _unlabelled(drawn):
     drawn.cell.remove(*drawn.cell.labels)
     drawn.cell.remove(*[polygon for polygon in drawn.cell.polygons if (polygon.layer, polygon.datatype) in pin_layers])
     return drawn
+
+
+def _bus_via(cell, bus, x):
+    """A via onto a met1 bus too low for a square via pad.
+
+    The via takes the wider enclosure along the bus and the narrower one across it.
+    """
+    pad = (tech.snap(x - VIA_PAD / 2), bus[1], tech.snap(x + VIA_PAD / 2), bus[3])
+    rect(cell, "met2", *pad)
+    cuts(cell, "via", pad, tech.VIA_SIZE, tech.VIA_SPACING, (tech.MET1_VIA_ENCLOSURE_ADJACENT, tech.MET1_VIA_ENCLOSURE))
 
 
 def _riser(cell, x, bottom, level):
