@@ -10,18 +10,24 @@ import pytest
 from rastercells import tech
 from rastercells.cells import lowpass2 as cell_module
 from rastercells.draw import write_gds
+from rastercells.primitives.mos import mos
 from rastercells.sizing import SizingError, load, sized_capacitors
 
-from layouts import port_labels, read, region, schematic_devices, subcircuit_ports, um
+from layouts import Nets, port_labels, read, region, schematic_devices, subcircuit_ports, um
 
 ROOT = pathlib.Path(__file__).parent.parent
 SCHEMATIC = ROOT / "schematic" / "lowpass2.spice"
 
 
 @pytest.fixture(scope="module")
-def gds(tmp_path_factory):
+def drawn():
+    return cell_module.lowpass2()
+
+
+@pytest.fixture(scope="module")
+def gds(drawn, tmp_path_factory):
     path = tmp_path_factory.mktemp("lowpass2") / "lowpass2.gds"
-    write_gds(cell_module.lowpass2().cell, path)
+    write_gds(drawn.cell, path)
     return path
 
 
@@ -37,6 +43,27 @@ def test_every_port_is_labelled_on_metal(layout):
 
 def test_schematic_ports_match_the_generator():
     assert subcircuit_ports(SCHEMATIC) == cell_module.PORTS
+
+
+def test_signal_ports_leave_at_the_left_edge(drawn):
+    (x0, _), _ = drawn.cell.bounding_box()
+    for port in ("IN", "OUT", "SHIFTED", "IBIAS"):
+        assert drawn.pin(port, "met2")[0] == pytest.approx(x0), port
+
+
+def test_shifted_joins_the_drain_of_mk1_and_the_source_of_md1(layout):
+    devices = schematic_devices(SCHEMATIC)
+    assert devices["MK1"][0][0] == devices["MD1"][0][2] == "SHIFTED"
+    sized = cell_module.sizes()
+    plan = cell_module._floorplan(sized)
+    nets = Nets(layout, ["met1", "met2"], {"via": ("met1", "met2")}, {"met1_label": "met1", "met2_label": "met2"})
+    assert nets.shorts() == []
+    for name, terminal in (("MK1", "D"), ("MD1", "S")):
+        entry = sized["singles"][name]
+        device = mos(cell_module.PFET, entry["w"], entry["l"], entry["fingers"], body="tap", labels=False)
+        box = device.pin(terminal)
+        x, y = plan["singles"][name]
+        assert nets.net("met1", ((box[0] + box[2]) / 2 + x, (box[1] + box[3]) / 2 + y)) == {"SHIFTED"}, name
 
 
 # sizes
@@ -156,6 +183,12 @@ def test_capacitors_sit_outside_the_deep_n_well_inside_the_guard_ring(layout):
     capm = region(layout, "capm")
     assert not capm.is_empty()
     assert (capm & region(layout, "dnwell")).is_empty()
+
+
+def test_capacitor_units_take_the_sizing_side(layout):
+    side, _ = sized_capacitors()
+    units = region(layout, "capm")
+    assert {(box.width(), box.height()) for box in (polygon.bbox() for polygon in units.each())} == {(um(side), um(side))}
 
 
 def test_capacitors_sit_over_no_device_layer(layout):

@@ -28,7 +28,7 @@ from rastercells.primitives.mim_array import mim_array
 from rastercells.sizing import SizingError, load, sized_capacitors
 
 NAME = "lowpass2"
-PORTS = ["IN", "OUT", "IBIAS", "VDD", "VSS"]
+PORTS = ["IN", "OUT", "SHIFTED", "IBIAS", "VDD", "VSS"]
 
 NFET = "nfet_g5v0d10v5"
 PFET = "pfet_g5v0d10v5"
@@ -53,11 +53,11 @@ MIRRORS = {
 # drain, gate and source of each single pfet, and whether its body is a tap tied to VDD
 SINGLES = {
     "MK0": ("PB", "PL", "A0", True),
-    "MK1": ("E1", "PL", "A1", True),
+    "MK1": ("SHIFTED", "PL", "A1", True),
     "MK2": ("E2", "PL", "A2", True),
     "MKC0": ("FB", "PK", "AC0", True),
     "MKC1": ("NC", "PK", "AC1", True),
-    "MD1": ("OUT", "OUT", "E1", True),
+    "MD1": ("OUT", "OUT", "SHIFTED", True),
     "MD2": ("G2", "G2", "E2", True),
     "MKL": ("PL", "PL", "VDD", False),
     "MKB": ("PK", "PK", "VDD", False),
@@ -75,17 +75,21 @@ ROW = ("MK0", "MK1", "MK2", "MD1", "MD2", "MKC0", "MKC1", "MU", "ML2", "MC", "MA
 # risers end below the trunks that the top row drops onto.
 TRUNKS = {
     "lower": ("VSS", "VDD"),
-    "upper": ("PK", "PL", "FB", "NC", "AC1", "AC0", "S2", "S1", "A0", "A1", "A2", "E1", "E2", "VDD"),
-    "top": ("PB", "PL", "E1", "E2", "FB", "PK", "NC", "OUT", "G2", "VDD", "IN"),
+    "upper": ("PK", "PL", "FB", "NC", "AC1", "AC0", "S2", "S1", "A0", "A1", "A2", "SHIFTED", "E2", "VDD"),
+    "top": ("PB", "PL", "SHIFTED", "E2", "FB", "PK", "NC", "OUT", "G2", "VDD", "IN"),
 }
 
 # riser columns from the left, each named after the block on its right
 COLUMNS = {
-    "level": ("PB", "PK", "PL", "A0", "A1", "A2", "FB", "NC", "E1", "E2", "OUT", "IN"),
+    "level": ("PB", "PK", "PL", "A0", "A1", "A2", "FB", "NC", "SHIFTED", "E2", "OUT", "IN"),
     "copy": ("FB", "AC0", "AC1"),
     "sink": ("NC",),
     "right": ("S2", "S1"),
 }
+
+# port exits above the top trunks, from the bottom
+# An exit's riser passes the exits below it, so its column lies right of theirs.
+EXITS = ("SHIFTED", "OUT", "IN")
 
 # channel wiring
 PITCH = 0.6
@@ -389,7 +393,7 @@ def _floorplan(sized):
     plan["columns"] = columns
 
     # channels and bands from the bottom
-    channels = {key: Channel(nets, exits=2 if key == "top" else 0) for key, nets in TRUNKS.items()}
+    channels = {key: Channel(nets, exits=len(EXITS) if key == "top" else 0) for key, nets in TRUNKS.items()}
     plan["channels"] = channels
     channels["lower"].bottom = tech.snap(bias_height + CLEARANCE)
     middle = tech.snap(channels["lower"].top + CLEARANCE)
@@ -477,10 +481,11 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
         router.riser(net, left[net], exits[net], top.level(net), join=[upper, top])
     for net in ("A0", "A1", "A2"):
         router.riser(net, left[net], exits[net], upper.level(net), join=[upper])
-    for net in ("FB", "NC", "E1", "E2"):
+    for net in ("FB", "NC", "E2"):
         router.riser(net, left[net], upper.level(net), top.level(net), join=[upper, top])
-    for index, net in enumerate(("OUT", "IN")):
-        router.riser(net, left[net], top.level(net), top.exit_level(index), join=[top])
+    for index, net in enumerate(EXITS):
+        joined = [channel for channel in (upper, top) if net in channel.nets]
+        router.riser(net, left[net], joined[0].level(net), top.exit_level(index), join=joined)
 
     # copy and sink risers
     for net, terminal in (("FB", "G"), ("AC0", "D1"), ("AC1", "D2")):
@@ -602,12 +607,14 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     cuts(cell, "via", stack, tech.VIA_SIZE, tech.VIA_SPACING, tech.MET1_VIA_ENCLOSURE_ADJACENT)
     cuts(cell, "via2", stack, tech.VIA2_SIZE, tech.VIA2_SPACING, tech.MET2_VIA2_ENCLOSURE_ADJACENT)
 
-    # IBIAS, IN and OUT
-    ibias = track_exit(cell, bias, "D1", "left", left_edge, "low")
-    out_exit = top.exit_level(0)
-    in_exit = top.exit_level(1)
-    rect(cell, "met2", left_edge, out_exit - WIRE / 2, left["OUT"], out_exit + WIRE / 2)
-    rect(cell, "met2", left_edge, in_exit - WIRE / 2, left["IN"], in_exit + WIRE / 2)
+    # IBIAS and the ports that leave the top channel
+    ibias = track_exit(cell, bias, "D1", "left", tech.snap(left_edge + VIA_PAD / 2), "low")
+    signals = {}
+    for index, net in enumerate(EXITS):
+        y = top.exit_level(index)
+        rect(cell, "met2", left_edge, y - WIRE / 2, left[net], y + WIRE / 2)
+        signals[net] = ("met2", (left_edge, y - WIRE / 2, left_edge + STUB, y + WIRE / 2))
+    signals["IBIAS"] = ("met2", (left_edge, ibias - VIA_PAD / 2, left_edge + STUB, ibias + VIA_PAD / 2))
 
     # ports
     cell.flatten()
@@ -616,12 +623,6 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     for layer_name in ("met1_pin", "met2_pin", "met3_pin", "met4_pin"):
         layer, datatype = tech.layer(layer_name)
         cell.filter([(layer, datatype)], remove=True)
-    signals = {
-        "IN": ("met2", (left_edge, in_exit - WIRE / 2, left_edge + STUB, in_exit + WIRE / 2)),
-        "OUT": ("met2", (left_edge, out_exit - WIRE / 2, left_edge + STUB, out_exit + WIRE / 2)),
-        "IBIAS": ("met2", (left_edge, ibias - VIA_PAD / 2, left_edge + STUB, ibias + VIA_PAD / 2)),
-    }
-
     # The hand-written schematic is the cell's LVS reference, so the generator
     # gives only the ports.
     pins = port_pins(cell, signals, ring_sides, guard_sides, vss="top")
