@@ -22,6 +22,7 @@ from rastercells import tech  # noqa: E402
 GDS_HEADER = b"\x00\x06\x00\x02"
 LAYER_NAMES = ("dnwell", "nwell", "diff", "tap", "poly", "licon", "li", "mcon", "met1", "capm", "nsdm", "psdm")
 SHOWN_PLACES = 3
+UNLAID = "not laid out, so not checked"
 
 
 class RingError(Exception):
@@ -34,13 +35,14 @@ class Verdict:
 
     name: str
     failures: list = field(default_factory=list)
+    note: str = None
 
     @property
     def passed(self):
         return not self.failures
 
     def line(self):
-        text = "; ".join(self.failures) if self.failures else "pass"
+        text = "; ".join(self.failures) if self.failures else self.note or "pass"
         return text if self.name is None else f"{self.name}: {text}"
 
 
@@ -70,11 +72,16 @@ def check_config(config, root=None):
         pairs = configured(config, root)
     except RingError as error:
         return [Verdict(None, [str(error)])]
-    return [check_gds(path, cell) for cell, path in pairs]
+    return [check_gds(path, cell) if path else Verdict(cell, note=UNLAID) for cell, path in pairs]
 
 
 def configured(config, root=None):
-    """The (cell, GDS path) pairs of a configuration, with paths taken from root."""
+    """The (cell, GDS path) pairs of a configuration, with paths taken from root.
+
+    A [[cell]] entry outside the library's cells with an empty layout is a
+    block not laid out yet, as signoff takes it, and comes without a path. A
+    library cell must keep a layout.
+    """
     config = pathlib.Path(config)
     root = pathlib.Path.cwd() if root is None else pathlib.Path(root)
     if not config.is_file():
@@ -103,10 +110,13 @@ def configured(config, root=None):
         if not isinstance(name, str) or not name:
             raise RingError(f"{config} has a [[cell]] entry {index + 1} without a name")
         layout = entry.get("layout", layouts.get(name, pattern))
+        if layout == "" and name not in cells:
+            layouts[name] = None
+            continue
         if not isinstance(layout, str) or not layout:
             raise RingError(f"{config} gives {name} no layout, so its rings cannot be checked")
         layouts[name] = layout
-    return [(cell, root / layout.replace("{cell}", cell)) for cell, layout in layouts.items()]
+    return [(cell, layout and root / layout.replace("{cell}", cell)) for cell, layout in layouts.items()]
 
 
 def read(path):

@@ -250,6 +250,18 @@ def test_configuration_cell_entry_adds_a_cell(cases, tmp_path):
     assert not verdicts[1].passed
 
 
+def test_configuration_block_not_laid_out_is_noted(cases, tmp_path):
+    folder = cases["closed"].path.parent
+    config = configuration(
+        tmp_path,
+        f'[library]\ncells = ["closed"]\nlayout = "{folder}/{{cell}}.gds"\n'
+        f'[[cell]]\nname = "detector"\nlayout = ""\n',
+    )
+    verdicts = rings.check_config(config)
+    assert [verdict.line() for verdict in verdicts] == ["closed: pass", "detector: not laid out, so not checked"]
+    assert all(verdict.passed for verdict in verdicts)
+
+
 def test_configuration_with_a_missing_layout_fails_and_names_it(tmp_path):
     config = configuration(tmp_path, f'[library]\ncells = ["closed"]\nlayout = "{tmp_path}/gds/{{cell}}.gds"\n')
     (verdict,) = rings.check_config(config)
