@@ -16,8 +16,8 @@ XSLOPE slope slope 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
 * A copy of log_square's stack gives the lowest and highest IN that the
 * detector gives at this corner, at 10 nA and 300 nA.
 Istack vdd stack 10n
-XL1 stack stack lmid lmid sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
-XL2 lmid lmid 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
+XL1 stack stack lmid lmid sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
+XL2 lmid lmid 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
 
 * MiM units of the filter's size and counts, each measured by its own AC current
 Vplate1 plate1 0 dc 0 ac 1

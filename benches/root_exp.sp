@@ -5,8 +5,8 @@ Vss vss 0 0
 Vout out 0 {vout}
 Vfeed feed 0 {vdd}
 Iin feed in 10n
-XS1 in in smid smid sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
-XS2 smid smid 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
+XS1 in in smid smid sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
+XS2 smid smid 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
 xdut in cascode out vdd vss root_exp
 
 * CASCODE as lowpass2 gives it, a pfet diode of MD1's size above IN at I0. A

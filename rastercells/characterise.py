@@ -24,7 +24,7 @@ LIBRARY = Path("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 # diode-connected devices
 DEVICES = {"nfet_g5v0d10v5": ("nfet_diode.sp", 1), "pfet_g5v0d10v5": ("pfet_diode.sp", -1)}
 WIDTH = 10
-LENGTHS = (0.5, 1, 2, 4, 8)
+LENGTHS = (0.5, 1, 1.5, 2, 4, 8)
 CURRENTS = (1e-11, 3e-11, 1e-10, 3e-10, 1e-9, 3e-9, 1e-8, 3e-8, 1e-7, 3e-7, 1e-6, 3e-6, 1e-5, 3e-5, 1e-4)
 SWEEP_STEP = 0.01
 SWEEP_MARGIN = 0.1

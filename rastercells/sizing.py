@@ -383,12 +383,13 @@ class Device:
 
 # Each translinear nfet sits in its own isolated p-well with its body on its
 # source. A mirror's devices are whole units of one size, repeated.
-# The stacks have L = 2 um, like the filter, so that a drain at another
-# voltage than its diode partner's moves their current little. Narrow fingers
-# raise the slope factor, and 13 fingers of W = 1.5 um bring the stack's n
-# over 10 nA to 300 nA within 0.6% of the filter device's n at I0 at every
-# corner (ngspice, 2026-12-23). The squaring exponent 2·n_s/n_f follows it.
-LOG_STACK = {"w": 1.5, "l": 2.0, "fingers": 13}
+# Narrow fingers raise the stacks' slope factor, and 13 fingers of W = 2 um
+# bring their n over 10 nA to 300 nA within 0.4% of the filter device's n at
+# I0 at every corner, which sets the squaring exponent 2·n_s/n_f. L = 1.5 um
+# is a compromise. At L = 2 um the stack's n changed by 5.0% to 5.8% between
+# its lowest and highest decade, and at L = 1 um MQ1's drain moved the
+# reading by up to 0.3 dB (signoff sim on the schematic, 2026-12-23).
+LOG_STACK = {"w": 2.0, "l": 1.5, "fingers": 13}
 LOG_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 1}
 FILTER_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 4}
 
@@ -405,6 +406,14 @@ FILTER_DEVICE = {"w": 7.0, "l": 2.0, "fingers": 1}
 # one finger keeps it to a few percent at twice the mismatch.
 FEEDBACK_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 1}
 
+# MN1 sets the level shift currents, and with its drain near VDD it ran about
+# 2.5% above the tails, whose drains sit on the filter's nodes, down to 0.2 V
+# at the hot corners. Its cascode MKN holds that drain at MN0's voltage. The
+# gate comes from IBIAS through MX, which carries sixteen times MKN's current,
+# so the bias needs nothing but IBIAS and starts with it.
+IBIAS_CASCODE = {"w": 2.0, "l": 2.0, "fingers": 16}
+LEVEL_CASCODE = {"w": 2.0, "l": 2.0, "fingers": 1}
+
 # The series diodes only set a ceiling, so they are small and add little
 # charge to the level shift nodes.
 SERIES_DIODE = {"w": 2.0, "l": 2.0, "fingers": 1}
@@ -417,12 +426,12 @@ OUT_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 8}
 CASCODE = {"w": 8.0, "l": 8.0, "fingers": 2}
 OUT_CASCODE = {"w": 8.0, "l": 8.0, "fingers": 4}
 CASCODE_BIAS = {"w": 0.42, "l": 20.0, "fingers": 1}
-ROOT_BIAS = {"w": 1.5, "l": 2.0, "fingers": 4}
+ROOT_BIAS = {"w": 2.0, "l": 1.5, "fingers": 4}
 
 # The cascode holds MQ1's drain about one junction above its gate, near the
 # drain voltage of its diode-connected partner in log_square, instead of one
 # pfet gate voltage below VDD.
-ROOT_CASCODE = {"w": 1.5, "l": 2.0, "fingers": 2}
+ROOT_CASCODE = {"w": 0.42, "l": 2.0, "fingers": 1}
 
 # I0 is IBIAS scaled by one unit against BIAS_UNITS units of the bias mirror.
 BIAS_UNITS = 16
@@ -458,7 +467,9 @@ def devices():
     add("lowpass2", "ML1", NFET, FILTER_DEVICE, "level", True, source="S1", drain="OUT")
     add("lowpass2", "MC", NFET, FILTER_DEVICE, "filter_c", True, source="S2", drain="FB")
     add("lowpass2", "MN0", NFET, FILTER_MIRROR, "bias", False, units=BIAS_UNITS)
-    add("lowpass2", "MN1", NFET, FILTER_MIRROR, "level", False, drain="PB")
+    add("lowpass2", "MX", NFET, IBIAS_CASCODE, "bias", False)
+    add("lowpass2", "MKN", NFET, LEVEL_CASCODE, "level", False, drain="PB")
+    add("lowpass2", "MN1", NFET, FILTER_MIRROR, "level", False, drain="NB")
     add("lowpass2", "MN2", NFET, FILTER_MIRROR, "level", False, drain="PK")
     add("lowpass2", "MN3", NFET, FILTER_MIRROR, "level", False, drain="PL")
     add("lowpass2", "MNT1", NFET, FILTER_MIRROR, "tail", False, units=2, drain="S1")
@@ -467,7 +478,7 @@ def devices():
     add("lowpass2", "MP1", PFET, FILTER_MIRROR, "level", False, drain="A1")
     add("lowpass2", "MP2", PFET, FILTER_MIRROR, "level", False, drain="A2")
     add("lowpass2", "MK0", PFET, CASCODE, "level", False, drain="PB")
-    add("lowpass2", "MK1", PFET, CASCODE, "level", False, drain="E1")
+    add("lowpass2", "MK1", PFET, CASCODE, "level", False, drain="SHIFTED")
     add("lowpass2", "MK2", PFET, CASCODE, "level", False, drain="E2")
     add("lowpass2", "MD1", PFET, SERIES_DIODE, "level", False, drain="OUT")
     add("lowpass2", "MD2", PFET, SERIES_DIODE, "level", False, drain="G2")
@@ -481,9 +492,9 @@ def devices():
     add("lowpass2", "MNC1", NFET, FEEDBACK_MIRROR, "sink", False, units=2, drain="S2")
 
     # root_exp
-    add("root_exp", "MQ1", NFET, ROOT_STACK, "output", True, source="MID", drain="PO")
+    add("root_exp", "MQ1", NFET, ROOT_STACK, "output", True, source="MID", drain="D1")
     add("root_exp", "MQ2", NFET, ROOT_STACK, "output", True, drain="MID")
-    add("root_exp", "MQC", NFET, ROOT_CASCODE, "output", False, drain="PO")
+    add("root_exp", "MQC", NFET, ROOT_CASCODE, "output", False, source="D1", drain="PO")
     add("root_exp", "MQB", NFET, ROOT_BIAS, "output", False, drain="PK")
     add("root_exp", "MKB", PFET, CASCODE_BIAS, "output", False, drain="PK")
     add("root_exp", "MPO0", PFET, OUT_MIRROR, "output", False, drain="A0")

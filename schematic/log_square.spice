@@ -4,12 +4,12 @@
 .subckt log_square IN REF IBIAS VDD VSS
 
 * input stack
-XMI1 IN IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
-XMI2 MID MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
+XMI1 IN IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
+XMI2 MID MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
 
 * reference stack
-XMR1 REF REF RMID RMID sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
-XMR2 RMID RMID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
+XMR1 REF REF RMID RMID sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
+XMR2 RMID RMID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
 
 * reference mirror
 XMB1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=1

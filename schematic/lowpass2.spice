@@ -18,12 +18,18 @@ XC1 S1 VSS sky130_fd_pr__cap_mim_m3_1 W=15.805 L=15.805 m=6
 XC2 S2 VSS sky130_fd_pr__cap_mim_m3_1 W=15.805 L=15.805 m=23
 
 * bias mirror, IBIAS in sixteen units
-XMN0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=64
-XMN1 PB IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
-XMN2 PK IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
-XMN3 PL IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
-XMNT1 S1 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=8
-XMNT2 S2 IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
+XMN0 IB0 IB0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=64
+XMN1 NB IB0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
+XMN2 PK IB0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
+XMN3 PL IB0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
+XMNT1 S1 IB0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=8
+XMNT2 S2 IB0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 m=4
+
+* MN1's drain held at MN0's voltage, so that the level shift currents match
+* the tails on the filter's low nodes. IBIAS drops through MX on its way to
+* MN0, and MKN carries a sixteenth of MX's current from the same gate.
+XMX IBIAS IBIAS IB0 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 m=16
+XMKN PB IBIAS NB VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 m=1
 
 * Level shift currents, cascoded so that every mirror device sees the
 * reference's drain voltage. Each output also drops through a pfet diode, so

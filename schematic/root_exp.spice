@@ -5,16 +5,16 @@
 .subckt root_exp IN CASCODE OUT VDD VSS
 
 * root stack
-XMQ1 D1 IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
-XMQ2 MID MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=13
+XMQ1 D1 IN MID MID sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
+XMQ2 MID MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=13
 
 * MQ1's drain is cascoded from CASCODE, one pfet diode above IN, so that it
 * sits near IN like the drain of MQ1's diode-connected partner in log_square,
 * and follows neither VDD nor the output mirror.
-XMQC PO CASCODE D1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=2
+XMQC PO CASCODE D1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 m=1
 
 * cascode gate bias, 4/13 of the stack current in a narrow diode
-XMQB PK MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=2 m=4
+XMQB PK MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=1.5 m=4
 XMKB PK PK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 m=1
 
 * output mirror

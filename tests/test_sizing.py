@@ -454,7 +454,7 @@ def test_recovery_refuses_a_bad_argument(argument):
 
 def test_result_carries_every_cell(result):
     assert set(result["cells"]) == {"log_square", "lowpass2", "root_exp"}
-    assert result["cells"]["log_square"]["MI1"] == {"device": sizing.NFET, "w": 1.5, "l": 2.0, "fingers": 13, "units": 1}
+    assert result["cells"]["log_square"]["MI1"] == {"device": sizing.NFET, "w": 2.0, "l": 1.5, "fingers": 13, "units": 1}
 
 
 def test_load_of_a_garbled_file_fails(tmp_path):
