@@ -34,9 +34,9 @@ Findings of the first review
      - closed in the sizing, open in the detector
      - The sizing holds every loop device to an inversion coefficient of 0.1
        from the kit's own sweeps and the log node's recovery to a tenth of the
-       pulse bench's pulse. With the stacks at thirteen fingers of W = 1.5 um
-       and L = 2 um for the squaring exponent (R12c), MI1 reaches 0.0956 at
-       ss_cold and the recovery 0.950 us against 1 us (`make sizing`,
+       pulse bench's pulse. With the stacks at thirteen fingers of W = 2 um
+       and L = 1.5 um for the squaring exponent (R12c), MI1 reaches 0.051 at
+       ss_cold and the recovery 0.934 us against 1 us (`make sizing`,
        2026-12-23). The crest_error row stays pending until the pulse bench.
    * - R3
      - A filter capacitor on the source of a substrate-bodied nfet integrates
@@ -106,7 +106,7 @@ Findings of the first review
      - The legacy mismatch file would need very large devices.
      - budgeted, stretch met in the sizing
      - With the combined library's σVth the sizing predicts a 3σ gain spread
-       of 1.491 dB against the 1.5 dB stretch row (``make sizing``,
+       of 1.489 dB against the 1.5 dB stretch row (``make sizing``,
        2026-12-23). The feedback copy mirror, whose units have one finger so
        that its delay does not raise the filter's Q, carries the largest
        share. The 40-sample run will show the real figure.
@@ -137,31 +137,34 @@ Findings of the third review
        its binding dc_error row, 0.5 dB from 10 nA to 300 nA at every corner,
        OUT at 1.0, 1.65 and 2.3 V and VDD at 3.0, 3.3 and 3.6 V. The first
        assembly missed it at 137 of 252 points. With the changes of R12a to
-       R12c it gave at most 0.401 dB, at ff_hot with 10 nA, 3.6 V and OUT at
+       R12c it gave at most 0.429 dB, at ff_hot with 10 nA, 3.6 V and OUT at
        1.0 V (``signoff sim`` on the schematic, 2026-12-23). The row moves to
-       the extracted detector when its layout is drawn.
+       the extracted detector when its layout is drawn. The rms_detector
+       document lists the three other sets of shapes we tried.
    * - R12a
      - root_exp is the larger source. MQ1's drain sat one pfet gate voltage
        below VDD against diode-connected partners, and root_gain was held at
        100 nA only.
      - closed
-     - The stacks now have L = 2 um, and the new cascode MQC, biased from
-       lowpass2's SHIFTED, holds MQ1's drain about one junction above its
-       gate. docs/sizing.md gives root_exp 0.2 dB of the static error, and
-       root_gain now takes the gain farthest from 0 dB of 10, 30, 100 and
+     - The new cascode MQC, biased from lowpass2's SHIFTED, holds MQ1's
+       drain about one junction above its gate, and the stacks are 1.5 um
+       long. The sizing document gives root_exp 0.2 dB of the static error,
+       and root_gain now takes the gain farthest from 0 dB of 10, 30, 100 and
        300 nA at the three VDD and OUT, within ±0.2 dB. On the schematic it
-       gave −0.078 to 0.150 dB, against 0.23 to 0.50 dB at 100 nA before
+       gave −0.125 to 0.174 dB, against 0.23 to 0.50 dB at 100 nA before
        (``signoff sim``, 2026-12-23). lowpass2's share is 0.3 dB, and its
        offset row is now binding over the detector's range of IN at each
-       corner, where it gave 0.111 to 0.260 dB.
+       corner. MN1, which sets the level shift currents, is cascoded by MKN
+       from IBIAS, and the row gave 0.040 to 0.262 dB.
    * - R12b
      - The error grew with VDD, because the drains of MQ1, MU and MA follow
        VDD while their partners are diodes.
      - closed
      - dc_error, root_gain and lowpass2_offset run at 3.0, 3.3 and 3.6 V.
-       MQ1's drain no longer follows VDD. At ff_hot with 10 nA the reading now
-       moves from 0.323 dB at 3.0 V to 0.401 dB at 3.6 V, against 1.080 to
-       1.254 dB before. What remains is MU's and MA's drains.
+       MQ1's drain no longer follows VDD. At ff_hot with 10 nA and OUT at
+       1.0 V the reading now moves from 0.378 dB at 3.0 V to 0.429 dB at 3.6 V,
+       against 1.10 to 1.25 dB before. What remains is mostly MU's and MA's
+       drains and the body effect of MD1, which sets SHIFTED.
    * - R12c
      - Nothing held the squaring exponent 2·n_s/n_f, and the stacks' n was
        2% to 3% below the filter devices'.
@@ -170,12 +173,13 @@ Findings of the third review
        corner, n_s from the detector's own log node over 10 nA to 300 nA and
        n_f from a body-tied device of the filter's size with its drain at
        VDD, from I0/2 to 2·I0. It gave 1.934 to 1.938 on the first assembly
-       and 2.006 to 2.013 with the stacks at thirteen fingers of W = 1.5 um
-       and the filter's devices at one finger of W = 7 um (``signoff sim``,
-       2026-12-23). Tests show that a filter device with L = 1 um and a stack
-       with L = 0.5 um fail it. A 10% pulse of 300 nA rms read 0.572 dB below
-       a sine at tt on the first assembly and 0.334 dB below now, in a rough
-       transient. The crest_error row holds the rest with the pulse bench.
+       and 2.005 to 2.008 with the stacks at thirteen fingers of W = 2 um and
+       L = 1.5 um and the filter's devices at one finger of W = 7 um
+       (``signoff sim``, 2026-12-23). Tests show that a filter device with
+       L = 1 um and a stack with L = 0.5 um fail it. A 10% pulse of 300 nA rms
+       read 0.572 dB below a sine at tt on the first assembly and 0.341 dB
+       below now, in a rough transient. The crest_error row holds the rest
+       with the pulse bench.
 
 Cases of the second review
 --------------------------

@@ -100,10 +100,10 @@ def test_exponent_fails_with_a_filter_device_of_another_length(tmp_path):
 
 
 def test_exponent_fails_with_a_stack_of_another_length(tmp_path):
-    # At W = 1.5 um the stack's n barely moves between L = 1 um and 8 um
-    # (2.018 and 2.001 at tt), so the case takes L = 0.5 um.
+    # At W = 2 um the stack's n barely moves between L = 1 um and 4 um
+    # (2.003 and 1.998 at tt), so the case takes L = 0.5 um.
     stack = tmp_path / "log_square.spice"
-    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=1.5 L=2 m=13", "W=1.5 L=0.5 m=13"))
+    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=2 L=1.5 m=13", "W=2 L=0.5 m=13"))
     figures = run_bench(tmp_path, "exponent.sp", [stack, *schematics(*DETECTOR[1:])])
 
     assert figures["exponent"] < 1.98
@@ -111,7 +111,7 @@ def test_exponent_fails_with_a_stack_of_another_length(tmp_path):
 
 def test_exponent_fails_with_the_first_stack(tmp_path):
     stack = tmp_path / "log_square.spice"
-    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=1.5 L=2 m=13", "W=10 L=1 m=3"))
+    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=2 L=1.5 m=13", "W=10 L=1 m=3"))
     figures = run_bench(tmp_path, "exponent.sp", [stack, *schematics(*DETECTOR[1:])])
 
     assert figures["exponent"] < 1.98

@@ -57,32 +57,46 @@ The first assembly of the three cells read high everywhere, by up to 1.254 dB
 at ff_hot with 10 nA, 3.6 V and OUT at 1.0 V. MQ1 worked with its drain one
 pfet gate voltage below VDD against diode-connected partners, and at L = 1 um
 that drain raised its current. The filter's OUT also sat above its IN when its
-nodes were low, at the hot corners and 10 nA. Three changes bring the error to
-0.401 dB at the same point.
+nodes were low, at the hot corners and 10 nA. Four changes bring the error to
+0.429 dB at the same point.
 
-- The stacks of log_square and root_exp have L = 2 um, like the filter's
-  devices, so a drain voltage moves their current about four times less.
 - root_exp's cascode MQC holds MQ1's drain at about one junction above its
   gate, from lowpass2's SHIFTED, so it follows neither VDD nor the output.
+- The stacks of log_square and root_exp have L = 1.5 um, so a drain voltage
+  moves their current less than at L = 1 um.
 - Narrower stack devices raise the log node, and with it the filter's nodes
-  and the drain voltage of their tails, by about 0.1 V.
+  and the drain voltage of their tails, by about 0.1 V at the hot corners.
+- lowpass2's MN1, which sets the level shift currents, is cascoded by MKN from
+  IBIAS, so that it works at its reference's drain voltage rather than near
+  VDD. Its current had run about 2.5% above the tails'.
+
+We tried three other sets of shapes on the way, each on the whole set of cell
+rows with `signoff sim` on the schematic (2026-12-23). Stacks of W = 1.5 um and
+L = 2 um read 0.401 dB, but their n changed by 5.0% to 5.8% over the log
+stack's range and failed log_weak_inversion. Stacks of L = 1 um kept that row
+but left root_gain at up to 0.29 dB. Stacks of W = 2 um and L = 1.5 um without
+MKN left lowpass2_offset at 0.35 dB. A cascode of MN1 from node 2's G2 cut the
+filter's offset further, but the detector then failed to start within 1 ms
+at the cold corners with 10 nA, because the cascode's bias came from the
+current it set, and we left it out.
 
 | corner | before, 10 nA | before, 300 nA | now, 10 nA | now, 300 nA |
 |---|---|---|---|---|
-| tt | 0.618 to 0.815 | 0.310 to 0.473 | 0.183 to 0.280 | 0.006 to 0.056 |
-| tt_cold | 0.422 to 0.697 | 0.199 to 0.393 | 0.092 to 0.264 | −0.017 to 0.032 |
-| tt_hot | 0.896 to 1.065 | 0.382 to 0.526 | 0.280 to 0.358 | 0.011 to 0.062 |
-| ss_cold | 0.350 to 0.642 | 0.144 to 0.334 | 0.062 to 0.265 | −0.032 to 0.014 |
-| ss_hot | 0.769 to 0.934 | 0.336 to 0.478 | 0.247 to 0.325 | 0.005 to 0.053 |
-| ff_cold | 0.494 to 0.759 | 0.255 to 0.454 | 0.118 to 0.267 | −0.003 to 0.048 |
-| ff_hot | 1.080 to 1.254 | 0.431 to 0.579 | 0.323 to 0.401 | 0.018 to 0.070 |
+| tt | 0.618 to 0.815 | 0.310 to 0.473 | 0.121 to 0.205 | −0.117 to −0.075 |
+| tt_cold | 0.422 to 0.697 | 0.199 to 0.393 | 0.016 to 0.170 | −0.133 to −0.095 |
+| tt_hot | 0.896 to 1.065 | 0.382 to 0.526 | 0.273 to 0.343 | −0.122 to −0.075 |
+| ss_cold | 0.350 to 0.642 | 0.144 to 0.334 | −0.016 to 0.169 | −0.150 to −0.114 |
+| ss_hot | 0.769 to 0.934 | 0.336 to 0.478 | 0.214 to 0.284 | −0.133 to −0.086 |
+| ff_cold | 0.494 to 0.759 | 0.255 to 0.454 | 0.045 to 0.177 | −0.117 to −0.078 |
+| ff_hot | 1.080 to 1.254 | 0.431 to 0.579 | 0.360 to 0.429 | −0.110 to −0.062 |
 
 The table gives dc.dc_gain_db in dB over the nine combinations of VDD and
 OUT at each corner and level, from `signoff sim signoff/rms_detector.toml dc
 --schematic` of 2026-12-23, before on the first assembly and now on this
-schematic. At 3 nA the hot corners still read high, 1.14 dB at ff_hot,
-because junction leakage reaches a few percent of the input there. The
-stretch rows dc_error_low and dc_error_high record 3 nA and 1 uA.
+schematic. At 3 nA the hot corners read high, up to 2.71 dB at ff_hot,
+where junction leakage reaches several percent of the input, and at 1 uA the
+reading is 0.15 to 0.30 dB low. The stretch rows dc_error_low and
+dc_error_high record both.
 
 ## Squaring exponent
 
@@ -97,8 +111,8 @@ The slope factor of nfet_g5v0d10v5 falls as the current per micron of width
 rises, and rises as the fingers get narrower. The first stacks, three fingers
 of W = 10 um and L = 1 um, ran at a higher current density than the filter's
 two fingers of W = 5 um and L = 2 um, and p was 1.934 to 1.938. The stacks now
-have thirteen fingers of W = 1.5 um and L = 2 um, and the filter's devices one
-finger of W = 7 um, which gives p = 2.006 to 2.013 over the seven corners
+have thirteen fingers of W = 2 um and L = 1.5 um, and the filter's devices one
+finger of W = 7 um, which gives p = 2.005 to 2.008 over the seven corners
 (`signoff sim signoff/rms_detector.toml exponent --schematic`, 2026-12-23).
 
 benches/exponent.sp takes n_s from the detector's own log node, half its
@@ -109,13 +123,13 @@ follows the device's drain current feeds its gate, so the gate finds the
 voltage for each test current. Each slope factor comes from its own device, so
 a stack or filter device that changes its n moves p. Tests run the bench on
 ideal junctions of known n, and on copies of the schematic in which the filter
-device has L = 1 um (p = 2.033) or the stack has L = 0.5 um (1.967) or its first
-shape (1.954). At W = 1.5 um the stack's n moves little with length, and L =
-1 um and 4 um gave 2.018 and 2.001 at tt.
+device has L = 1 um (p = 2.029 at tt) or the stack has L = 0.5 um (1.934) or
+its first shape. At W = 2 um the stack's n moves little with length, and L =
+1 um, 2 um and 4 um gave 2.003, 2.002 and 1.998 at tt.
 
 A rough transient of the schematic at tt, a 10% pulse train of 300 nA rms at
 10 kHz against a rectified sine of the same RMS value and both read over the
-sixth window, gave −0.572 dB on the first assembly and −0.334 dB now (`signoff
+sixth window, gave −0.572 dB on the first assembly and −0.341 dB now (`signoff
 sim` of a scratch bench, 2026-12-23). The rest of that gap is not the
 exponent over 10 nA to 300 nA. The pulse peaks at 949 nA, where the stack's n
 is lower, and the log node recovers after each gap. The pulse bench will hold
@@ -144,4 +158,6 @@ We ran the dc and exponent benches once outside CI at the crossings, ss at
 −40 °C with the resistor and cap corners low and ff at 85 °C and 3.0 V with
 them high, at 10 nA and 300 nA with OUT at 1.0, 1.65 and 2.3 V (`signoff sim`
 of a copy of the configuration with those corners, 2026-12-23). dc_error was
-at most 0.226 dB and 0.341 dB, and the exponent 2.0085 and 2.0098.
+at most 0.138 dB and 0.378 dB, and the exponent 2.006 and 2.005. The cell rows
+held there too, root_gain within −0.098 and 0.132 dB and lowpass2_offset at
+most 0.252 dB.

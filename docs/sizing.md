@@ -63,8 +63,8 @@ and the detector ties its bias input to VSS, so it draws nothing there.
 
 | cell | device | kind | W (um) | L (um) | fingers | units | carries |
 |---|---|---|---|---|---|---|---|
-| log_square | MI1, MI2 | nfet | 1.5 | 2 | 13 | 1 | the input |
-| log_square | MR1, MR2 | nfet | 1.5 | 2 | 13 | 1 | the reference copy |
+| log_square | MI1, MI2 | nfet | 2 | 1.5 | 13 | 1 | the input |
+| log_square | MR1, MR2 | nfet | 2 | 1.5 | 13 | 1 | the reference copy |
 | log_square | MB1, MB2 | nfet | 8 | 8 | 1 | 1 | IBIAS |
 | log_square | MP1, MP2 | pfet | 8 | 8 | 1 | 1 | IBIAS |
 | lowpass2 | MU | nfet | 7 | 2 | 1 | 1 | I0·U/X2 into node 2 |
@@ -73,6 +73,8 @@ and the detector ties its bias input to VSS, so it draws nothing there.
 | lowpass2 | ML1 | nfet | 7 | 2 | 1 | 1 | I0, level shift on node 1 |
 | lowpass2 | MC | nfet | 7 | 2 | 1 | 1 | I0·X1/X2 into node 2 |
 | lowpass2 | MN0 | nfet | 8 | 8 | 4 | 16 | IBIAS |
+| lowpass2 | MX | nfet | 2 | 2 | 16 | 1 | IBIAS, MKN's gate bias |
+| lowpass2 | MKN | nfet | 2 | 2 | 1 | 1 | I0, cascode of MN1 |
 | lowpass2 | MN1, MP0, MP1, MP2 | nfet, pfet | 8 | 8 | 4 | 1 | I0 to the level shifts |
 | lowpass2 | MK0, MK1, MK2 | pfet | 8 | 8 | 2 | 1 | I0, cascodes of the level shifts |
 | lowpass2 | MD1, MD2 | pfet | 2 | 2 | 1 | 1 | I0, series diodes of the level shifts |
@@ -84,9 +86,9 @@ and the detector ties its bias input to VSS, so it draws nothing there.
 | lowpass2 | MKC0 | pfet | 8 | 8 | 2 | 1 | MC's current, cascode |
 | lowpass2 | MPC1, MNC0, MNC1 | pfet, nfet | 8 | 8 | 1 | 2 | 2·I0·X1/X2 from node 2 |
 | lowpass2 | MKC1 | pfet | 8 | 8 | 2 | 2 | 2·I0·X1/X2, cascode |
-| root_exp | MQ1, MQ2 | nfet | 1.5 | 2 | 13 | 1 | the output |
-| root_exp | MQC | nfet | 1.5 | 2 | 2 | 1 | the output, cascode of MQ1 |
-| root_exp | MQB | nfet | 1.5 | 2 | 4 | 1 | 4/13 of the output, cascode gate bias |
+| root_exp | MQ1, MQ2 | nfet | 2 | 1.5 | 13 | 1 | the output |
+| root_exp | MQC | nfet | 0.42 | 2 | 1 | 1 | the output, cascode of MQ1 |
+| root_exp | MQB | nfet | 2 | 1.5 | 4 | 1 | 4/13 of the output, cascode gate bias |
 | root_exp | MKB | pfet | 0.42 | 20 | 1 | 1 | 4/13 of the output, cascode gate bias |
 | root_exp | MPO0, MPO1 | pfet | 8 | 8 | 8 | 1 | the output, to OUT |
 | root_exp | MKO0, MKO1 | pfet | 8 | 8 | 4 | 1 | the output, cascodes |
@@ -95,29 +97,34 @@ Every nfet of the loop sits in its own isolated p-well with its body on its
 source. MQ1 has its gate on the filter's output level and its source on the
 diode MQ2, so the pair halves the filter's voltage, and MPO0 and MPO1 copy
 MQ1's drain current to OUT. MQC, whose gate lowpass2 biases one pfet diode
-above its output level, holds MQ1's drain near that level. Every cell is drawn
-from this table.
+above its output level, holds MQ1's drain near that level. MKN, whose gate
+IBIAS raises one junction above MN0's through MX, holds MN1's drain at MN0's
+voltage. Every cell is drawn from this table.
 
-The stacks of log_square and root_exp share one finger shape, W = 1.5 um and
-L = 2 um, and the filter's five devices share another, W = 7 um and L = 2 um.
+The stacks of log_square and root_exp share one finger shape, W = 2 um and
+L = 1.5 um, and the filter's five devices share another, W = 7 um and L = 2 um.
 The filter's junctions come in pairs up and down, so each group's thresholds
 cancel within it and the loop's gain is set by finger counts alone. MC has
 MU's size because the feedback current is I0·(MC·MA)/(ML2·ML1) in finger
-counts. All loop devices are 2 um long because MU, MA, MC and MQ1 work with
-their drains above those of their diode-connected partners. At L = 1 um such a
-drain 2.4 V high carried 14% more current than a diode at the same gate
-voltage (ngspice at tt and 6.25 nA), which moved the filter's DC currents by a
-quarter. At L = 2 um the difference is 3.4%.
+counts. The filter's devices are 2 um long because MU, MA and MC work with
+their drains far above their sources. At L = 1 um such a drain 2.4 V high
+carried 14% more current than a diode at the same gate voltage (ngspice at tt
+and 6.25 nA), which moved the filter's DC currents by a quarter. At L = 2 um
+the difference is 3.4%. The stacks are 1.5 um long. MQ1's cascode keeps its
+drain within a few tenths of a volt of its partner's, so the stacks need less
+length, and at L = 2 um their n changed by more than log_weak_inversion allows
+between the log stack's lowest and highest decade.
 
 The two shapes also set the squaring exponent 2·n_s/n_f, the stacks' slope
 factor from 10 nA to 300 nA against the filter device's at I0. The slope factor
 of nfet_g5v0d10v5 falls as the current per micron of width rises, and rises as
-the fingers get narrower. Thirteen fingers of W = 1.5 um put the stacks' n
-within 0.7% of the n of one W = 7 um finger at I0 at every corner, and the
-exponent at 2.006 to 2.013 (the exponent bench in the rms_detector document).
-The stacks' W/L of 9.75 keeps the inversion coefficient just inside its limit,
-and one finger of W = 7 um keeps MU's gate, which the log node has to charge,
-inside the recovery budget.
+the fingers get narrower. Thirteen fingers of W = 2 um put the stacks' n
+within 0.5% of the n of one W = 7 um finger at I0 at every corner, and the
+exponent at 2.005 to 2.008 (the exponent bench in the rms_detector document).
+One finger of W = 7 um keeps MU's gate, which the log node has to charge,
+inside the recovery budget. The stacks' W/L of 17.3 is the least that keeps
+the filter's offset inside its share, since a narrower stack also lowers the
+log node and the filter's nodes with it.
 
 The pfet mirrors that set loop currents are cascoded, because the drain
 current of a pfet_g5v0d10v5 at these currents rises by about 10% for each volt
@@ -170,14 +177,14 @@ ff_hot with its tails 8.3% high, at 1.229 times the design's ω0.
 | settling of a 20 kHz pulse burst | 0.775 windows | 1.3 windows | slowest ω0, ss_cold |
 | ripple excursion of a sine burst | 0.031 dB | 0.8 dB | fastest ω0, ff_hot |
 | ripple excursion of a pulse burst | 0.353 dB | 0.8 dB | fastest ω0, ff_hot |
-| inversion coefficient of a loop device | 0.0956 | 0.1 | MI1 at 949 nA, ss_cold |
-| log node recovery after a 0 A gap | 0.950 us | 1.0 us | 30 nA rms pulse, ss_hot |
+| inversion coefficient of a loop device | 0.0509 | 0.1 | MI1 at 949 nA, ss_cold |
+| log node recovery after a 0 A gap | 0.934 us | 1.0 us | 30 nA rms pulse, ss_hot |
 | leakage on a filter node | 0.112% of I0 | 1% | node 2 at 85 °C |
 | gain error of the loop from its sizes | 0 dB | 0.01 dB | |
 | supply current at 300 nA rms | 1.012 uA | 5 uA | 85 °C |
-| area of the detector | 59,133 um² | 80,000 um² | |
-| 3σ spread of the gain (stretch) | 1.491 dB | 1.5 dB | largest share from MPC0 |
-| log node recovery in a 10 nA pulse burst (not held) | 2.199 us | 0.5 us | ss_hot |
+| area of the detector | 59,380 um² | 80,000 um² | |
+| 3σ spread of the gain (stretch) | 1.489 dB | 1.5 dB | largest share from MPC0 |
+| log node recovery in a 10 nA pulse burst (not held) | 2.172 us | 0.5 us | ss_hot |
 
 The settling and ripple figures come from the ideal model at the slowest and
 fastest ω0 of the corners. The two limits are the design's own margins, 1.3
@@ -189,8 +196,8 @@ current, which we take from the sweeps as the current at which gm/Id has fallen
 to 0.618 of its weak-inversion value. The kit's model of nfet_g5v0d10v5 has a
 specific current of about 1.5 uA per square at L = 1 um and about 1 uA at
 L = 2 um, far above what its n of 2.2 would suggest. The log stack's W/L of
-9.75 therefore keeps it in weak inversion, and its size is set by the recovery
-budget, mismatch and the squaring exponent. Below 1 nA the hot corners' junction leakage bends the sweeps,
+17.3 therefore keeps it in weak inversion, and its size is set by the recovery
+budget, mismatch, the squaring exponent and the filter's offset. Below 1 nA the hot corners' junction leakage bends the sweeps,
 so that part is left out of the weak-inversion value.
 
 The recovery budget models the log stack's two nodes with their capacitance
@@ -199,9 +206,10 @@ kit's coefficients and 15 fF of wiring, as `signoff extract` of the six-finger
 log_square on 2026-12-22 gave its IN net 11 fF). The stack sits at the pulse peak, is left at 0 A for the gap and is then
 driven again, and the figure is the time until MI1 carries 90% of the peak.
 It must lie within a tenth of the pulse bench's 10 us pulse. MU's gate is a
-large part of it. With the filter's devices at two fingers of W = 5 um and the
-stacks at thirteen fingers of W = 1.5 um, sizing runs gave 1.05 us, and with
-the first stacks of six fingers of W = 10 um and L = 1 um, 1.14 us. The drain
+large part of it. With the filter's devices at two fingers of W = 5 um and
+stacks of thirteen fingers of W = 1.5 um and L = 2 um, a sizing run gave
+1.05 us, and with the first stacks of six fingers of W = 10 um and L = 1 um,
+1.14 us. The drain
 junctions of MI1 and MI2 are not in the model. In a 10 nA rms
 burst of 5 us pulses the log node needs 2.2 us, which costs that burst's
 reading but not its settling figure, since the settling rows measure each burst
@@ -222,7 +230,7 @@ follows the input stack, MU and MC alone, and node 1's devices drop out. The
 weights are ½ for each junction of the two stacks and for MU and MC, ½ for
 MN1, MP0, MP2 and MNT2, which set node 2's constant, and 1 for each device of
 the feedback copy and of the output mirror. A copy error counts twice against
-MC's current. The predicted 3σ spread of 1.491 dB meets the specification's
+MC's current. The predicted 3σ spread of 1.489 dB meets the specification's
 1.5 dB stretch row with little to spare. The feedback copy's one-finger units
 carry the largest shares, MPC0 first, then MPC1, MU and MC.
 
@@ -239,11 +247,17 @@ for a DC input from 10 nA to 300 nA with OUT at 1.0, 1.65 and 2.3 V and VDD at
 
 lowpass2's share is the larger, because its error is largest when its nodes
 are low, at the hot corners and 10 nA, where the tails' drains sit near
-0.3 V and those of the level shift mirror's reference near 2.3 V. log_square
-adds nothing of its own, since its stack is the loop's reference. The
-dc_error row of the detector holds the sum. On the schematic the worst of
-each part was 0.150 dB for root_gain at ss_cold, 0.260 dB for lowpass2_offset
-at ff_hot and 0.401 dB for dc_error at ff_hot (`signoff sim`, 2026-12-23).
+0.25 V and run a few percent below their reference, and the copy of MC's
+current with them. log_square adds nothing of its own, since its stack is the
+loop's reference. The dc_error row of the detector holds the sum. On the
+schematic the worst of each part was 0.174 dB for root_gain, 0.262 dB for
+lowpass2_offset and 0.429 dB for dc_error, all at ff_hot and 3.6 V
+(`signoff sim`, 2026-12-23).
+
+The capacitors' aim at Q/1.11 was measured before MKN joined the level
+mirror. With MKN the schematic's Q fell by about 4.5%, to 0.538 to 0.552,
+because the level shift currents no longer run above the tails. It stays
+inside lowpass2_q, and we have not measured the factor again.
 
 ## The filter with a capacitor opened
 
