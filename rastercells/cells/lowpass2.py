@@ -3,15 +3,18 @@
 The deep n-well ring holds three bands. The bias mirror fills the bottom band.
 The middle band holds, from the left, the level shift mirror, the feedback copy
 mirror, the two cascode bias diodes one above the other and the sink mirror.
-The top band is one row of single devices, the cascodes and level shift diodes
-on the left and the translinear islands on the right, next to the MiM array.
+The top band is one row of single devices. From the left it holds MX and MKN
+side by side, each in an island on VSS, then the cascodes and level shift
+diodes, and the translinear islands on the right, next to the MiM array.
 The array sits right of the deep n-well ring, inside the same guard ring.
 
 Nets run on met1 along horizontal channels between the bands and on met2 where
 they drop into a channel from a device. Between the channels they rise in
 columns left of the mirrors, whose own tracks are met2, on met1 within a band
 and on met2 across a channel. S1 and S2 rise in a column of their own at the
-right, where they meet the array.
+right, where they meet the array. VSS rises from the lower channel to the upper
+one for the taps of MX and MKN, and IBIAS leaves with the other signal ports
+above the top channel.
 """
 
 import gdstk
@@ -44,7 +47,7 @@ TRANSLINEAR = {
 
 # devices with the reference first, whether the reference is a diode, and the drain, gate and source nets
 MIRRORS = {
-    "bias": (("MN0", "MN1", "MN2", "MN3", "MNT1", "MNT2"), True, ("IBIAS", "PB", "PK", "PL", "S1", "S2"), "IBIAS", "VSS"),
+    "bias": (("MN0", "MN1", "MN2", "MN3", "MNT1", "MNT2"), True, ("IB0", "NB", "PK", "PL", "S1", "S2"), "IB0", "VSS"),
     "level": (("MP0", "MP1", "MP2"), False, ("A0", "A1", "A2"), "PB", "VDD"),
     "copy": (("MPC0", "MPC1"), False, ("AC0", "AC1"), "FB", "VDD"),
     "sink": (("MNC0", "MNC1"), True, ("NC", "S2"), "NC", "VSS"),
@@ -63,25 +66,31 @@ SINGLES = {
     "MKB": ("PK", "PK", "VDD", False),
 }
 
+# drain, gate and source of each single nfet, whose body is a tap on VSS in an island of its own
+NFET_SINGLES = {
+    "MX": ("IBIAS", "IBIAS", "IB0"),
+    "MKN": ("PB", "IBIAS", "NB"),
+}
+
 # the middle band from the left, with the cascode bias diodes stacked from the bottom
 MIDDLE = ("level", "copy", "stack", "sink")
 STACK = ("MKL", "MKB")
 
 # the top row from the left
-ROW = ("MK0", "MK1", "MK2", "MD1", "MD2", "MKC0", "MKC1", "MU", "ML2", "MC", "MA", "ML1")
+ROW = ("MX", "MKN", "MK0", "MK1", "MK2", "MD1", "MD2", "MKC0", "MKC1", "MU", "ML2", "MC", "MA", "ML1")
 
 # channel trunks from the bottom
 # Nets that rise into the upper channel from below come first, so that their
 # risers end below the trunks that the top row drops onto.
 TRUNKS = {
     "lower": ("VSS", "VDD"),
-    "upper": ("PK", "PL", "FB", "NC", "AC1", "AC0", "S2", "S1", "A0", "A1", "A2", "SHIFTED", "E2", "VDD"),
-    "top": ("PB", "PL", "SHIFTED", "E2", "FB", "PK", "NC", "OUT", "G2", "VDD", "IN"),
+    "upper": ("PK", "PL", "FB", "NC", "AC1", "AC0", "S2", "S1", "A0", "A1", "A2", "IB0", "NB", "VSS", "SHIFTED", "E2", "VDD"),
+    "top": ("PB", "PL", "SHIFTED", "E2", "FB", "PK", "NC", "OUT", "G2", "VDD", "IN", "IBIAS"),
 }
 
 # riser columns from the left, each named after the block on its right
 COLUMNS = {
-    "level": ("PB", "PK", "PL", "A0", "A1", "A2", "FB", "NC", "SHIFTED", "E2", "OUT", "IN"),
+    "level": ("VSS", "IB0", "NB", "PB", "PK", "PL", "A0", "A1", "A2", "FB", "NC", "SHIFTED", "E2", "OUT", "IN", "IBIAS"),
     "copy": ("FB", "AC0", "AC1"),
     "sink": ("NC",),
     "right": ("S2", "S1"),
@@ -89,7 +98,7 @@ COLUMNS = {
 
 # port exits above the top trunks, from the bottom
 # An exit's riser passes the exits below it, so its column lies right of theirs.
-EXITS = ("SHIFTED", "OUT", "IN")
+EXITS = ("SHIFTED", "OUT", "IN", "IBIAS")
 
 # channel wiring
 PITCH = 0.6
@@ -109,11 +118,11 @@ def sizes(cells=None):
     """The sizes that the sizing gives every device the layout draws.
 
     The translinear nfets share one w, l and fingers and have one unit each.
-    A single pfet takes its units as fingers. A sizing that gives any other
+    A single device takes its units as fingers. A sizing that gives any other
     device, or leaves one out, is refused.
     """
     devices = (load() if cells is None else cells).get(NAME, {})
-    drawn = set(TRANSLINEAR) | set(SINGLES) | {name for group in MIRRORS.values() for name in group[0]}
+    drawn = set(TRANSLINEAR) | set(SINGLES) | set(NFET_SINGLES) | {name for group in MIRRORS.values() for name in group[0]}
     extra = sorted(set(devices) - drawn)
     if extra:
         raise SizingError(f"the sizing gives {', '.join(extra)} for {NAME}, which the layout does not draw")
@@ -132,9 +141,10 @@ def sizes(cells=None):
     w, l, fingers = shapes.pop()
 
     singles = {}
-    for name in SINGLES:
-        entry = _entry(devices, name, PFET)
-        singles[name] = {"w": entry["w"], "l": entry["l"], "fingers": entry["fingers"] * entry["units"]}
+    for names, polarity in ((SINGLES, PFET), (NFET_SINGLES, NFET)):
+        for name in names:
+            entry = _entry(devices, name, polarity)
+            singles[name] = {"w": entry["w"], "l": entry["l"], "fingers": entry["fingers"] * entry["units"]}
 
     mirrors = {}
     for key, (group, _, _, _, _) in MIRRORS.items():
@@ -346,8 +356,11 @@ def _floorplan(sized):
         arguments = (group["device"], group["w"], group["l"], group["ratios"], group["fingers"])
         boxes[key] = current_mirror.island(*arguments, diode=diode) if group["device"] == NFET else current_mirror.footprint(*arguments, diode=diode)
     for name, entry in sized["singles"].items():
-        body = "tap" if SINGLES[name][3] else "source"
-        boxes[name] = transistor.footprint(PFET, entry["w"], entry["l"], entry["fingers"], body=body)
+        if name in NFET_SINGLES:
+            boxes[name] = transistor.island(NFET, entry["w"], entry["l"], entry["fingers"], body="tap")
+        else:
+            body = "tap" if SINGLES[name][3] else "source"
+            boxes[name] = transistor.footprint(PFET, entry["w"], entry["l"], entry["fingers"], body=body)
     island_box = transistor.island(NFET, translinear["w"], translinear["l"], translinear["fingers"], body="source")
     for name in TRANSLINEAR:
         boxes[name] = island_box
@@ -381,7 +394,8 @@ def _floorplan(sized):
 
     # top row, x only, placed against the right columns
     widths = [size(boxes[name])[0] for name in ROW]
-    gaps = [ISLAND_GAP if first in TRANSLINEAR or second in TRANSLINEAR else ROW_GAP for first, second in zip(ROW, ROW[1:])]
+    islanded = set(TRANSLINEAR) | set(NFET_SINGLES)
+    gaps = [ISLAND_GAP if first in islanded or second in islanded else ROW_GAP for first, second in zip(ROW, ROW[1:])]
     row_width = tech.snap(sum(widths) + sum(gaps))
     right = max(tech.snap(start + bias_width), middle_right, tech.snap(start + row_width))
     row_x = {}
@@ -418,9 +432,10 @@ def _floorplan(sized):
     for name in ROW:
         box = boxes[name]
         plan["singles"][name] = (row_x[name] - box[0], row - box[1])
-        if name in TRANSLINEAR:
+        if name in islanded:
             island = shift(box, *plan["singles"][name])
-            plan["islands"].append({"devices": (name,), "net": TRANSLINEAR[name][2], "box": island})
+            net = TRANSLINEAR[name][2] if name in TRANSLINEAR else "VSS"
+            plan["islands"].append({"devices": (name,), "net": net, "box": island})
 
     # mirror islands
     for key in ("bias", "sink"):
@@ -452,8 +467,11 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     for name in TRANSLINEAR:
         parts[name] = Part(island_device, *plan["singles"][name])
     for name, entry in sized["singles"].items():
-        body = "tap" if SINGLES[name][3] else "source"
-        drawn = transistor.mos(PFET, entry["w"], entry["l"], entry["fingers"], body=body, labels=False)
+        if name in NFET_SINGLES:
+            device, body = NFET, "tap"
+        else:
+            device, body = PFET, "tap" if SINGLES[name][3] else "source"
+        drawn = transistor.mos(device, entry["w"], entry["l"], entry["fingers"], body=body, labels=False)
         parts[name] = Part(drawn, *plan["singles"][name])
     for part in parts.values():
         cell.add(gdstk.Reference(part.drawn.cell, origin=(part.x, part.y)))
@@ -463,7 +481,7 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
 
     # diode straps
     straps = {}
-    for name in ("MKL", "MKB", "MD1", "MD2", "ML2", "ML1"):
+    for name in ("MX", "MKL", "MKB", "MD1", "MD2", "ML2", "ML1"):
         gate = parts[name].pin("G")
         drain = parts[name].pin("D")
         straps[name] = rect(cell, "met1", gate[0], gate[1], max(drain[0] + WIRE, gate[2]), drain[3])
@@ -471,15 +489,16 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     # left risers
     left = columns["level"]
     exits = {}
-    for net, terminal in (("PB", "D2"), ("PK", "D3"), ("PL", "D4")):
+    for net, terminal in (("IB0", "D1"), ("NB", "D2"), ("PK", "D3"), ("PL", "D4")):
         exits[net] = track_exit(cell, bias, terminal, "left", left[net], "high")
     for net, terminal in (("A0", "D1"), ("A1", "D2"), ("A2", "D3")):
         exits[net] = track_exit(cell, level, terminal, "left", left[net], "high")
     level_gate = track_exit(cell, level, "G", "left", left["PB"], "high")
-    router.riser("PB", left["PB"], exits["PB"], top.level("PB"), join=[top], taps=[level_gate])
+    router.riser("VSS", left["VSS"], lower.level("VSS"), upper.level("VSS"), join=[lower, upper])
+    router.riser("PB", left["PB"], level_gate, top.level("PB"), join=[top])
     for net in ("PK", "PL"):
         router.riser(net, left[net], exits[net], top.level(net), join=[upper, top])
-    for net in ("A0", "A1", "A2"):
+    for net in ("IB0", "NB", "A0", "A1", "A2"):
         router.riser(net, left[net], exits[net], upper.level(net), join=[upper])
     for net in ("FB", "NC", "E2"):
         router.riser(net, left[net], upper.level(net), top.level(net), join=[upper, top])
@@ -524,18 +543,22 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
         part = parts[name]
         if name in TRANSLINEAR:
             drain_net, gate_net, source_net = TRANSLINEAR[name]
-            tapped = False
+            body_net = None
+        elif name in NFET_SINGLES:
+            drain_net, gate_net, source_net = NFET_SINGLES[name]
+            body_net = "VSS"
         else:
             drain_net, gate_net, source_net, tapped = SINGLES[name]
+            body_net = "VDD" if tapped else None
         drain = straps.get(name, part.pin("D"))
         if drain_net != gate_net:
             router.branch(gate_net, top, part.pin("G"))
         router.branch(drain_net, top, drain, drain[2])
         source = part.pin("S")
         router.branch(source_net, upper, source, source[0])
-        if tapped:
+        if body_net:
             tap = part.pin("B")
-            router.branch("VDD", upper, tap, tap[2])
+            router.branch(body_net, upper, tap, tap[2])
 
     # supply trunks
     ring_right = tech.snap(plan["width"] + tech.HV_NWELL_NTAP_ENCLOSURE)
@@ -607,14 +630,12 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     cuts(cell, "via", stack, tech.VIA_SIZE, tech.VIA_SPACING, tech.MET1_VIA_ENCLOSURE_ADJACENT)
     cuts(cell, "via2", stack, tech.VIA2_SIZE, tech.VIA2_SPACING, tech.MET2_VIA2_ENCLOSURE_ADJACENT)
 
-    # IBIAS and the ports that leave the top channel
-    ibias = track_exit(cell, bias, "D1", "left", tech.snap(left_edge + VIA_PAD / 2), "low")
+    # ports that leave the top channel
     signals = {}
     for index, net in enumerate(EXITS):
         y = top.exit_level(index)
         rect(cell, "met2", left_edge, y - WIRE / 2, left[net], y + WIRE / 2)
         signals[net] = ("met2", (left_edge, y - WIRE / 2, left_edge + STUB, y + WIRE / 2))
-    signals["IBIAS"] = ("met2", (left_edge, ibias - VIA_PAD / 2, left_edge + STUB, ibias + VIA_PAD / 2))
 
     # ports
     cell.flatten()
