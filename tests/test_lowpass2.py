@@ -13,7 +13,7 @@ from rastercells.draw import write_gds
 from rastercells.primitives.mos import mos
 from rastercells.sizing import SizingError, load, sized_capacitors
 
-from layouts import Nets, port_labels, read, region, schematic_devices, subcircuit_ports, um
+from layouts import Nets, port_labels, read, region, schematic_devices, subcircuit_ports, um, written
 
 ROOT = pathlib.Path(__file__).parent.parent
 SCHEMATIC = ROOT / "schematic" / "lowpass2.spice"
@@ -66,6 +66,23 @@ def test_shifted_joins_the_drain_of_mk1_and_the_source_of_md1(layout):
         assert nets.net("met1", ((box[0] + box[2]) / 2 + x, (box[1] + box[3]) / 2 + y)) == {"SHIFTED"}, name
 
 
+def test_ibias_and_vss_reach_mx_and_mkn(layout):
+    devices = schematic_devices(SCHEMATIC)
+    sized = cell_module.sizes()
+    plan = cell_module._floorplan(sized)
+    nets = Nets(layout, ["met1", "met2"], {"via": ("met1", "met2")}, {"met1_label": "met1", "met2_label": "met2"})
+    assert nets.shorts() == []
+    for name in cell_module.NFET_SINGLES:
+        entry = sized["singles"][name]
+        device = mos(cell_module.NFET, entry["w"], entry["l"], entry["fingers"], body="tap", labels=False)
+        drain, gate, _, body = devices[name][0]
+        x, y = plan["singles"][name]
+        for terminal, net in (("D", drain), ("G", gate), ("B", body)):
+            box = device.pin(terminal)
+            traced = nets.net("met1", ((box[0] + box[2]) / 2 + x, (box[1] + box[3]) / 2 + y))
+            assert traced == ({net} if net in cell_module.PORTS else set()), (name, terminal)
+
+
 # sizes
 def test_schematic_carries_the_sizing():
     devices = schematic_devices(SCHEMATIC)
@@ -89,6 +106,7 @@ def test_generator_draws_the_sizing():
     sizing = load()["lowpass2"]
     for name in cell_module.TRANSLINEAR:
         assert (sizing[name]["w"], sizing[name]["l"], sizing[name]["fingers"]) == tuple(sized["translinear"].values())
+    assert sorted(sized["singles"]) == sorted({**cell_module.SINGLES, **cell_module.NFET_SINGLES})
     for name, entry in sized["singles"].items():
         assert entry == {"w": sizing[name]["w"], "l": sizing[name]["l"], "fingers": sizing[name]["fingers"] * sizing[name]["units"]}
     for key, (group, _, _, _, _) in cell_module.MIRRORS.items():
@@ -111,37 +129,62 @@ def test_changed_mirror_size_fails():
 
 def test_extra_device_fails():
     cells = load()
-    cells["lowpass2"] = {**cells["lowpass2"], "MX": dict(cells["lowpass2"]["MU"])}
-    with pytest.raises(SizingError, match="MX"):
+    cells["lowpass2"] = {**cells["lowpass2"], "MZ": dict(cells["lowpass2"]["MU"])}
+    with pytest.raises(SizingError, match="MZ"):
         cell_module.sizes(cells)
 
 
-def test_missing_device_fails():
+@pytest.mark.parametrize("name", ["MKB", "MX", "MKN"])
+def test_missing_device_fails(name):
     cells = load()
-    cells["lowpass2"] = {name: entry for name, entry in cells["lowpass2"].items() if name != "MKB"}
-    with pytest.raises(SizingError, match="no MKB"):
+    cells["lowpass2"] = {other: entry for other, entry in cells["lowpass2"].items() if other != name}
+    with pytest.raises(SizingError, match=f"no {name}"):
         cell_module.sizes(cells)
 
 
-def test_wrong_polarity_fails():
+@pytest.mark.parametrize("name, device", [
+    ("MKL", "nfet_g5v0d10v5"),
+    ("MX", "pfet_g5v0d10v5"),
+    ("MKN", "pfet_g5v0d10v5"),
+])
+def test_wrong_polarity_fails(name, device):
     cells = load()
-    cells["lowpass2"] = {**cells["lowpass2"], "MKL": {**cells["lowpass2"]["MKL"], "device": "nfet_g5v0d10v5"}}
-    with pytest.raises(SizingError, match="MKL"):
+    cells["lowpass2"] = {**cells["lowpass2"], name: {**cells["lowpass2"][name], "device": device}}
+    with pytest.raises(SizingError, match=f"{name} of lowpass2 as {device}"):
         cell_module.sizes(cells)
 
 
-def test_garbled_device_fails():
+@pytest.mark.parametrize("name", ["MU", "MX", "MKN"])
+def test_garbled_device_fails(name):
     cells = load()
-    cells["lowpass2"] = {**cells["lowpass2"], "MU": {"w": 10.0}}
-    with pytest.raises(SizingError, match="MU"):
+    cells["lowpass2"] = {**cells["lowpass2"], name: {"w": 10.0}}
+    with pytest.raises(SizingError, match=name):
         cell_module.sizes(cells)
+
+
+@pytest.mark.parametrize("name, key, value", [
+    ("MX", "fingers", 8),
+    ("MX", "l", 4.0),
+    ("MKN", "w", 4.0),
+    ("MKN", "units", 2),
+])
+def test_changed_bias_cascode_size_is_drawn(name, key, value, tmp_path):
+    cells = changed({(name,): {key: value}})
+    entry = cells["lowpass2"][name]
+    assert cell_module.sizes(cells)["singles"][name] == {"w": entry["w"], "l": entry["l"], "fingers": entry["fingers"] * entry["units"]}
+    layout = written(cell_module.lowpass2(cells=cells), tmp_path)
+    island = next(island for island in cell_module.islands(cells) if island["devices"] == (name,))
+    box = kdb.Region(kdb.Box(*(um(value) for value in island["box"])))
+    gates = (region(layout, "poly") & region(layout, "diff")) & box
+    assert gates.count() == entry["fingers"] * entry["units"]
+    assert {(gate.bbox().width(), gate.bbox().height()) for gate in gates.each()} == {(um(entry["l"]), um(entry["w"]))}
 
 
 # islands
 def test_islands_are_those_drawn(layout):
     drawn = region(layout, "dnwell") - region(layout, "nwell")
     listed = cell_module.islands()
-    assert drawn.count() == len(listed) == len(cell_module.TRANSLINEAR) + 2
+    assert drawn.count() == len(listed) == len(cell_module.TRANSLINEAR) + len(cell_module.NFET_SINGLES) + 2
     for entry in listed:
         box = kdb.Box(*(um(value) for value in entry["box"]))
         assert (kdb.Region(box) ^ (drawn & kdb.Region(box))).is_empty(), entry["devices"]
@@ -150,12 +193,39 @@ def test_islands_are_those_drawn(layout):
 def test_each_translinear_island_holds_its_one_device(layout):
     sized = cell_module.sizes()
     gates = (region(layout, "poly") & region(layout, "diff")) - region(layout, "nwell")
-    entries = {entry["devices"][0]: entry for entry in cell_module.islands() if len(entry["devices"]) == 1}
+    entries = {entry["devices"][0]: entry for entry in cell_module.islands() if entry["devices"][0] in cell_module.TRANSLINEAR}
     assert sorted(entries) == sorted(cell_module.TRANSLINEAR)
     for name, entry in entries.items():
         box = kdb.Region(kdb.Box(*(um(value) for value in entry["box"])))
         assert (gates & box).count() == sized["translinear"]["fingers"], name
         assert entry["net"] == cell_module.TRANSLINEAR[name][2]
+
+
+def test_mx_and_mkn_sit_side_by_side_each_in_an_island_on_vss(layout):
+    sized = cell_module.sizes()
+    gates = (region(layout, "poly") & region(layout, "diff")) - region(layout, "nwell")
+    entries = {entry["devices"]: entry for entry in cell_module.islands()}
+    for name in cell_module.NFET_SINGLES:
+        entry = entries[(name,)]
+        box = kdb.Region(kdb.Box(*(um(value) for value in entry["box"])))
+        assert (gates & box).count() == sized["singles"][name]["fingers"], name
+        assert entry["net"] == "VSS", name
+    mx, mkn = (entries[(name,)]["box"] for name in ("MX", "MKN"))
+    assert mx[1] == mkn[1]
+    assert 0 < mkn[0] - mx[2] <= cell_module.ISLAND_GAP
+
+
+def test_mx_and_mkn_have_their_body_on_vss():
+    devices = schematic_devices(SCHEMATIC)
+    for name, nets in cell_module.NFET_SINGLES.items():
+        assert tuple(devices[name][0]) == (*nets, "VSS"), name
+
+
+def test_bias_mirror_nets_follow_the_schematic():
+    devices = schematic_devices(SCHEMATIC)
+    group, _, drains, gate, source = cell_module.MIRRORS["bias"]
+    for name, drain in zip(group, drains):
+        assert devices[name][0] == [drain, gate, source, "VSS"], name
 
 
 def test_every_translinear_device_has_its_body_on_its_source():
@@ -215,7 +285,7 @@ def test_generator_draws_other_sizes(changes, capacitors):
     cells = changed(changes)
     drawn = cell_module.lowpass2(cells=cells, capacitors=capacitors)
     assert drawn.cell.name == "lowpass2"
-    assert len(cell_module.islands(cells)) == len(cell_module.TRANSLINEAR) + 2
+    assert len(cell_module.islands(cells)) == len(cell_module.TRANSLINEAR) + len(cell_module.NFET_SINGLES) + 2
 
 
 # router

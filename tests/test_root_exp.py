@@ -163,7 +163,8 @@ def test_each_island_holds_its_device_and_its_fingers(layout, sized, folder):
     (("MQ1", "w", 5.0), ("MQ2", "w", 5.0)),
     (("MQB", "w", 5.0),),
     (("MQB", "fingers", 1),),
-], ids=["sized", "shorter_mqb", "taller_mqb", "narrow_mqb"])
+    (("MQC", "w", 2.0), ("MQC", "fingers", 2)),
+], ids=["sized", "shorter_mqb", "taller_mqb", "narrow_mqb", "wide_mqc"])
 def test_each_island_device_lies_on_its_nets_with_its_body_on_the_island_net(changes, tmp_path):
     devices = schematic_devices(SCHEMATIC)
     cells = changed(*changes)
