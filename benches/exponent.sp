@@ -22,7 +22,7 @@ XFILTER drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1
 set num_threads=1
 
 * stack slope factor from 10 nA to 300 nA, half of the log node's slope
-dc Iin 5n 400n 1n
+dc Iin 10n 300n 10n
 meas dc in_low find v(in) at=10n
 meas dc in_high find v(in) at=300n
 meas dc ut find v(ut) at=10n
@@ -32,12 +32,17 @@ let stack_n = (in_high - in_low) / (2 * ut * ln(30))
 let i0 = @Ibias[dc] / 16
 let test_low = i0 / 2
 let test_high = i0 * 2
-let test_step = i0 / 100
+let test_step = i0 / 10
 dc Itest $&test_low $&test_high $&test_step
+
+* The slope takes the first and last points with the currents that the
+* device carried there, so a sweep that rounding cuts short stays right.
 let gate_voltage = v(gate)
+let drain_current = i(Vdrain)
+let last = length(gate_voltage) - 1
 let gate_low = gate_voltage[0]
-let gate_high = gate_voltage[length(gate_voltage) - 1]
-let filter_n = (gate_high - gate_low) / (dc1.ut * ln(4))
+let gate_high = gate_voltage[last]
+let filter_n = (gate_high - gate_low) / (dc1.ut * ln(drain_current[last] / drain_current[0]))
 
 let exponent = 2 * dc1.stack_n / filter_n
 let stack_n = dc1.stack_n

@@ -42,10 +42,13 @@ meas dc ut find v(ut) at=3n
 let n = (slope_high - slope_low) / (ut * ln(4))
 
 * DC level of OUT against IN over the detector's range of IN
-dc Istack 5n 400n 1n
+dc Istack 10n 300n 10n
 meas dc in_lowest find v(stack) at=10n
 meas dc in_highest find v(stack) at=300n
-dc Vin $&in_lowest $&in_highest 2m
+* The sweep stops half a step past the top, so that rounding keeps its last point.
+let in_step = (in_highest - in_lowest) / 40
+let in_stop = in_highest + in_step / 2
+dc Vin $&in_lowest $&in_stop $&in_step
 let offset = v(out) - v(in)
 let offset_highest = vecmax(offset)
 let offset_lowest = vecmin(offset)

@@ -17,7 +17,7 @@ XSHIFT base base cascode vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=2 m=1
 
 .control
 set num_threads=1
-dc Iin 5n 1.2u 1n
+dc Iin 10n 1.01u 10n
 
 * input level and one junction's drop of the matched stack
 meas dc in_low find v(in) at=10n

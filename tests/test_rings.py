@@ -238,26 +238,19 @@ def test_configuration_paths_start_at_the_root(cases, tmp_path):
     assert rings.check_config(config, root=folder)[0].passed
 
 
-def test_configuration_cell_entry_adds_a_cell(cases, tmp_path):
+def with_cell_entry(cases, tmp_path, entry):
     folder = cases["closed"].path.parent
-    config = configuration(
-        tmp_path,
-        f'[library]\ncells = ["closed"]\nlayout = "{folder}/{{cell}}.gds"\n'
-        f'[[cell]]\nname = "gap_right"\n',
-    )
-    verdicts = rings.check_config(config)
+    return configuration(tmp_path, f'[library]\ncells = ["closed"]\nlayout = "{folder}/{{cell}}.gds"\n[[cell]]\n{entry}')
+
+
+def test_configuration_cell_entry_adds_a_cell(cases, tmp_path):
+    verdicts = rings.check_config(with_cell_entry(cases, tmp_path, 'name = "gap_right"\n'))
     assert [verdict.name for verdict in verdicts] == ["closed", "gap_right"]
     assert not verdicts[1].passed
 
 
 def test_configuration_block_not_laid_out_is_noted(cases, tmp_path):
-    folder = cases["closed"].path.parent
-    config = configuration(
-        tmp_path,
-        f'[library]\ncells = ["closed"]\nlayout = "{folder}/{{cell}}.gds"\n'
-        f'[[cell]]\nname = "detector"\nlayout = ""\n',
-    )
-    verdicts = rings.check_config(config)
+    verdicts = rings.check_config(with_cell_entry(cases, tmp_path, 'name = "detector"\nlayout = ""\n'))
     assert [verdict.line() for verdict in verdicts] == ["closed: pass", "detector: not laid out, so not checked"]
     assert all(verdict.passed for verdict in verdicts)
 

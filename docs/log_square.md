@@ -23,10 +23,10 @@ device's drop (1 + n) times the lower one's rather than equal to it.
 
 | device | W (um) | L (um) | m | drain | gate | source and body |
 |---|---|---|---|---|---|---|
-| MI1 | 10 | 1 | 3 | IN | IN | MID |
-| MI2 | 10 | 1 | 3 | MID | MID | VSS |
-| MR1 | 10 | 1 | 3 | REF | REF | RMID |
-| MR2 | 10 | 1 | 3 | RMID | RMID | VSS |
+| MI1 | 2 | 1.5 | 13 | IN | IN | MID |
+| MI2 | 2 | 1.5 | 13 | MID | MID | VSS |
+| MR1 | 2 | 1.5 | 13 | REF | REF | RMID |
+| MR2 | 2 | 1.5 | 13 | RMID | RMID | VSS |
 | MB1 | 8 | 8 | 1 | IBIAS | IBIAS | VSS |
 | MB2 | 8 | 8 | 1 | PBIAS | IBIAS | VSS |
 | MP1 (pfet) | 8 | 8 | 1 | PBIAS | PBIAS | VDD |
@@ -34,23 +34,26 @@ device's drop (1 + n) times the lower one's rather than equal to it.
 
 IBIAS flows into the diode MB1, MB2 copies it into the pfet diode MP1, and MP2
 feeds the copy into the reference stack. schematic/log_square.spice is the
-hand-written netlist that LVS holds the layout to.
+hand-written netlist that LVS holds the layout to. In the detector the
+reference stack has no part, and the detector ties this cell's IBIAS to VSS.
 
 ## Sizing
 
 The generator takes every size from build/sizing.json, which `make sizing`
 writes, and a unit test holds the hand-written schematic to the same sizes.
 The sizing document gives the reasons. In short, the stack devices must stay
-in weak inversion up to the 949 nA peak of a 300 nA rms pulse, and the kit's
-model keeps a W/L of 30 (three fingers of W = 10 um and L = 1 um) at an
-inversion coefficient of 0.025 there in `make sizing` of 2026-12-22. A larger
-stack slows the log node's recovery after a 0 A gap. With six fingers per
-device a sizing run of the same day gave 1.14 us against the 1 us budget, and
-with three `make sizing` gives 0.90 us. The log_stack bench
-checks the logarithm itself. It sweeps Iin and measures the slope of one
-junction's drop against ln Iin over the bottom decade (3 nA to 30 nA) and the
-top decade (120 nA to 1.2 uA). The two agree within 2.85% at every corner in
-the sign-off run below.
+in weak inversion up to the 949 nA peak of a 300 nA rms pulse, their slope
+factor must match the filter device's so that the filter averages the square
+of the input, and a larger stack slows the log node's recovery after a 0 A
+gap. Thirteen fingers of W = 2 um and L = 1.5 um give an inversion coefficient
+of 0.051 and a recovery of 0.93 us against the 1 us budget in `make sizing` of
+2026-12-23, and a squaring exponent of 2.005 to 2.008 in the rms_detector
+document. The first stacks, three fingers of W = 10 um and L = 1 um, gave an
+exponent of 1.934 to 1.938. The log_stack bench checks the logarithm itself.
+It sweeps Iin and measures the slope of one junction's drop against ln Iin
+over the bottom decade (3 nA to 30 nA) and the top decade (120 nA to
+1.2 uA). At L = 2 um the two differed by up to 5.8%, more than the row allows,
+which is one reason the stacks are 1.5 um long.
 
 The mirror devices have W = L = 8 um. Their output devices work at a larger
 drain voltage than their diodes, so the reference stack receives 5% to 8% more
@@ -60,11 +63,13 @@ depend on it.
 
 ## Layout
 
-The deep n-well ring holds three columns of isolated p-wells. The input stack is
-on the left with MI2 at the bottom, the nfet mirror is in the middle and the
-reference stack is on the right. The pfet mirror runs along the top in the
-interior's n-well. Local wiring is met1, and each net that leaves a column is
-met2. A p-tap guard ring tied to VSS encloses the deep n-well ring. IN and IBIAS
+The deep n-well ring holds three columns. The stacks' long narrow devices lie
+one above the other in the left column, the input stack at the bottom and
+each stack with its lower device below, every device in an isolated p-well of
+its own. The nfet mirror fills the middle column in two more islands, and the
+pfet mirror the right column in the interior's n-well. Local wiring is met1,
+and each net that leaves a column is met2, except IBIAS and PBIAS, which climb
+on met1 beside the nfet mirror. A p-tap guard ring tied to VSS encloses the deep n-well ring. IN and IBIAS
 leave on met2 to the left, REF on met2 to the right, and VDD and VSS are the
 rings' met1.
 

@@ -13,6 +13,7 @@ capacitors and the reasons for every size.
 |---|---|---|---|
 | IN | voltage in | about 0.8 V to 2.0 V | the log of the squared input, from log_square |
 | OUT | voltage out | about 0.8 V to 2.0 V | the log of the average, to root_exp |
+| SHIFTED | voltage out | one pfet gate voltage above OUT | gate bias of root_exp's cascode |
 | IBIAS | current in | 100 nA at 27 °C | PTAT reference current sunk by the cell |
 | VDD | supply | 3.3 V | deep n-well, n-well and pfet sources |
 | VSS | ground | 0 V | guard ring, capacitors and tails |
@@ -20,7 +21,7 @@ capacitors and the reasons for every size.
 ## Circuit
 
 Node 1 (S1, capacitor C1) and node 2 (S2, capacitor C2) each sit on the
-sources of body-tied nfets, W = 5 um and L = 2 um with two fingers, each in its
+sources of body-tied nfets, W = 7 um and L = 2 um with one finger, each in its
 own isolated p-well with its body on its source.
 
 | device | drain | gate | source and body | carries |
@@ -33,7 +34,12 @@ own isolated p-well with its body on its source.
 
 The bias mirror takes IBIAS into sixteen units of MN0 and gives I0 = IBIAS/16
 in one unit each to the level shifts (MN1), the two cascode gate biases (MN2
-and MN3) and node 2's tail (MNT2), and 2·I0 to node 1's tail (MNT1). Node 1
+and MN3) and node 2's tail (MNT2), and 2·I0 to node 1's tail (MNT1). IBIAS
+reaches MN0 through the diode MX, and MKN, on MX's gate with a sixteenth of
+its width, cascodes MN1. MN1's drain then sits at MN0's drain voltage instead
+of near VDD. The tails work with their drains on the filter's nodes, down to
+about 0.25 V at the hot corners with 10 nA, and MN1's current ran about 2.5%
+above theirs before, which MA took twice. Node 1
 therefore keeps I0·X2/X1 − I0, and node 2's level shift and tail cancel. MC's
 current enters node 2 once, and the copy mirrors (MPC0 to MPC1 is 1:2, MNC0 to
 MNC1 is 2:2) take it out twice, which leaves node 2 with I0·(U − X1)/X2.
@@ -45,13 +51,13 @@ MP0 to MP2 has its cascodes MK0 to MK2 on a gate bias from the narrow diode MKL,
 and the copy mirror MPC0 to MPC1 has MKC0 and MKC1 on one from MKB. MK0 and
 MKC0 drive their mirrors' gates, so MC's drain sits one pfet gate voltage below
 VDD. The level shift currents drop through the small diodes MD1 and MD2 on
-their way to OUT and G2. They take away the top of those nodes' range, so
+their way to OUT and G2, and the top of MD1 is the port SHIFTED. They take away the top of those nodes' range, so
 that a level shift gives out before MC loses its drain voltage. Without them,
 or with the thesis' form of node 2, which has no tail, a DC operating point
 latched node 2 at the top rail (see the sizing document).
 
 C1 and C2 are the two capacitors of one MiM array primitive, 6 and 23 units of
-cap_mim_m3_1 15.785 um square, inside a ring of dummy units, with the bottom
+cap_mim_m3_1 15.805 um square, inside a ring of dummy units, with the bottom
 plate on VSS. schematic/lowpass2.spice is the hand-written netlist that LVS
 holds the layout to, and the generator takes every size from build/sizing.json.
 
@@ -60,8 +66,9 @@ holds the layout to, and the generator takes every size from build/sizing.json.
 The deep n-well ring holds three bands of devices. The bias mirror fills the
 bottom band. The middle band holds, from the left, the level shift mirror, the
 copy mirror, the two cascode gate diodes one above the other and the sink
-mirror. The top band is one row of single devices, the cascodes and series
-diodes on the left and the five islands of the filter devices on the right.
+mirror. The top band is one row of single devices. MX and MKN sit side by side on the
+left, each in an island on VSS, then the cascodes and series diodes, and the
+five islands of the filter devices on the right.
 The mirrors are drawn as their variants in the Primitives document draw them.
 Nets run on met1 in channels between the bands and on met2 where they drop from
 a device into a channel.
@@ -71,9 +78,8 @@ ring. It may not lie over the devices, because the Periphery Rules (capm.10)
 keep capm off n-well, diffusion, tap, poly, li and met1. S1 and S2 rise in a
 column of their own at the right edge of the ring, next to the filter's
 islands. S1 lands on TOP1 beside the array, and S2 reaches TOP2 over the top
-of the array on met4. IN, OUT and IBIAS leave on met2 at the left edge, IN
-and OUT along the top channel with the top row between them and the S1 and S2
-columns. VDD is the deep n-well ring's met1 and VSS the guard ring's.
+of the array on met4. IN, OUT, SHIFTED and IBIAS leave on met2 at the left
+edge, above the top channel. VDD is the deep n-well ring's met1 and VSS the guard ring's.
 
 ## Sign-off
 The rows below are in signoff/rms_detector.toml. Each binding row holds at all

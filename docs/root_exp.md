@@ -17,7 +17,8 @@ rather than 0.5.
 
 | port | direction | normal level | function |
 |---|---|---|---|
-| IN | voltage in | about 0.8 V to 2.0 V | the filter's output level, 2·n·UT·ln(I) plus a constant |
+| IN | voltage in | about 0.7 V to 1.8 V | the filter's output level, 2·n·UT·ln(I) plus a constant |
+| CASCODE | voltage in | one pfet gate voltage above IN | gate bias of MQC, lowpass2's SHIFTED |
 | OUT | current out | 10 nA to 1 uA | the reading, into a load held between 1.0 V and 2.3 V |
 | VDD | supply | 3.3 V | deep n-well, n-well and pfet sources |
 | VSS | ground | 0 V | guard ring and the stack |
@@ -26,9 +27,10 @@ rather than 0.5.
 
 | device | W (um) | L (um) | m | drain | gate | source | body |
 |---|---|---|---|---|---|---|---|
-| MQ1 | 10 | 1 | 3 | PO | IN | MID | MID |
-| MQ2 | 10 | 1 | 3 | MID | MID | VSS | VSS |
-| MQB | 10 | 1 | 1 | PK | MID | VSS | VSS |
+| MQ1 | 2 | 1.5 | 13 | D1 | IN | MID | MID |
+| MQ2 | 2 | 1.5 | 13 | MID | MID | VSS | VSS |
+| MQC | 0.42 | 2 | 1 | PO | CASCODE | D1 | VSS |
+| MQB | 2 | 1.5 | 4 | PK | MID | VSS | VSS |
 | MKB (pfet) | 0.42 | 20 | 1 | PK | PK | VDD | VDD |
 | MPO0 (pfet) | 8 | 8 | 8 | A0 | PO | VDD | VDD |
 | MPO1 (pfet) | 8 | 8 | 8 | A1 | PO | VDD | VDD |
@@ -45,20 +47,32 @@ each volt of drain voltage, so a plain mirror with OUT at 1.65 V gave 0.7 to
 1.0 dB too much and an exponent of 0.490 to 0.492 at five corners, in plain ngspice runs
 of root_exp's bench on the schematic (2026-12-23). With OUT at 1.0 V it gave up
 to 1.4 dB and 0.487. The output mirror
-is therefore cascoded. MQB copies a third of the stack current into the narrow
+is therefore cascoded. MQB copies 4/13 of the stack current into the narrow
 diode MKB, whose gate voltage holds the drains of MPO0 and MPO1 at the same
 voltage, about a tenth of a volt below VDD, for any output current. The
-cascode of the reference side, MKO0, drives the mirror's gate, so MQ1's drain
-sits one pfet gate voltage below VDD.
+cascode of the reference side, MKO0, drives the mirror's gate.
+
+MQ1's partner in log_square, MI1, is a diode, so its drain sits at its gate.
+Without a cascode MQ1's drain would sit one pfet gate voltage below VDD, and
+the drain voltage would raise its current, by 0.45 to 0.70 dB at the hot
+corners with the first stacks of L = 1 um. MQC holds it about one junction
+above MQ1's gate instead. Its gate, CASCODE, is lowpass2's SHIFTED, which sits
+one pfet diode above the filter's output and comes from the level shift
+current that IBIAS sets, so the cascode neither follows VDD nor depends on the
+output it carries. MQC is narrow, so that its own gate voltage keeps MQ1's
+drain low.
 
 ## Layout
 
-The deep n-well ring holds a bottom row of the islands of MQ1, MQ2 and MQB,
-then MKB and the two cascodes in the interior's n-well. The output mirror,
-drawn as the mirror_root_exp_output variant draws it, fills the top. The nets
-that join the row to the mirror run on met2 in a channel between them. IN
-enters on met2 from the left and reaches MQ1's gate within a few microns, and
-OUT leaves on met2 to the right. A p-tap guard ring tied to VSS encloses the
+The devices of the stack and the cascode bias sit in a band along the bottom
+of the deep n-well's interior. On the left the nfets sit in two rows of
+islands, MQ2 and MQB below and MQ1 and its cascode MQC above, with MKB over
+the stack in the interior's n-well, and the output cascodes MKO0 and MKO1
+follow on the right. The output mirror, drawn as the mirror_root_exp_output
+variant draws it, fills the top. The nets that join the band to the mirror run
+on met2 in a channel between them. IN enters on met2 from the left and reaches
+MQ1's gate within a few microns, CASCODE enters on the channel's top track
+from the left, and OUT leaves on met2 to the right. A p-tap guard ring tied to VSS encloses the
 deep n-well ring.
 
 ## Sign-off
@@ -80,21 +94,19 @@ between VDD and VSS.
 
 benches/root_exp.sp drives IN from a stack of two body-tied kit devices of the
 cell's stack size and sweeps the stack's current from 5 nA to 1.2 uA, with OUT
-held at vout. The exponent is the change of ln I(OUT) from 10 nA to 1 uA over
-the change of IN, in units of n·UT of the bench stack's lower junction. The
-exponent row runs with OUT at 1.0 V, 1.65 V and 2.3 V. The gain is I(OUT) at
-100 nA against the 100 nA in the stack, signed. A dead output is floored at
+held at vout. CASCODE comes from a pfet diode of MD1's size, fed with I0 and
+standing on a buffered copy of IN, as lowpass2 gives it. The exponent is the
+change of ln I(OUT) from 10 nA to 1 uA over the change of IN, in units of n·UT
+of the bench stack's lower junction. The exponent row runs with OUT at 1.0 V,
+1.65 V and 2.3 V. The gain is I(OUT) against the stack's current at 10, 30,
+100 and 300 nA, and the bench prints the one farthest from 0 dB with its sign.
+The gain row holds it within root_exp's 0.2 dB share of the static error, at
+VDD of 3.0, 3.3 and 3.6 V and the same three OUT. A dead output is floored at
 1 fA, so it prints a number. Tests run the bench on a copy of its own stack
-whose current goes to OUT times 1, 2 and 0.5, and on one whose output is dead.
-With MQ1's body on VSS the bench gave an exponent of 0.432 and a gain of
-−14.5 dB on the schematic at tt.
-
-The gain of about 0.2 to 0.5 dB is not the mirror's. MQ1 works with its drain
-near VDD while the bench stack's devices are diodes, and at L = 1 um a drain
-that high raises the current for the same gate voltage (by 14% at 2.4 V in a
-sweep of the kit's device at tt and 6.25 nA). log_square's input stack is made
-of diodes too, so the detector's reading will carry the same excess unless
-MQ1's drain is held low.
+whose current goes to OUT times 1, 2 and 0.5, with a gain that rises or falls
+with the level, and on one whose output is dead. With MQ1's body on VSS the
+bench gave an exponent of 0.432 and a gain of −14.5 dB on the schematic at tt,
+with the first stacks.
 
 We ran the bench once outside CI at the crossings, ss at −40 °C with the
 resistor and cap corners low and ff at 85 °C and 3.0 V with them high, with OUT
