@@ -6,7 +6,12 @@ Vout out 0 {vout}
 Ibias feed ibias {ibias}
 Vfeed feed 0 {vdd}
 Iin feed in {idc}
-xdut in out ibias vdd vss rms_detector
+* The deck wires the three cells as the detector's schematic does, so that
+* signoff simulates their extracted netlists until the detector has a layout
+* of its own. A unit test holds the two wirings equal.
+x1 in ref vss vdd vss log_square
+x2 in filtered shifted ibias vdd vss lowpass2
+x3 filtered shifted out vdd vss root_exp
 
 .control
 set num_threads=1

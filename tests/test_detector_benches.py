@@ -5,8 +5,9 @@ import pytest
 from rastercells import sizing
 
 from decks import BENCHES, SCHEMATICS, bench_devices, run_bench, schematics, simulate, typical
+from spice import statements
 
-DETECTOR = ("log_square", "lowpass2", "root_exp", "rms_detector")
+DETECTOR = ("log_square", "lowpass2", "root_exp")
 FILTER_DEVICE = "XFILTER drain gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=7 L=2 m=1"
 
 # A diode of emission coefficient 2 in place of the filter device, its
@@ -18,12 +19,32 @@ Dfilter anode 0 filter
 Ffilter drain 0 Vdiode 1"""
 
 
+def on_instance(name, params):
+    """An edit that gives one cell instance of a deck its parameters."""
+    def edit(body):
+        return re.sub(rf"^({name} .*)$", rf"\1 {params}", body, count=1, flags=re.M)
+    return edit
+
+
+def instances(lines):
+    return [line.lower().split() for line in lines if line.lower().startswith("x")]
+
+
+@pytest.mark.parametrize("deck", ["dc_transfer.sp", "exponent.sp"])
+def test_detector_deck_wires_the_cells_as_the_schematic(deck):
+    schematic = [line for line in statements(SCHEMATICS / "rms_detector.spice") if not line.startswith(".")]
+    cells = [words for words in instances(statements(BENCHES / deck)) if words[-1] in DETECTOR]
+
+    assert cells == instances(schematic)
+    assert len(cells) == 3
+
+
 # dc bench
 
 @pytest.mark.parametrize("decibels", [0.0, 0.51, -0.51, 3.0])
 def test_dc_bench_reads_a_detector_of_known_gain(tmp_path, decibels):
     gain = 10 ** (decibels / 20)
-    figures = run_bench(tmp_path, "dc_transfer.sp", "rms_detector_gain.spice", f"gain={gain}", params="idc=100n")
+    figures = run_bench(tmp_path, "dc_transfer.sp", "detector_gain.spice", params="idc=100n", edit=on_instance("x3", f"gain={gain}"))
 
     assert figures["dc_gain_db"] == pytest.approx(decibels, abs=1e-4)
     assert figures["dc_error_db"] == pytest.approx(abs(decibels), abs=1e-4)
@@ -31,18 +52,18 @@ def test_dc_bench_reads_a_detector_of_known_gain(tmp_path, decibels):
 
 def test_dc_bench_supply_matches_a_hand_calculation(tmp_path):
     # 2 uA drawn inside, the output's 1.5 times 100 nA from VDD, and IBIAS
-    figures = run_bench(tmp_path, "dc_transfer.sp", "rms_detector_gain.spice", "gain=1.5 supply=2u", params="idc=100n")
+    figures = run_bench(tmp_path, "dc_transfer.sp", "detector_gain.spice", params="idc=100n", edit=on_instance("x3", "gain=1.5 supply=2u"))
 
     assert figures["supply_ua"] == pytest.approx(2 + 0.15 + typical().ibias * 1e6, rel=1e-4)
 
 
 def test_dc_bench_prints_a_dead_output(tmp_path):
-    figures = run_bench(tmp_path, "dc_transfer.sp", "rms_detector_gain.spice", "gain=0", params="idc=100n")
+    figures = run_bench(tmp_path, "dc_transfer.sp", "detector_gain.spice", params="idc=100n", edit=on_instance("x3", "gain=0"))
 
     assert figures["dc_error_db"] == pytest.approx(160, abs=0.01)
 
 
-def test_dc_bench_without_a_detector_fails(tmp_path):
+def test_dc_bench_without_the_cells_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* no detector\n")
     code, log = simulate(tmp_path, "dc_transfer.sp", [empty], params="idc=100n")
@@ -52,7 +73,7 @@ def test_dc_bench_without_a_detector_fails(tmp_path):
 
 
 def test_dc_bench_without_its_input_level_fails(tmp_path):
-    code, log = simulate(tmp_path, "dc_transfer.sp", ["rms_detector_gain.spice"])
+    code, log = simulate(tmp_path, "dc_transfer.sp", ["detector_gain.spice"])
 
     assert code != 0 or "rror" in log
     assert "dc_error_db = " not in log
@@ -78,9 +99,10 @@ def test_exponent_bench_divides_ibias_by_the_bias_units():
 @pytest.mark.parametrize("stack, filter_n", [(2.2, 2.0), (2.0, 2.2), (2.1, 2.1)])
 def test_exponent_bench_reads_ideal_junctions(tmp_path, stack, filter_n):
     def ideal(body):
+        body = on_instance("x1", f"n={stack}")(body)
         return body.replace(FILTER_DEVICE, IDEAL_FILTER_DEVICE.replace("{n}", str(filter_n)))
 
-    figures = run_bench(tmp_path, "exponent.sp", "rms_detector_slopes.spice", f"n={stack}", edit=ideal)
+    figures = run_bench(tmp_path, "exponent.sp", "detector_slopes.spice", edit=ideal)
 
     assert figures["stack_n"] == pytest.approx(stack, rel=0.003)
     assert figures["filter_n"] == pytest.approx(filter_n, rel=0.003)
@@ -117,7 +139,7 @@ def test_exponent_fails_with_the_first_stack(tmp_path):
     assert figures["exponent"] < 1.98
 
 
-def test_exponent_bench_without_a_detector_fails(tmp_path):
+def test_exponent_bench_without_the_cells_fails(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("* no detector\n")
     code, log = simulate(tmp_path, "exponent.sp", [empty])

@@ -137,8 +137,12 @@ it to the crest_error row.
 
 ## Sign-off
 
-The rows below are in signoff/rms_detector.toml and hold the detector's
-schematic at all seven corners until its layout is drawn.
+The rows below are in signoff/rms_detector.toml. Until the detector is drawn,
+both of its decks wire the three cells as its schematic does, so that each row
+holds their extracted netlists at all seven corners. A unit test holds the
+decks' wiring to the schematic. signoff fails a row whose cell has no layout,
+even where its schematic meets it, so the decks cannot hold the detector's
+own schematic until its layout exists.
 
 | row | figure | limit | conditions |
 |---|---|---|---|
