@@ -86,28 +86,28 @@ as its own estimate.
 
 The rows below are in signoff/rms_detector.toml. Each holds at all seven corners
 of the specification on the extracted netlist. The figures come from the whole
-run `signoff run signoff/rms_detector.toml` of 2026-12-22 with signoff 1.6c
-under `make test`, after the stack went to three fingers. It ended SIGNOFF OPEN
-with only the detector's rows open.
+run `signoff run signoff/rms_detector.toml` of 2026-12-23 with signoff 1.6c
+under `make test`, with the stacks at thirteen fingers of W = 2 um and
+L = 1.5 um. It ended SIGNOFF OPEN with only the detector's rows open.
 
 | row | figure | limit | least | greatest | worst corner |
 |---|---|---|---|---|---|
-| log_slope | log_stack.slope_ratio | 1.98 to 2.02 | 1.999997 | 2.000002 | ss_cold |
-| log_reference | log_stack.ref_error_db | at most 1 dB | 0.458 | 0.660 | ff_hot |
-| log_weak_inversion | log_stack.n_change_pct | at most 5% | 1.90 | 2.85 | ss_cold |
-| log_slope_factor (stretch) | log_stack.junction_n | 1.5 to 3 | 2.154 | 2.181 | |
+| log_slope | log_stack.slope_ratio | 1.98 to 2.02 | 2.000 | 2.000 | ff_cold |
+| log_reference | log_stack.ref_error_db | at most 1 dB | 0.434 | 0.635 | ff_hot |
+| log_weak_inversion | log_stack.n_change_pct | at most 5% | 3.96 | 4.88 | ss_cold |
+| log_slope_factor (stretch) | log_stack.junction_n | 1.5 to 3 | 2.232 | 2.256 | |
 
-The cell passes drc, lvs and pex, and its area with both rings is 1431.1 um².
-With six fingers per stack device it was 1595.8 um², and log_weak_inversion
-reached 1.75%.
+The cell passes drc, lvs and pex, and its area with both rings is 1,464.2 um².
+log_weak_inversion has little margin with these stacks. With the first stacks
+of three fingers of W = 10 um and L = 1 um it reached 2.85%.
 
-We also ran the bench once outside CI at the two crossing corners, from the
-decks that this run wrote. At ss and −40 °C with the resistor and capacitor
-corners low, every figure equals the ss_cold one, because the extracted cell
-holds no kit resistor or capacitor. At ff and 85 °C with 3.0 V and the
-resistor and capacitor corners high, log_reference is 0.536 dB and the other
-figures equal the ff_hot ones. Both runs used signoff's own ngspice start-up
-file. A deck's last lines set vdd again, so the 3.0 V run changed both places.
+We also ran the bench once outside CI at the two crossing corners, with the
+present stacks on the schematic (`signoff sim` of a copy of the configuration
+with those corners, 2026-12-23). At ss and −40 °C with the resistor and
+capacitor corners low, every figure equals the ss_cold one, because the cell
+holds no kit resistor or capacitor, and log_weak_inversion is 4.88%. At ff and
+85 °C with 3.0 V and the resistor and capacitor corners high, log_reference is
+0.511 dB and the other figures equal the ff_hot ones.
 
 The log_slope row catches a lost body tie. In a plain ngspice run of the
 schematic at tt with MI1's body moved to VSS, the same bench gave a slope ratio

@@ -90,13 +90,23 @@ rows open.
 
 | row | figure | limit | least | greatest | worst corner |
 |---|---|---|---|---|---|
-| lowpass2_omega0 | lowpass2.omega0_ratio | 0.9 to 1.1 | 0.974 | 0.997 | ff_cold |
-| lowpass2_q | lowpass2.q | 0.5196 to 0.6351 | 0.586 | 0.608 | ff_cold |
-| lowpass2_offset (stretch) | lowpass2.offset_mv | −5 to 5 mV | 0.24 | 1.12 | ss_cold |
+| lowpass2_omega0 | lowpass2.omega0_ratio | 0.9 to 1.1 | 0.957 | 0.982 | ff_cold |
+| lowpass2_q | lowpass2.q | 0.5196 to 0.6351 | 0.561 | 0.581 | ss_hot |
+| lowpass2_offset | lowpass2.offset_db | at most 0.3 dB | 0.040 | 0.262 | ff_hot at 3.6 V |
 
 The cell passes drc, lvs, pex and the ring check. Its area with both rings is
-47,125 um², and pex gives it 6,419 fF of wiring, of which about 5 pF is the
-deep n-well between VDD and VSS.
+48,471 um², and pex gives it 6,765 fF of wiring (`signoff run --only
+drc,lvs,pex`, 2026-12-23), of which about 5 pF is the deep n-well between VDD
+and VSS.
+
+lowpass2_offset holds the cell to its 0.3 dB share of the detector's static
+error. The bench takes the lowest and highest IN that the detector gives at
+the corner from a copy of log_square's stack at 10 nA and 300 nA, sweeps IN
+over that range and takes the largest offset of OUT against IN. It prints it
+as the reading error it causes, 20·log10(e) times the offset over 2·n·UT, and
+runs at VDD of 3.0, 3.3 and 3.6 V. Tests run it on a behavioural biquad with a
+known offset that rises or falls with IN. offset_mv, OUT against IN at 1.4 V,
+is printed for the record.
 
 benches/lowpass2.sp holds IN at 1.4 V with 1 V of AC on it and runs an AC
 analysis from 1 Hz to 1 GHz. ω0 is the frequency at which OUT lags IN by 90°,
@@ -119,15 +129,17 @@ within 10 ms at tt, ss_cold and ff_hot (plain ngspice, 2026-12-23).
 
 We ran the bench once outside CI at the crossings, ss at −40 °C with the
 resistor and cap corners low and ff at 85 °C and 3.0 V with them high, from a
-copy of the configuration with those corners (`signoff sim`, 2026-12-23). The
-ω0 ratio was 0.968 and 0.9975, Q 0.607 and 0.582, and the offset 1.12 mV and
-0.15 mV.
+copy of the configuration with those corners, on the schematic (`signoff sim`,
+2026-12-23). The ω0 ratio was 1.030 and 1.044, Q 0.553 and 0.536, and
+lowpass2_offset 0.040 dB and 0.252 dB. The schematic has no wiring, so its ω0
+ratio lies above the extracted one.
 
 The fault filter_cap_open_settling opens C1 by ending the met4 strap from S1 at
 its landing in the layout generator and putting C1's top plate on a net of its
 own in the schematic. In the same whole run it was caught by lowpass2_omega0,
-which gave 3.40 to 3.90 at all seven corners, and lowpass2_q gave 0.14 to
-0.17 in a run of the patched copy with `signoff run --only spec`. The opened
+which was caught again in the whole run of 2026-12-23 after the cell was
+redrawn, and a run of the patched copy gave lowpass2_omega0 3.24 to 3.72 at
+all seven corners (`signoff sim` of its bench). The opened
 plate has no DC path, so the detector's configuration gives every node a
 1000 TΩ shunt, without which ngspice finds no operating point for the patched
 cell.

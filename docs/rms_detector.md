@@ -151,6 +151,12 @@ own schematic until its layout exists.
 | dc_error_high (stretch) | dc.dc_error_db | at most 0.5 dB | 1 uA, the same OUT and VDD |
 | squaring_exponent | exponent.exponent | 1.98 to 2.02 | |
 
+In the whole run `signoff run signoff/rms_detector.toml` under `make test` of
+2026-12-23, on the extracted cells, dc_error gave 0.001 to 0.430 dB with the
+worst at ff_hot with 10 nA, 3.6 V and OUT at 1.0 V, and squaring_exponent
+2.0048 to 2.0085 with the worst at ss_hot. dc_error_low missed its 0.5 dB at
+2.71 dB, and dc_error_high gave 0.150 to 0.298 dB.
+
 benches/dc_transfer.sp drives IN with a DC current, holds OUT at vout and
 prints dc_gain_db, the signed 20·log10 of I(OUT) against the input, its
 magnitude dc_error_db and supply_ua, the current from VDD and IBIAS together.

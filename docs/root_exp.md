@@ -85,12 +85,12 @@ rows open.
 
 | row | figure | limit | least | greatest | worst corner |
 |---|---|---|---|---|---|
-| root_exponent | root_exp.exponent | 0.49 to 0.51 | 0.4955 | 0.4974 | ff_hot with OUT at 1.0 V |
-| root_gain | root_exp.gain_db | −1 to 1 dB | 0.23 | 0.50 | ff_hot |
+| root_exponent | root_exp.exponent | 0.49 to 0.51 | 0.4963 | 0.4982 | ff_hot with OUT at 1.0 V |
+| root_gain | root_exp.gain_db | −0.2 to 0.2 dB | −0.125 | 0.175 | ff_hot at 3.6 V with OUT at 1.0 V |
 
 The cell passes drc, lvs, pex and the ring check. Its area with both rings is
-7,018 um², and pex gives it 1,018 fF of wiring, most of it the deep n-well
-between VDD and VSS.
+7,108.6 um², and pex gives it 1,060 fF of wiring (`signoff run --only
+drc,lvs,pex`, 2026-12-23), most of it the deep n-well between VDD and VSS.
 
 benches/root_exp.sp drives IN from a stack of two body-tied kit devices of the
 cell's stack size and sweeps the stack's current from 5 nA to 1.2 uA, with OUT
@@ -110,11 +110,11 @@ with the first stacks.
 
 We ran the bench once outside CI at the crossings, ss at −40 °C with the
 resistor and cap corners low and ff at 85 °C and 3.0 V with them high, with OUT
-at 1.0 V, 1.65 V and 2.3 V (`signoff sim`, 2026-12-23). The exponent stayed
-between 0.4953 and 0.4974 and the gain between 0.23 dB and 0.43 dB.
+at 1.0 V, 1.65 V and 2.3 V, on the schematic (`signoff sim`, 2026-12-23). The
+exponent stayed between 0.4962 and 0.4982 and the gain between −0.098 dB and
+0.132 dB.
 
 The fault mirror_double_width draws MPO1 and its cascode MKO1 at twice their
 width in the layout generator and in the schematic. In the same whole run it
-was caught by root_gain, which gave 6.25 to 6.52 dB at all seven corners, and
-a run of the patched copy with `signoff run --only spec` gave the same, with
-the exponent still within its row.
+was caught by root_gain, and a run of the patched copy gave 5.96 to 6.20 dB at
+all 63 points (`signoff sim` of its bench, 2026-12-23).
