@@ -137,9 +137,8 @@ ratio lies above the extracted one.
 The fault filter_cap_open_settling opens C1 by ending the met4 strap from S1 at
 its landing in the layout generator and putting C1's top plate on a net of its
 own in the schematic. In the same whole run it was caught by lowpass2_omega0,
-which was caught again in the whole run of 2026-12-23 after the cell was
-redrawn, and a run of the patched copy gave lowpass2_omega0 3.24 to 3.72 at
-all seven corners (`signoff sim` of its bench). The opened
+and a run of the patched copy gave 3.24 to 3.72 at all seven corners
+(`signoff sim` of its bench, 2026-12-23). The opened
 plate has no DC path, so the detector's configuration gives every node a
 1000 TΩ shunt, without which ngspice finds no operating point for the patched
 cell.
