@@ -6,6 +6,7 @@ Vout out 0 {vout}
 Ibias feed ibias {ibias}
 Vfeed feed 0 {vdd}
 Iin feed in {idc}
+
 * The deck wires the three cells as the detector's schematic does, so that
 * signoff simulates their extracted netlists until the detector has a layout
 * of its own. A unit test holds the two wirings equal.

@@ -6,12 +6,14 @@ Vout out 0 {vout}
 Vfeed feed 0 {vdd}
 Ibias feed ibias {ibias}
 Iin feed in 100n
+
 * The deck wires the three cells as the detector's schematic does, so that
 * signoff simulates their extracted netlists until the detector has a layout
 * of its own. A unit test holds the two wirings equal.
 x1 in ref vss vdd vss log_square
 x2 in filtered shifted ibias vdd vss lowpass2
 x3 filtered shifted out vdd vss root_exp
+
 Bthermal ut 0 V = 8.617333e-5 * (temper + 273.15)
 
 * A body-tied device of the filter devices' size, with its drain at VDD like
