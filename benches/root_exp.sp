@@ -26,7 +26,6 @@ meas dc mid_low find v(smid) at=10n
 meas dc mid_high find v(smid) at=1u
 meas dc out_low find i(Vout) at=10n
 meas dc out_high find i(Vout) at=1u
-meas dc out_10n find i(Vout) at=10n
 meas dc out_30n find i(Vout) at=30n
 meas dc out_100n find i(Vout) at=100n
 meas dc out_300n find i(Vout) at=300n
@@ -34,7 +33,6 @@ meas dc out_300n find i(Vout) at=300n
 * A dead output would make the logarithms fail, so floor it at 1 fA.
 let out_low = out_low * (out_low gt 1e-15) + 1e-15 * (out_low le 1e-15)
 let out_high = out_high * (out_high gt 1e-15) + 1e-15 * (out_high le 1e-15)
-let out_10n = out_10n * (out_10n gt 1e-15) + 1e-15 * (out_10n le 1e-15)
 let out_30n = out_30n * (out_30n gt 1e-15) + 1e-15 * (out_30n le 1e-15)
 let out_100n = out_100n * (out_100n gt 1e-15) + 1e-15 * (out_100n le 1e-15)
 let out_300n = out_300n * (out_300n gt 1e-15) + 1e-15 * (out_300n le 1e-15)
@@ -43,7 +41,7 @@ let junction = (mid_high - mid_low) / ln(100)
 let exponent = ln(out_high / out_low) * junction / (in_high - in_low)
 
 * gain at each level, and the one farthest from 0 dB with its sign
-let gain_10n_db = 20 * log10(out_10n / 10n)
+let gain_10n_db = 20 * log10(out_low / 10n)
 let gain_30n_db = 20 * log10(out_30n / 30n)
 let gain_100n_db = 20 * log10(out_100n / 100n)
 let gain_300n_db = 20 * log10(out_300n / 300n)

@@ -384,7 +384,7 @@ class Device:
 # Each translinear nfet sits in its own isolated p-well with its body on its
 # source. A mirror's devices are whole units of one size, repeated.
 # Narrow fingers raise the stacks' slope factor, and 13 fingers of W = 2 um
-# bring their n over 10 nA to 300 nA within 0.4% of the filter device's n at
+# bring their n over 10 nA to 300 nA within 0.5% of the filter device's n at
 # I0 at every corner, which sets the squaring exponent 2·n_s/n_f. L = 1.5 um
 # is a compromise. At L = 2 um the stack's n changed by 5.0% to 5.8% between
 # its lowest and highest decade, and at L = 1 um MQ1's drain moved the
@@ -406,9 +406,10 @@ FILTER_DEVICE = {"w": 7.0, "l": 2.0, "fingers": 1}
 # one finger keeps it to a few percent at twice the mismatch.
 FEEDBACK_MIRROR = {"w": 8.0, "l": 8.0, "fingers": 1}
 
-# MN1 sets the level shift currents, and with its drain near VDD it ran about
-# 2.5% above the tails, whose drains sit on the filter's nodes, down to 0.2 V
-# at the hot corners. Its cascode MKN holds that drain at MN0's voltage. The
+# MN1 sets the level shift currents, and with its drain near VDD it ran 4.8%
+# above node 2's tail, whose drain sits on the filter's node, in an operating
+# point of the first assembly at ff_hot with 10 nA (ngspice, 2026-12-23). Its
+# cascode MKN holds that drain at MN0's voltage. The
 # gate comes from IBIAS through MX, which carries sixteen times MKN's current,
 # so the bias needs nothing but IBIAS and starts with it.
 IBIAS_CASCODE = {"w": 2.0, "l": 2.0, "fingers": 16}

@@ -38,8 +38,9 @@ and MN3) and node 2's tail (MNT2), and 2·I0 to node 1's tail (MNT1). IBIAS
 reaches MN0 through the diode MX, and MKN, on MX's gate with a sixteenth of
 its width, cascodes MN1. MN1's drain then sits at MN0's drain voltage instead
 of near VDD. The tails work with their drains on the filter's nodes, down to
-about 0.25 V at the hot corners with 10 nA, and MN1's current ran about 2.5%
-above theirs before, which MA took twice. Node 1
+0.21 V at ff_hot with 10 nA (an operating point of the detector schematic,
+2026-12-23). Before MKN, MN1's current ran 4.8% above node 2's tail and MA's
+9% below ML1's (an ngspice operating point of the first assembly at ff_hot with 10 nA and 3.0 V, 2026-12-23). Node 1
 therefore keeps I0·X2/X1 − I0, and node 2's level shift and tail cancel. MC's
 current enters node 2 once, and the copy mirrors (MPC0 to MPC1 is 1:2, MNC0 to
 MNC1 is 2:2) take it out twice, which leaves node 2 with I0·(U − X1)/X2.

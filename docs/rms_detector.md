@@ -65,10 +65,12 @@ nodes were low, at the hot corners and 10 nA. Four changes bring the error to
 - The stacks of log_square and root_exp have L = 1.5 um, so a drain voltage
   moves their current less than at L = 1 um.
 - Narrower stack devices raise the log node, and with it the filter's nodes
-  and the drain voltage of their tails, by about 0.1 V at the hot corners.
+  and the drain voltage of their tails. At 10 nA the log node rose from
+  0.562 V to 0.620 V at ff_hot and from 0.631 V to 0.687 V at tt_hot (the
+  exponent bench on the schematic, 2026-12-23).
 - lowpass2's MN1, which sets the level shift currents, is cascoded by MKN from
   IBIAS, so that it works at its reference's drain voltage rather than near
-  VDD. Its current had run about 2.5% above the tails'.
+  VDD. Its current had run 4.8% above node 2's tail (an ngspice operating point of the first assembly at ff_hot with 10 nA and 3.0 V, 2026-12-23).
 
 We tried three other sets of shapes on the way, each on the whole set of cell
 rows with `signoff sim` on the schematic (2026-12-23). Stacks of W = 1.5 um and

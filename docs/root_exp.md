@@ -54,8 +54,10 @@ cascode of the reference side, MKO0, drives the mirror's gate.
 
 MQ1's partner in log_square, MI1, is a diode, so its drain sits at its gate.
 Without a cascode MQ1's drain would sit one pfet gate voltage below VDD, and
-the drain voltage would raise its current, by 0.45 to 0.70 dB at the hot
-corners with the first stacks of L = 1 um. MQC holds it about one junction
+the drain voltage would raise its current. With the first stacks of L = 1 um
+root_gain gave 0.23 to 0.50 dB at 100 nA in the whole run of 2026-12-23 before
+the cascode, and the design review's R12a gives 0.70 dB at ff_hot with 10 nA
+for log_square and root_exp alone. MQC holds it about one junction
 above MQ1's gate instead. Its gate, CASCODE, is lowpass2's SHIFTED, which sits
 one pfet diode above the filter's output and comes from the level shift
 current that IBIAS sets, so the cascode neither follows VDD nor depends on the

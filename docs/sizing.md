@@ -246,16 +246,18 @@ for a DC input from 10 nA to 300 nA with OUT at 1.0, 1.65 and 2.3 V and VDD at
 | lowpass2 | 0.3 dB | lowpass2_offset, OUT against IN over the detector's range of IN at the three VDD | the tails and level shift currents at different drain voltages, and the doubled copy of MC's current |
 
 lowpass2's share is the larger, because its error is largest when its nodes
-are low, at the hot corners and 10 nA, where the tails' drains sit near
-0.25 V and run a few percent below their reference, and the copy of MC's
-current with them. log_square adds nothing of its own, since its stack is the
+are low, at the hot corners and 10 nA. There the tails' drains sit at
+0.21 V at ff_hot (an operating point of the detector schematic, 2026-12-23),
+where a tail runs below its reference, 2.4% at 0.18 V in the first assembly
+(an ngspice operating point of the first assembly at ff_hot with 10 nA and 3.0 V, 2026-12-23), and the copy of MC's current with them. log_square adds nothing of its own, since its stack is the
 loop's reference. The dc_error row of the detector holds the sum. On the
 schematic the worst of each part was 0.174 dB for root_gain, 0.262 dB for
 lowpass2_offset and 0.429 dB for dc_error, all at ff_hot and 3.6 V
 (`signoff sim`, 2026-12-23).
 
 The capacitors' aim at Q/1.11 was measured before MKN joined the level
-mirror. With MKN the schematic's Q fell by about 4.5%, to 0.538 to 0.552,
+mirror. With MKN the schematic's Q fell by about 4.5%, to 0.538 to 0.552
+(lowpass2's bench on the schematic, `signoff sim`, 2026-12-23),
 because the level shift currents no longer run above the tails. It stays
 inside lowpass2_q, and we have not measured the factor again.
 
