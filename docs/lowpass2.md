@@ -140,6 +140,11 @@ its landing in the layout generator and putting C1's top plate on a net of its
 own in the schematic. In the same whole run it was caught by lowpass2_omega0,
 and a run of the patched copy gave 3.24 to 3.72 at all seven corners
 (`signoff sim` of its bench, 2026-12-23). The opened
-plate has no DC path, so the detector's configuration gives every node a
-1000 TΩ shunt, without which ngspice finds no operating point for the patched
-cell.
+plate has no DC path, so the patch also gives every node of the copy's
+configuration a 1000 TΩ shunt. signoff reads the patched configuration in the
+fault's copy, since a probe fault that changed only a scratch configuration's
+shunt to 1 kΩ was caught by log_slope (`signoff run --only faults`,
+2026-12-23), so the unpatched sign-off runs without the shunt. In a copy
+patched without it (`signoff run --only faults` of a scratch configuration,
+2026-12-23), ngspice found no operating point at any corner and stopped at a
+singular matrix on the opened plate.
