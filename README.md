@@ -51,16 +51,24 @@ signoff/pending, which lists what is not met yet.
 | `make study` | runs the filter with each capacitor opened and rewrites docs/filter_cap_open.md |
 
 Every command first makes the virtual environment .venv and installs the Python
-packages into it. The layouts take their sizes from build/sizing.json, so a
-build runs the sizing first when its inputs have changed. The sign-off runs signoff/primitives.toml and
+packages into it, at the versions that pyproject.toml pins. The layouts take
+their sizes from build/sizing.json, so a build runs the sizing first when its
+inputs have changed. The sign-off runs signoff/primitives.toml and
 signoff/rms_detector.toml, keeps each run's output in build/logs/ and prints its
 last line.
+
+pip's klayout is the Python module from the package registry, 0.30.14, while the
+klayout program that signoff runs is the one of the machine image, 0.30.8, and
+the machine's own Python carries 0.30.12 of the module. They are separate builds
+that nothing keeps in step. The module only reads and draws layouts in the unit
+tests, the ring check and `make pictures`. Every design rule check of the
+sign-off runs in the program, so the module's version moves none of its figures.
 
 ## Repository
 
 | path | contents |
 |---|---|
-| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, build.py, variants.py, sizing.py, ideal.py, characterise.py, capacitor_study.py |
+| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, registry.py, build.py, variants.py, averaging.py, sizing.py, ideal.py, characterise.py, capacitor_study.py |
 | rastercells/primitives/ | the layout primitives |
 | rastercells/cells/ | the detector's cells |
 | rastercells/views/ | hand-over views |
