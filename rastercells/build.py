@@ -4,21 +4,13 @@ import argparse
 import pathlib
 import sys
 
+from rastercells import variants  # noqa: F401  registers every variant
 from rastercells.draw import write_gds
-
-VARIANTS = {}
+from rastercells.registry import VARIANTS
 
 
 class BuildError(ValueError):
     pass
-
-
-def variant(name):
-    def register(function):
-        VARIANTS[name] = function
-        return function
-
-    return register
 
 
 def build(name, folder):
@@ -42,8 +34,6 @@ def main(argv=None):
     parser.add_argument("names", nargs="*", help="variants to build (default: all)")
     args = parser.parse_args(argv)
 
-    from rastercells import variants  # noqa: F401  registers every variant
-
     names = args.names or sorted(VARIANTS)
     if not names:
         print("no variant is registered", file=sys.stderr)
@@ -62,9 +52,5 @@ def main(argv=None):
     return 0
 
 
-# Under python -m this file runs as __main__, while the variants register in the
-# imported rastercells.build. Call that module's main so both see one registry.
 if __name__ == "__main__":
-    from rastercells.build import main as imported_main
-
-    sys.exit(imported_main())
+    sys.exit(main())

@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from rastercells import ideal, sizing
+from rastercells.averaging import WINDOW, averaging
 
 OUTPUT = sizing.ROOT / "docs" / "filter_cap_open.md"
 
@@ -42,7 +43,7 @@ def _number(name, value):
 
 def time_constants(opened, capacitors, wiring=sizing.WIRING):
     """T1 and T2 with one capacitor opened down to the wiring that its node keeps."""
-    t1, t2 = ideal.time_constants(*sizing.averaging())
+    t1, t2 = ideal.time_constants(*averaging())
     if opened is None:
         return t1, t2
     if opened not in ("C1", "C2"):
@@ -77,9 +78,9 @@ def limits(rows):
 
 def rise_time(t1, t2, level=STEP_LEVEL):
     """10% to 90% rise of the output's mean square after a step from a small input."""
-    step = ideal.Burst(ideal.dc(level), 0.0, 50 * sizing.WINDOW)
+    step = ideal.Burst(ideal.dc(level), 0.0, 50 * WINDOW)
     floor = FLOOR * level**2
-    trace = ideal.simulate_log(step, 20 * sizing.WINDOW, (floor, floor), t1=t1, t2=t2, floor=floor, ceiling=CEILING * level**2)
+    trace = ideal.simulate_log(step, 20 * WINDOW, (floor, floor), t1=t1, t2=t2, floor=floor, ceiling=CEILING * level**2)
     share = trace.x1 / level**2
     return _crossing(trace.time, share, 0.9) - _crossing(trace.time, share, 0.1)
 
@@ -98,7 +99,7 @@ def _crossing(time, values, level):
 
 def omega0_share(t1, t2):
     """ω0 read from the step's rise time through the ideal biquad, against the design's."""
-    nominal = rise_time(*ideal.time_constants(*sizing.averaging()))
+    nominal = rise_time(*ideal.time_constants(*averaging()))
     measured = rise_time(t1, t2)
     if not 0 < nominal < math.inf:
         raise StudyError(f"the design's step gives a rise time of {nominal:g} s")
@@ -122,7 +123,7 @@ def burst(kind, level, t1, t2):
     waveform = ideal.Burst(shape(level, ideal.BURST_FREQUENCY), start, stop)
     floor, ceiling = FLOOR * level**2, CEILING * level**2
     trace = ideal.simulate_log(waveform, end, (floor, floor), t1=t1, t2=t2, floor=floor, ceiling=ceiling)
-    own = ideal.reading(trace.time, trace.output, stop - sizing.WINDOW, sizing.WINDOW, stimulus_start=start)
+    own = ideal.reading(trace.time, trace.output, stop - WINDOW, WINDOW, stimulus_start=start)
 
     # Look for a rail only while the burst lasts. Once the input stops, node 2
     # of the design itself falls onto its floor, and no figure here reads that.
@@ -136,10 +137,10 @@ def burst(kind, level, t1, t2):
 def ripple(t1, t2, level=ideal.RIPPLE_LEVEL):
     """Ripple in percent of a steady sine from the steady state, and whether a node reached a rail."""
     waveform = ideal.sine(level, ideal.BURST_FREQUENCY)
-    end = (ideal.STIMULUS_WINDOWS + 1) * sizing.WINDOW
+    end = (ideal.STIMULUS_WINDOWS + 1) * WINDOW
     floor, ceiling = FLOOR * level**2, CEILING * level**2
     trace = ideal.simulate_log(waveform, end, (level**2, level**2), t1=t1, t2=t2, floor=floor, ceiling=ceiling)
-    return ideal.ripple_pct(trace.time, trace.output, end - sizing.WINDOW), at_rail(trace, floor, ceiling)
+    return ideal.ripple_pct(trace.time, trace.output, end - WINDOW), at_rail(trace, floor, ceiling)
 
 
 def _key(kind, level):
@@ -217,7 +218,7 @@ def fault_capacitor(cases, maxima):
 def document(cases, capacitors, maxima):
     names = {"none": "neither (the design)", "C1": "C1, the output node's", "C2": "C2, the input node's"}
     low, high = (f"{level * 1e9:g} nA" for level in ideal.BURST_LEVELS)
-    resolution = sizing.WINDOW / ideal.POINTS_PER_PERIOD
+    resolution = WINDOW / ideal.POINTS_PER_PERIOD
     wiring = f"{sizing.WIRING['S1'] * 1e15:g} fF and {sizing.WIRING['S2'] * 1e15:g} fF"
     span = ideal.BURST_WINDOWS[1]
     named = fault_capacitor(cases, maxima)

@@ -10,7 +10,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.integrate import solve_ivp
 
-from rastercells.sizing import WINDOW, averaging
+from rastercells.averaging import WINDOW, averaging
 
 # figure definitions
 BAND_DB = 1.0

@@ -14,7 +14,8 @@ from dataclasses import asdict, dataclass
 import numpy as np
 from scipy.integrate import solve_ivp
 
-from rastercells import tech
+from rastercells import ideal, tech
+from rastercells.averaging import WINDOW, averaging
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.mos import footprint, island, junctions
@@ -27,12 +28,6 @@ OUTPUT = ROOT / "build" / "sizing.json"
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
-
-WINDOW = 200e-6
-
-# averaging function of the thesis' Section 2.1, for a one second window
-NUMERATOR = (12.0,)
-DENOMINATOR = (1.0, 6.0, 12.0)
 
 # the design's own margins
 INVERSION_MAX = 0.1
@@ -83,31 +78,6 @@ TABLE_WIDTH = 10.0
 
 class SizingError(ValueError):
     pass
-
-
-# averaging filter
-
-def averaging(numerator=NUMERATOR, denominator=DENOMINATOR, window=WINDOW):
-    """ω0 in rad/s and Q of a second-order lowpass scaled from a one second window.
-
-    The polynomials are in descending powers of s. Substituting s·window for s
-    turns a2·s² + a1·s + a0 into a2·window²·s² + a1·window·s + a0.
-    """
-    if len(denominator) != 3:
-        raise SizingError(f"the averaging denominator {denominator} is not of second order")
-    if len(numerator) != 1:
-        raise SizingError(f"the averaging numerator {numerator} is not a constant, so the filter is no lowpass")
-    values = [*numerator, *denominator, window]
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise SizingError(f"the averaging function {numerator}/{denominator} or window {window} holds a value that is not a number")
-    a2, a1, a0 = denominator
-    if window <= 0 or min(a2, a1, a0) <= 0:
-        raise SizingError(f"the averaging denominator {denominator} with window {window} s is not a stable lowpass")
-    if not math.isclose(numerator[0], a0, rel_tol=1e-9):
-        raise SizingError(f"the averaging function has a DC gain of {numerator[0] / a0:.6g}, not 1")
-    omega0 = math.sqrt(a0 / a2) / window
-    q = math.sqrt(a0 * a2) / a1
-    return omega0, q
 
 
 def biquad_capacitors(q, k, scale):
@@ -618,8 +588,6 @@ class Sizing:
     """Every size, current and budget of the detector, from the tables and limits."""
 
     def __init__(self, device_table=DEVICE_TABLE, leakage_table=LEAKAGE_TABLE, limits=LIMITS, pdk_root=None):
-        from rastercells import ideal
-
         self.ideal = ideal
         self.corners, self.rows = read_limits(limits)
         self.table = DeviceTable(device_table)
@@ -1044,6 +1012,30 @@ def sized_capacitors(path=OUTPUT):
         return capacitors["unit_side_um"], capacitors["units"]
     except (KeyError, TypeError) as error:
         raise SizingError(f"{path} gives no capacitors: {error!r}") from None
+
+
+def mirror_sizes(cell, group, cells=None):
+    """The device, w, l, fingers and ratios of a mirror that the sizing gives.
+
+    group names the devices, the reference first. Each must be there, and all
+    must share one device, w, l and fingers.
+    """
+    devices = (load() if cells is None else cells).get(cell, {})
+    shapes = set()
+    ratios = []
+    for name in group:
+        if name not in devices:
+            raise SizingError(f"the sizing gives no {name} for {cell}")
+        entry = devices[name]
+        try:
+            shapes.add((entry["device"], entry["w"], entry["l"], entry["fingers"]))
+            ratios.append(entry["units"])
+        except (KeyError, TypeError) as error:
+            raise SizingError(f"the sizing gives {name} of {cell} without {error}") from None
+    if len(shapes) != 1:
+        raise SizingError(f"the sizing gives {', '.join(group)} of {cell} unequal units {sorted(shapes)}")
+    device, w, l, fingers = shapes.pop()
+    return {"device": device, "w": w, "l": l, "fingers": fingers, "ratios": tuple(ratios)}
 
 
 def main(argv=None):

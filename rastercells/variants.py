@@ -3,7 +3,6 @@
 import gdstk
 
 from rastercells import tech
-from rastercells.build import variant
 from rastercells.cells.log_square import log_square
 from rastercells.cells.lowpass2 import lowpass2
 from rastercells.cells.root_exp import root_exp
@@ -14,9 +13,9 @@ from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.matched_pair import matched_pair
 from rastercells.primitives.mim_array import mim_array
 from rastercells.primitives.mirror import mirror
-from rastercells.primitives.mirror import sizes as mirror_sizes
 from rastercells.primitives.mos import footprint, island, mos
-from rastercells.sizing import sized_capacitors
+from rastercells.registry import variant
+from rastercells.sizing import mirror_sizes, sized_capacitors
 
 
 # wells and rings

@@ -7,7 +7,7 @@ import tomllib
 import gdstk
 import pytest
 
-from rastercells import build, variants  # noqa: F401  registers every variant
+from rastercells import build, registry
 from rastercells.draw import Drawn, rect
 from rastercells.netlist import Subcircuit
 
@@ -22,11 +22,11 @@ def dummy(cell_name, netlist_name=None):
 
 
 @pytest.fixture
-def registry():
-    saved = dict(build.VARIANTS)
-    yield build.VARIANTS
-    build.VARIANTS.clear()
-    build.VARIANTS.update(saved)
+def scratch_registry():
+    saved = dict(registry.VARIANTS)
+    yield registry.VARIANTS
+    registry.VARIANTS.clear()
+    registry.VARIANTS.update(saved)
 
 
 def command(*args):
@@ -48,8 +48,8 @@ def test_unknown_variant_fails(tmp_path):
 
 
 # cell and subcircuit names
-def test_dummy_variant_builds(tmp_path, registry):
-    build.variant("dummy_good")(lambda: dummy("dummy_good"))
+def test_dummy_variant_builds(tmp_path, scratch_registry):
+    registry.variant("dummy_good")(lambda: dummy("dummy_good"))
     build.build("dummy_good", tmp_path)
     assert (tmp_path / "gds" / "dummy_good.gds").is_file()
     assert (tmp_path / "spice" / "dummy_good.spice").read_text() == ".subckt dummy_good A\n.ends dummy_good\n"
@@ -57,21 +57,21 @@ def test_dummy_variant_builds(tmp_path, registry):
     assert [cell.name for cell in library.top_level()] == ["dummy_good"]
 
 
-def test_cell_named_unlike_its_variant_fails(tmp_path, registry):
-    build.variant("dummy_variant")(lambda: dummy("dummy_cell"))
+def test_cell_named_unlike_its_variant_fails(tmp_path, scratch_registry):
+    registry.variant("dummy_variant")(lambda: dummy("dummy_cell"))
     with pytest.raises(build.BuildError, match="variant dummy_variant drew a cell named dummy_cell"):
         build.build("dummy_variant", tmp_path)
     assert not any(tmp_path.iterdir())
 
 
-def test_cell_named_unlike_its_variant_fails_the_command(tmp_path, registry, capsys):
-    build.variant("dummy_variant")(lambda: dummy("dummy_cell"))
+def test_cell_named_unlike_its_variant_fails_the_command(tmp_path, scratch_registry, capsys):
+    registry.variant("dummy_variant")(lambda: dummy("dummy_cell"))
     assert build.main([str(tmp_path), "dummy_variant"]) != 0
     assert "variant dummy_variant drew a cell named dummy_cell" in capsys.readouterr().err
 
 
-def test_subcircuit_named_unlike_its_variant_fails(tmp_path, registry):
-    build.variant("dummy_variant")(lambda: dummy("dummy_variant", "dummy_netlist"))
+def test_subcircuit_named_unlike_its_variant_fails(tmp_path, scratch_registry):
+    registry.variant("dummy_variant")(lambda: dummy("dummy_variant", "dummy_netlist"))
     with pytest.raises(build.BuildError, match="variant dummy_variant wrote a subcircuit named dummy_netlist"):
         build.build("dummy_variant", tmp_path)
 
@@ -83,8 +83,8 @@ def test_command_builds_a_registered_variant(tmp_path):
         f"""
         import runpy, sys
         from tests.test_build import dummy
-        from rastercells import build
-        build.variant("dummy_command")(lambda: dummy("dummy_command"))
+        from rastercells import registry
+        registry.variant("dummy_command")(lambda: dummy("dummy_command"))
         sys.argv = ["build", {str(tmp_path)!r}, "dummy_command"]
         runpy.run_module("rastercells.build", run_name="__main__")
         """
@@ -98,8 +98,8 @@ def test_command_builds_a_registered_variant(tmp_path):
 def test_command_builds_every_variant(tmp_path):
     result = command(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert build.VARIANTS, "no variant is registered"
-    for name in build.VARIANTS:
+    assert registry.VARIANTS, "no variant is registered"
+    for name in registry.VARIANTS:
         assert f"built {name}\n" in result.stdout
         assert (tmp_path / "gds" / f"{name}.gds").is_file()
         assert (tmp_path / "spice" / f"{name}.spice").is_file()
@@ -114,5 +114,5 @@ def test_every_variant_is_signed_off():
         data = tomllib.loads(config.read_text())
         listed.update(data.get("library", {}).get("cells", []))
         listed.update(cell["name"] for cell in data.get("cell", []))
-    unlisted = sorted(set(build.VARIANTS) - listed)
+    unlisted = sorted(set(registry.VARIANTS) - listed)
     assert not unlisted, f"no sign-off configuration lists {', '.join(unlisted)}"

@@ -6,7 +6,7 @@ import pytest
 from scipy.linalg import expm
 
 from rastercells import ideal
-from rastercells.sizing import WINDOW, averaging
+from rastercells.averaging import WINDOW, averaging
 
 OMEGA0, Q = averaging()
 LOW = 10 ** (-1 / 20)

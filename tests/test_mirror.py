@@ -5,8 +5,7 @@ import pytest
 from rastercells import tech
 from rastercells.draw import label, rect, write_gds
 from rastercells.primitives import mirror as module
-from rastercells.primitives.mirror import cell_name, footprint, island, mirror, sizes
-from rastercells.sizing import SizingError
+from rastercells.primitives.mirror import cell_name, footprint, island, mirror
 
 from layouts import Nets, TraceError, fingers_by_net, island_holds, metal_nets, region, um, wiring_misses, written
 
@@ -411,40 +410,3 @@ def test_ratios_that_cannot_be_placed_fail_and_say_what_would(ratios, fingers, r
     with pytest.raises(tech.TechError, match=match) as error:
         mirror(NFET, 2, 1, ratios, fingers=fingers, rows=rows)
     assert "an even number of fingers" in str(error.value)
-
-
-# sizing groups
-def sized(**changes):
-    cells = {"cell": {
-        "MA": {"device": NFET, "w": 8.0, "l": 8.0, "fingers": 4, "units": 3},
-        "MB": {"device": NFET, "w": 8.0, "l": 8.0, "fingers": 4, "units": 1},
-    }}
-    for name, entry in changes.items():
-        cells["cell"][name] = {**cells["cell"][name], **entry}
-    return cells
-
-
-def test_sizes_read_the_group_reference_first():
-    assert sizes("cell", ("MB", "MA"), sized()) == {"device": NFET, "w": 8.0, "l": 8.0, "fingers": 4, "ratios": (1, 3)}
-
-
-@pytest.mark.parametrize("changes", [
-    {"MA": {"w": 9.0}},
-    {"MB": {"w": 9.0}},
-    {"MA": {"fingers": 2}},
-    {"MB": {"device": PFET}},
-])
-def test_sizes_refuse_unequal_units_either_way(changes):
-    with pytest.raises(SizingError, match="unequal units"):
-        sizes("cell", ("MA", "MB"), sized(**changes))
-
-
-def test_sizes_refuse_a_missing_device_or_field():
-    with pytest.raises(SizingError, match="no MC for cell"):
-        sizes("cell", ("MA", "MC"), sized())
-    with pytest.raises(SizingError, match="no MA for other"):
-        sizes("other", ("MA", "MB"), sized())
-    cells = sized()
-    del cells["cell"]["MB"]["units"]
-    with pytest.raises(SizingError, match="MB of cell without 'units'"):
-        sizes("cell", ("MA", "MB"), cells)

@@ -28,31 +28,6 @@ def checks(result):
     return {check["name"]: check for check in result["checks"]}
 
 
-# averaging filter
-
-def test_averaging_by_hand():
-    omega0, q = sizing.averaging()
-
-    assert omega0 == pytest.approx(math.sqrt(12) / 200e-6, rel=1e-12)
-    assert omega0 == pytest.approx(17321, abs=0.5)
-    assert q == pytest.approx(0.5774, abs=5e-5)
-
-
-@pytest.mark.parametrize("numerator, denominator, window, message", [
-    ((12.0,), (1.0, 6.0, 12.0, 4.0), 200e-6, "not of second order"),
-    ((12.0,), (6.0, 12.0), 200e-6, "not of second order"),
-    ((2.0, 12.0), (1.0, 6.0, 12.0), 200e-6, "no lowpass"),
-    ((12.0,), (1.0, "6", 12.0), 200e-6, "not a number"),
-    ((12.0,), (1.0, 6.0, math.nan), 200e-6, "not a number"),
-    ((12.0,), (1.0, -6.0, 12.0), 200e-6, "not a stable lowpass"),
-    ((12.0,), (1.0, 6.0, 12.0), 0.0, "not a stable lowpass"),
-    ((10.0,), (1.0, 6.0, 12.0), 200e-6, "DC gain"),
-])
-def test_bad_averaging_function_fails(numerator, denominator, window, message):
-    with pytest.raises(sizing.SizingError, match=message):
-        sizing.averaging(numerator, denominator, window)
-
-
 def test_biquad_capacitors_by_hand():
     # k = 20 and 100 uA at ω0 = 3.464 rad/s with Q = 0.5774, so k·λ = 577.4 uF,
     # C1 = k·λ·Q and C2 = k·λ/Q.
@@ -513,3 +488,40 @@ def test_corner_order_does_not_change_the_extremes(design, result, monkeypatch):
     figures, runs = design.check_corners(result["capacitors"])
 
     assert list(runs) == list(result["model"])
+
+
+# mirror groups
+def sized(**changes):
+    cells = {"cell": {
+        "MA": {"device": sizing.NFET, "w": 8.0, "l": 8.0, "fingers": 4, "units": 3},
+        "MB": {"device": sizing.NFET, "w": 8.0, "l": 8.0, "fingers": 4, "units": 1},
+    }}
+    for name, entry in changes.items():
+        cells["cell"][name] = {**cells["cell"][name], **entry}
+    return cells
+
+
+def test_mirror_sizes_read_the_group_reference_first():
+    assert sizing.mirror_sizes("cell", ("MB", "MA"), sized()) == {"device": sizing.NFET, "w": 8.0, "l": 8.0, "fingers": 4, "ratios": (1, 3)}
+
+
+@pytest.mark.parametrize("changes", [
+    {"MA": {"w": 9.0}},
+    {"MB": {"w": 9.0}},
+    {"MA": {"fingers": 2}},
+    {"MB": {"device": sizing.PFET}},
+])
+def test_mirror_sizes_refuse_unequal_units_either_way(changes):
+    with pytest.raises(sizing.SizingError, match="unequal units"):
+        sizing.mirror_sizes("cell", ("MA", "MB"), sized(**changes))
+
+
+def test_mirror_sizes_refuse_a_missing_device_or_field():
+    with pytest.raises(sizing.SizingError, match="no MC for cell"):
+        sizing.mirror_sizes("cell", ("MA", "MC"), sized())
+    with pytest.raises(sizing.SizingError, match="no MA for other"):
+        sizing.mirror_sizes("other", ("MA", "MB"), sized())
+    cells = sized()
+    del cells["cell"]["MB"]["units"]
+    with pytest.raises(sizing.SizingError, match="MB of cell without 'units'"):
+        sizing.mirror_sizes("cell", ("MA", "MB"), cells)

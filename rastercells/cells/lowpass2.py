@@ -28,7 +28,7 @@ from rastercells.primitives import mos as transistor
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.mim_array import mim_array
-from rastercells.sizing import SizingError, load, sized_capacitors
+from rastercells.sizing import SizingError, load, mirror_sizes, sized_capacitors
 
 NAME = "lowpass2"
 PORTS = ["IN", "OUT", "SHIFTED", "IBIAS", "VDD", "VSS"]
@@ -148,7 +148,7 @@ def sizes(cells=None):
 
     mirrors = {}
     for key, (group, _, _, _, _) in MIRRORS.items():
-        mirrors[key] = current_mirror.sizes(NAME, group, {NAME: devices})
+        mirrors[key] = mirror_sizes(NAME, group, {NAME: devices})
     for key, polarity in (("bias", NFET), ("sink", NFET), ("level", PFET), ("copy", PFET)):
         if mirrors[key]["device"] != polarity:
             raise SizingError(f"the sizing gives the {key} mirror of {NAME} as {mirrors[key]['device']}, not {polarity}")

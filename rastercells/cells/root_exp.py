@@ -20,7 +20,7 @@ from rastercells.draw import Drawn, cuts, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives import mirror as current_mirror
 from rastercells.primitives.mos import footprint, island, mos
-from rastercells.sizing import SizingError, load
+from rastercells.sizing import SizingError, load, mirror_sizes
 
 NAME = "root_exp"
 PORTS = ["IN", "CASCODE", "OUT", "VDD", "VSS"]
@@ -92,7 +92,7 @@ def sizes(cells=None):
         if len(shapes) != 1:
             raise SizingError(f"the sizing gives {', '.join(group)} of {NAME} unequal sizes {sorted(shapes)}")
 
-    output = current_mirror.sizes(NAME, OUTPUT_MIRROR, all_cells)
+    output = mirror_sizes(NAME, OUTPUT_MIRROR, all_cells)
     if output["device"] != PFET:
         raise SizingError(f"the sizing gives {', '.join(OUTPUT_MIRROR)} of {NAME} as {output['device']}, and the layout draws {PFET}")
     found["output"] = output

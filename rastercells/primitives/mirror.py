@@ -15,7 +15,7 @@ from fractions import Fraction
 
 import gdstk
 
-from rastercells import sizing, tech
+from rastercells import tech
 from rastercells.draw import Drawn, cuts, label, rect
 from rastercells.netlist import Subcircuit
 from rastercells.primitives import mos as transistor
@@ -88,30 +88,6 @@ def island(device, w, l, ratios, fingers=1, rows=None, diode=True, kit=tech.KIT,
     ratios = check_ratios(ratios)
     check_diode(diode)
     return _array(device, w, l, ratios, fingers, rows, diode).island()
-
-
-def sizes(cell, group, cells=None):
-    """The device, w, l, fingers and ratios of a mirror that the sizing gives.
-
-    group names the devices, the reference first. Each must be there, and all
-    must share one device, w, l and fingers.
-    """
-    devices = (sizing.load() if cells is None else cells).get(cell, {})
-    shapes = set()
-    ratios = []
-    for name in group:
-        if name not in devices:
-            raise sizing.SizingError(f"the sizing gives no {name} for {cell}")
-        entry = devices[name]
-        try:
-            shapes.add((entry["device"], entry["w"], entry["l"], entry["fingers"]))
-            ratios.append(entry["units"])
-        except (KeyError, TypeError) as error:
-            raise sizing.SizingError(f"the sizing gives {name} of {cell} without {error}") from None
-    if len(shapes) != 1:
-        raise sizing.SizingError(f"the sizing gives {', '.join(group)} of {cell} unequal units {sorted(shapes)}")
-    device, w, l, fingers = shapes.pop()
-    return {"device": device, "w": w, "l": l, "fingers": fingers, "ratios": tuple(ratios)}
 
 
 # argument checks

@@ -1,0 +1,5 @@
+from looped.second import RATE
+
+
+def doubled():
+    return 2 * RATE

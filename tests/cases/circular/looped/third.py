@@ -1,0 +1,5 @@
+from looped import second
+
+
+def rate():
+    return second.RATE

@@ -147,9 +147,11 @@ fingers, so that the ratios of `m` are those of the currents.
 | G | common gate, without diode only |
 | S | sources and bodies, VSS for an nfet mirror and VDD for a pfet mirror |
 
-`footprint()` and `island()` work as for the matched pair. `sizes()` reads the
-device, w, l, fingers and ratios of a group of devices from the sizing, and
-refuses a group whose units differ.
+`footprint()` and `island()` work as for the matched pair. The mirror takes
+every size as an argument and reads nothing of the detector's sizing. The cells
+and the sized variants take the device, w, l, fingers and ratios of a group of
+devices from `mirror_sizes()` of the sizing, which refuses a group whose units
+differ.
 
 ## Guard ring
 

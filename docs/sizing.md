@@ -22,6 +22,8 @@ another run.
 The thesis' Section 2.1 gives 12/(s² + 6s + 12) for a one second window. We
 substitute sτ for s with τ = 200 us and read ω0 and Q from the scaled
 polynomial, which gives ω0 = √12/τ = 17,320.5 rad/s and Q = √12/6 = 0.5774.
+rastercells/averaging.py holds the window and this scaling, and the sizing and
+the ideal model both take ω0 and Q from it.
 
 The filter is a log-domain biquad on two capacitors, built like the thesis'
 (Sections 2.2 and 3.1) but with a tail on node 2. Written for the state
