@@ -163,7 +163,8 @@ Findings of the third review
      - dc_error, root_gain and lowpass2_offset run at 3.0, 3.3 and 3.6 V.
        MQ1's drain no longer follows VDD. At ff_hot with 10 nA and OUT at
        1.0 V the reading now moves from 0.378 dB at 3.0 V to 0.429 dB at 3.6 V,
-       against 1.10 to 1.25 dB before. What remains is mostly MU's and MA's
+       against 1.10 to 1.25 dB on the first assembly (``signoff sim`` of the
+       dc bench on the schematic, 2026-12-23). What remains is mostly MU's and MA's
        drains and the body effect of MD1, which sets SHIFTED.
    * - R12c
      - Nothing held the squaring exponent 2·n_s/n_f, and the stacks' n was

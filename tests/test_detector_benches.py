@@ -122,8 +122,8 @@ def test_exponent_fails_with_a_filter_device_of_another_length(tmp_path):
 
 
 def test_exponent_fails_with_a_stack_of_another_length(tmp_path):
-    # At W = 2 um the stack's n barely moves between L = 1 um and 4 um
-    # (2.003 and 1.998 at tt), so the case takes L = 0.5 um.
+    # At W = 2 um the exponent barely moves between L = 1 um and 4 um
+    # (2.002 and 1.997 at tt), so the case takes L = 0.5 um.
     stack = tmp_path / "log_square.spice"
     stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=2 L=1.5 m=13", "W=2 L=0.5 m=13"))
     figures = run_bench(tmp_path, "exponent.sp", [stack, *schematics(*DETECTOR[1:])])

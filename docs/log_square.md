@@ -49,11 +49,13 @@ gap. Thirteen fingers of W = 2 um and L = 1.5 um give an inversion coefficient
 of 0.051 and a recovery of 0.93 us against the 1 us budget in `make sizing` of
 2026-12-23, and a squaring exponent of 2.005 to 2.008 in the rms_detector
 document. The first stacks, three fingers of W = 10 um and L = 1 um, gave an
-exponent of 1.934 to 1.938. The log_stack bench checks the logarithm itself.
+exponent of 1.934 to 1.938 (`signoff sim` of the exponent bench on the first
+assembly, 2026-12-23). The log_stack bench checks the logarithm itself.
 It sweeps Iin and measures the slope of one junction's drop against ln Iin
 over the bottom decade (3 nA to 30 nA) and the top decade (120 nA to
-1.2 uA). At L = 2 um the two differed by up to 5.8%, more than the row allows,
-which is one reason the stacks are 1.5 um long.
+1.2 uA). Stacks of W = 1.5 um and L = 2 um differed by up to 5.8%, more than
+the row allows (`signoff sim` on the schematic, 2026-12-23), which is one
+reason the stacks are 1.5 um long.
 
 The mirror devices have W = L = 8 um. Their output devices work at a larger
 drain voltage than their diodes, so the reference stack receives 5% to 8% more
@@ -99,7 +101,8 @@ L = 1.5 um. It ended SIGNOFF OPEN with only the detector's rows open.
 
 The cell passes drc, lvs and pex, and its area with both rings is 1,464.2 um².
 log_weak_inversion has little margin with these stacks. With the first stacks
-of three fingers of W = 10 um and L = 1 um it reached 2.85%.
+of three fingers of W = 10 um and L = 1 um it reached 2.85% in the whole run
+under `make test` of 2026-12-22.
 
 We also ran the bench once outside CI at the two crossing corners, with the
 present stacks on the schematic (`signoff sim` of a copy of the configuration

@@ -112,7 +112,8 @@ within 0.1 dB.
 The slope factor of nfet_g5v0d10v5 falls as the current per micron of width
 rises, and rises as the fingers get narrower. The first stacks, three fingers
 of W = 10 um and L = 1 um, ran at a higher current density than the filter's
-two fingers of W = 5 um and L = 2 um, and p was 1.934 to 1.938. The stacks now
+two fingers of W = 5 um and L = 2 um, and p was 1.934 to 1.938 (`signoff sim`
+of the exponent bench on the first assembly, 2026-12-23). The stacks now
 have thirteen fingers of W = 2 um and L = 1.5 um, and the filter's devices one
 finger of W = 7 um, which gives p = 2.005 to 2.008 over the seven corners
 (`signoff sim signoff/rms_detector.toml exponent --schematic`, 2026-12-23).
@@ -125,9 +126,11 @@ follows the device's drain current feeds its gate, so the gate finds the
 voltage for each test current. Each slope factor comes from its own device, so
 a stack or filter device that changes its n moves p. Tests run the bench on
 ideal junctions of known n, and on copies of the schematic in which the filter
-device has L = 1 um (p = 2.029 at tt) or the stack has L = 0.5 um (1.934) or
+device has L = 1 um (p = 2.028 at tt) or the stack has L = 0.5 um (1.933) or
 its first shape. At W = 2 um the stack's n moves little with length, and L =
-1 um, 2 um and 4 um gave 2.003, 2.002 and 1.998 at tt.
+1 um, 2 um and 4 um gave 2.002, 2.000 and 1.997 at tt. These figures are from
+the bench in ngspice on patched copies of the schematic, through the tests'
+deck runner (2026-12-23).
 
 A rough transient of the schematic at tt, a 10% pulse train of 300 nA rms at
 10 kHz against a rectified sine of the same RMS value and both read over the

@@ -107,8 +107,9 @@ VDD of 3.0, 3.3 and 3.6 V and the same three OUT. A dead output is floored at
 1 fA, so it prints a number. Tests run the bench on a copy of its own stack
 whose current goes to OUT times 1, 2 and 0.5, with a gain that rises or falls
 with the level, and on one whose output is dead. With MQ1's body on VSS the
-bench gave an exponent of 0.432 and a gain of −14.5 dB on the schematic at tt,
-with the first stacks.
+bench gives an exponent of 0.428 and a gain of −16.8 dB on the schematic at
+tt (the bench in ngspice on a patched copy of the schematic, through the
+tests' deck runner, 2026-12-23).
 
 We ran the bench once outside CI at the crossings, ss at −40 °C with the
 resistor and cap corners low and ff at 85 °C and 3.0 V with them high, with OUT

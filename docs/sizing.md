@@ -109,10 +109,10 @@ The filter's junctions come in pairs up and down, so each group's thresholds
 cancel within it and the loop's gain is set by finger counts alone. MC has
 MU's size because the feedback current is I0·(MC·MA)/(ML2·ML1) in finger
 counts. The filter's devices are 2 um long because MU, MA and MC work with
-their drains far above their sources. At L = 1 um such a drain 2.4 V high
-carried 14% more current than a diode at the same gate voltage (ngspice at tt
-and 6.25 nA), which moved the filter's DC currents by a quarter. At L = 2 um
-the difference is 3.4%. The stacks are 1.5 um long. MQ1's cascode keeps its
+their drains far above their sources. With its drain at 2.4 V, one finger of
+W = 7 um carried 16% more current than a diode at the same gate voltage at
+L = 1 um, and 3.1% more at L = 2 um (an ngspice operating point at tt and
+6.25 nA, 2026-12-23). The stacks are 1.5 um long. MQ1's cascode keeps its
 drain within a few tenths of a volt of its partner's, so the stacks need less
 length, and at L = 2 um their n changed by more than log_weak_inversion allows
 between the log stack's lowest and highest decade.
@@ -209,9 +209,9 @@ log_square on 2026-12-22 gave its IN net 11 fF). The stack sits at the pulse pea
 driven again, and the figure is the time until MI1 carries 90% of the peak.
 It must lie within a tenth of the pulse bench's 10 us pulse. MU's gate is a
 large part of it. With the filter's devices at two fingers of W = 5 um and
-stacks of thirteen fingers of W = 1.5 um and L = 2 um, a sizing run gave
-1.05 us, and with the first stacks of six fingers of W = 10 um and L = 1 um,
-1.14 us. The drain
+stacks of thirteen fingers of W = 1.5 um and L = 2 um, `make sizing` of
+2026-12-23 gave 1.05 us, and with the first stacks of six fingers of W = 10 um
+and L = 1 um, `make sizing` of 2026-12-22 gave 1.14 us. The drain
 junctions of MI1 and MI2 are not in the model. In a 10 nA rms
 burst of 5 us pulses the log node needs 2.2 us, which costs that burst's
 reading but not its settling figure, since the settling rows measure each burst
