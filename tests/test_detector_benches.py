@@ -1,10 +1,11 @@
+import math
 import re
 
 import pytest
 
 from rastercells import sizing
 
-from decks import BENCHES, SCHEMATICS, bench_devices, run_bench, schematics, simulate, typical
+from decks import BENCHES, CASES, SCHEMATICS, bench_devices, run_bench, schematics, simulate, typical
 from spice import statements
 
 DETECTOR = ("log_square", "lowpass2", "root_exp")
@@ -30,7 +31,7 @@ def instances(lines):
     return [line.lower().split() for line in lines if line.lower().startswith("x")]
 
 
-@pytest.mark.parametrize("deck", ["dc_transfer.sp", "exponent.sp"])
+@pytest.mark.parametrize("deck", ["dc_transfer.sp", "exponent.sp", "ripple.sp", "square.sp"])
 def test_detector_deck_wires_the_cells_as_the_schematic(deck):
     schematic = [line for line in statements(SCHEMATICS / "rms_detector.spice") if not line.startswith(".")]
     cells = [words for words in instances(statements(BENCHES / deck)) if words[-1] in DETECTOR]
@@ -146,3 +147,89 @@ def test_exponent_bench_without_the_cells_fails(tmp_path):
 
     assert code != 0 or "rror" in log
     assert "exponent = " not in log
+
+
+# sine bench
+# The stand-ins pass the input straight to the output, so the reading is gain
+# times the mean of the rectified sine, 2·√2/π of its rms, and the output
+# swings from 0 to gain times the peak.
+
+RECTIFIED_MEAN = 2 * math.sqrt(2) / math.pi
+
+# With steps of up to 1 us, the sampled minimum misses the cusp at 0 A by up
+# to 4% of the peak at 20 kHz.
+RIPPLE_TOLERANCE = 0.05
+
+
+def stand_in(tmp_path, gain=1, supply="1u"):
+    """The stand-in cells with root_exp's gain and supply set, for decks that reach them through xdut."""
+    text = (CASES / "detector_gain.spice").read_text()
+    assert "gain=1 supply=1u" in text
+    path = tmp_path / "detector_gain.spice"
+    path.write_text(text.replace("gain=1 supply=1u", f"gain={gain} supply={supply}"))
+    return [path, SCHEMATICS / "rms_detector.spice"]
+
+
+def test_sine_bench_holds_the_detector():
+    detectors = [words for words in instances(statements(BENCHES / "sine.sp")) if words[-1] == "rms_detector"]
+
+    assert detectors == [["xdut", "in", "out", "ibias", "vdd", "vss", "rms_detector"]]
+
+
+@pytest.mark.parametrize("gain", [1.0, 2.0])
+def test_sine_bench_matches_a_hand_calculation(tmp_path, gain):
+    figures = run_bench(tmp_path, "sine.sp", stand_in(tmp_path, gain, "2u"), params="irms=100n fin=10k")
+
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(gain * RECTIFIED_MEAN), abs=0.01)
+    assert figures["error_db"] == pytest.approx(abs(figures["gain_db"]), abs=1e-5)
+    assert figures["ripple_pct"] == pytest.approx(100 * math.sqrt(2) / RECTIFIED_MEAN, rel=RIPPLE_TOLERANCE)
+    assert figures["supply_ua"] == pytest.approx(2 + gain * RECTIFIED_MEAN * 0.1 + typical().ibias * 1e6, rel=0.002)
+
+
+def test_sine_bench_prints_a_dead_output(tmp_path):
+    figures = run_bench(tmp_path, "sine.sp", stand_in(tmp_path, gain=0), params="irms=100n fin=10k")
+
+    assert figures["error_db"] == pytest.approx(160, abs=0.01)
+
+
+def test_sine_bench_without_its_input_level_fails(tmp_path):
+    code, log = simulate(tmp_path, "sine.sp", stand_in(tmp_path), params="fin=10k")
+
+    assert code != 0 or "rror" in log
+    assert "error_db = " not in log
+
+
+def test_sine_bench_without_the_detector_fails(tmp_path):
+    code, log = simulate(tmp_path, "sine.sp", ["detector_gain.spice"], params="irms=100n fin=10k")
+
+    assert code != 0 or "rror" in log
+    assert "error_db = " not in log
+
+
+# ripple bench
+
+def test_ripple_bench_matches_a_hand_calculation(tmp_path):
+    figures = run_bench(tmp_path, "ripple.sp", "detector_gain.spice", params="irms=100n fin=20k")
+
+    assert figures["ripple_pct"] == pytest.approx(100 * math.sqrt(2) / RECTIFIED_MEAN, rel=RIPPLE_TOLERANCE)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(RECTIFIED_MEAN), abs=0.01)
+
+
+# square bench
+# Through the stand-ins the reading is gain times half the square's peak, and
+# the output swings from 0 to twice the reading.
+
+@pytest.mark.parametrize("gain", [1.0, 2.0])
+def test_square_bench_matches_a_hand_calculation(tmp_path, gain):
+    figures = run_bench(tmp_path, "square.sp", "detector_gain.spice", params="irms=100n fin=10k", edit=on_instance("x3", f"gain={gain}"))
+
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(gain / math.sqrt(2)), abs=0.01)
+    assert figures["error_db"] == pytest.approx(abs(figures["gain_db"]), abs=1e-5)
+    assert figures["ripple_pct"] == pytest.approx(200, rel=0.005)
+
+
+def test_square_bench_without_its_input_level_fails(tmp_path):
+    code, log = simulate(tmp_path, "square.sp", ["detector_gain.spice"], params="fin=10k")
+
+    assert code != 0 or "rror" in log
+    assert "error_db = " not in log
