@@ -1,0 +1,289 @@
+"""Holds the sign-off's tt sine readings and ripple to the ODE model of the ideal detector."""
+
+import argparse
+import csv
+import json
+import math
+import pathlib
+import re
+import sys
+from dataclasses import dataclass
+
+# bands
+READING_BAND_DB = 1.0
+
+# The ripple band is that of an ideal filter between half and 1.1 times the
+# model's ω0, as the ripple goes with ω0 squared. It is lopsided because the
+# detector's input feeds through to OUT and takes about 0.2 points off the
+# model's ripple at 20 kHz.
+RIPPLE_OMEGA0_LOW = 0.5
+RIPPLE_OMEGA0_HIGH = 1.1
+
+CORNER = "tt"
+HEADER = ["row", "where", "value", "unit", "netlist"]
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    unit: str
+    records: tuple
+
+
+ROWS = (
+    Row("reading_error", "error_db", "dB", ("sine_10k_10n", "sine_10k_30n", "sine_10k_100n", "sine_10k_300n")),
+    Row("ripple", "ripple_pct", "%", ("sine_20k_100n",)),
+)
+
+
+class ComparisonError(ValueError):
+    pass
+
+
+@dataclass
+class Value:
+    row: Row
+    where: str
+    conditions: dict
+    value: float
+    netlist: str
+    line: int
+
+
+@dataclass
+class Verdict:
+    row: Row
+    where: str
+    model: float
+    low: float
+    high: float
+    worst: Value
+    count: int
+
+    @property
+    def inside(self):
+        return self.low <= self.worst.value <= self.high
+
+
+# band arithmetic
+
+def band(figure, model):
+    """Lowest and highest measured value that agrees with the model's."""
+    if figure == "error_db":
+        return model - READING_BAND_DB, model + READING_BAND_DB
+    if figure == "ripple_pct":
+        return model * RIPPLE_OMEGA0_LOW**2, model * RIPPLE_OMEGA0_HIGH**2
+    raise ComparisonError(f"{figure} is no figure that the comparison holds to the model")
+
+
+def share(figure, measured, model):
+    """How far a value lies from the model's, as a share of the way to the band's edge on its side."""
+    if figure == "error_db":
+        return abs(measured - model) / READING_BAND_DB
+    if figure == "ripple_pct":
+        edge = RIPPLE_OMEGA0_HIGH if measured >= model else RIPPLE_OMEGA0_LOW
+        return math.log(measured / model) / math.log(edge**2)
+    raise ComparisonError(f"{figure} is no figure that the comparison holds to the model")
+
+
+# values.csv
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+def _number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"the value {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise ValueError(f"the value {text!r} is not a finite number")
+    return value
+
+
+def _where(text):
+    words = text.split()
+    if not words:
+        raise ValueError("the where field is empty")
+    corner, conditions = words[0], {}
+    for word in words[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not name:
+            raise ValueError(f"{word!r} in the where field is no NAME=VALUE")
+        if name in conditions:
+            raise ValueError(f"{name} is given twice in the where field")
+        conditions[name] = spice_number(value)
+    return corner, conditions
+
+
+def read_values(path):
+    """Every tt value of the compared rows, with the rows that appear at all."""
+    path = pathlib.Path(path)
+    try:
+        with path.open(newline="", encoding="utf-8") as file:
+            lines = list(csv.reader(file))
+    except FileNotFoundError:
+        raise ComparisonError(f"{path} is missing, so the sign-off left no values") from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise ComparisonError(f"{path} cannot be read: {error}") from None
+    if not lines or lines[0] != HEADER:
+        raise ComparisonError(f"{path} does not begin with the header {','.join(HEADER)}")
+
+    rows = {row.name: row for row in ROWS}
+    values, seen = [], set()
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(HEADER):
+            raise ComparisonError(f"{path} line {number} has {len(fields)} fields, a line needs {len(HEADER)}")
+        name, where, text, unit, netlist = fields
+        if name not in rows:
+            continue
+        row = rows[name]
+        seen.add(name)
+        try:
+            corner, conditions = _where(where)
+            value = _number(text)
+        except ValueError as error:
+            raise ComparisonError(f"{path} line {number}: {error}") from None
+        if unit != row.unit:
+            raise ComparisonError(f"{path} line {number} gives {name} in {unit!r}, not in {row.unit}")
+        if not netlist.strip():
+            raise ComparisonError(f"{path} line {number} names no netlist")
+        if value < 0 or (row.figure == "ripple_pct" and value == 0):
+            raise ComparisonError(f"{path} line {number} gives {name} as {text}, and {row.figure} is a positive magnitude")
+        if corner == CORNER:
+            values.append(Value(row, where, conditions, value, netlist, number))
+    for row in ROWS:
+        if row.name not in seen:
+            raise ComparisonError(f"{path} has no line of the row {row.name}")
+    return values
+
+
+# ideal.json
+
+def read_model(path):
+    """The model's records of the compared conditions, by name."""
+    path = pathlib.Path(path)
+    try:
+        result = json.loads(path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise ComparisonError(f"{path} is missing, so there is no model to compare with") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ComparisonError(f"{path} cannot be read: {error}") from None
+    conditions = result.get("conditions") if isinstance(result, dict) else None
+    if not isinstance(conditions, list):
+        raise ComparisonError(f"{path} holds no list of conditions")
+
+    names = {}
+    for record in conditions:
+        if isinstance(record, dict) and "name" in record:
+            if record["name"] in names:
+                raise ComparisonError(f"{path} holds the record {record['name']} twice")
+            names[record["name"]] = record
+
+    records = {}
+    for row in ROWS:
+        for name in row.records:
+            if name not in names:
+                raise ComparisonError(f"{path} has no record {name}")
+            record = names[name]
+            for field in (row.figure, "irms", "frequency"):
+                value = record.get(field)
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise ComparisonError(f"{path}: {name}.{field} = {value!r} is not a finite number")
+            if record[row.figure] < 0 or (row.figure == "ripple_pct" and record[row.figure] == 0):
+                raise ComparisonError(f"{path}: {name}.{row.figure} = {record[row.figure]!r} is not a positive magnitude")
+            records[name] = record
+    return records
+
+
+# comparison
+
+def _same(a, b):
+    return math.isclose(a, b, rel_tol=1e-6)
+
+
+def _record_of(value, records):
+    if set(value.conditions) != {"fin", "irms"}:
+        raise ComparisonError(
+            f"values.csv line {value.line}: {value.row.name} at {value.where!r} is no condition of fin and irms"
+        )
+    for name in value.row.records:
+        record = records[name]
+        if _same(record["frequency"], value.conditions["fin"]) and _same(record["irms"], value.conditions["irms"]):
+            return name
+    raise ComparisonError(f"values.csv line {value.line}: the model has no record for {value.row.name} at {value.where!r}")
+
+
+def compare(values, records):
+    """One verdict for each compared condition, on the worst of its values."""
+    groups = {}
+    for value in values:
+        groups.setdefault((value.row.name, _record_of(value, records)), []).append(value)
+
+    verdicts = []
+    for row in ROWS:
+        for name in row.records:
+            group = groups.get((row.name, name))
+            if not group:
+                record = records[name]
+                raise ComparisonError(
+                    f"values.csv has no {row.name} value at {CORNER} with fin = {record['frequency']:g} Hz "
+                    f"and irms = {record['irms']:g} A"
+                )
+            model = records[name][row.figure]
+            low, high = band(row.figure, model)
+            worst = max(group, key=lambda value: share(row.figure, value.value, model))
+            verdicts.append(Verdict(row, group[0].where, model, low, high, worst, len(group)))
+    return verdicts
+
+
+def table(verdicts):
+    lines = [f"{'condition':38} {'netlist':22} {'measured':>11} {'model':>11} {'band':>22}  verdict"]
+    for verdict in verdicts:
+        unit = verdict.row.unit
+        netlist = verdict.worst.netlist
+        if verdict.count > 1:
+            netlist += f", worst of {verdict.count}"
+        measured = f"{verdict.worst.value:.4f} {unit}"
+        model = f"{verdict.model:.4f} {unit}"
+        band_text = f"{verdict.low:.4f} to {verdict.high:.4f} {unit}"
+        lines.append(
+            f"{verdict.row.name + ' ' + verdict.where:38} {netlist:22} {measured:>11} {model:>11} {band_text:>22}  "
+            f"{'pass' if verdict.inside else 'FAIL'}"
+        )
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="the sign-off's spec/values.csv")
+    parser.add_argument("ideal", help="the model's ideal.json")
+    args = parser.parse_args(argv)
+
+    try:
+        verdicts = compare(read_values(args.values), read_model(args.ideal))
+    except ComparisonError as error:
+        print(f"comparison: {error}", file=sys.stderr)
+        return 2
+    print(table(verdicts))
+
+    outside = [verdict for verdict in verdicts if not verdict.inside]
+    if outside:
+        print(f"comparison: {len(outside)} of {len(verdicts)} conditions lie outside their band")
+        return 1
+    print(f"comparison: all {len(verdicts)} conditions lie inside their band")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
