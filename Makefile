@@ -10,13 +10,13 @@ LOGS := $(BUILD)/logs
 CONFIGS := primitives rms_detector
 
 # steps of make test, in order
-TEST_STEPS := sizing ideal unit check-rings signoff
+TEST_STEPS := sizing ideal unit check-rings signoff comparison
 
 # what the sizing reads
 SIZING_INPUTS := rastercells/sizing.py rastercells/averaging.py rastercells/ideal.py rastercells/primitives/mos.py rastercells/primitives/guard_ring.py rastercells/primitives/dnw_ring.py signoff/rms_detector.limits.toml \
 	benches/characterise/devices.csv benches/characterise/leakage.csv
 
-.PHONY: all test layouts unit check-rings signoff characterise sizing ideal study pictures
+.PHONY: all test layouts unit check-rings signoff comparison characterise sizing ideal study pictures
 
 # A sizing whose budgets fail is written but must not count as made.
 .DELETE_ON_ERROR:
@@ -110,3 +110,7 @@ signoff: layouts
 		esac; \
 	done; \
 	exit $$status
+
+# model comparison, after the sign-off
+comparison: ideal
+	$(PYTHON) -m rastercells.comparison $(BUILD)/signoff/rms_detector/spec/values.csv $(BUILD)/ideal.json
