@@ -9,11 +9,11 @@ import pytest
 
 from rastercells import tech
 from rastercells.cells import lowpass2 as cell_module
-from rastercells.draw import write_gds
+from rastercells.draw import label, rect, write_gds
 from rastercells.primitives.mos import mos
 from rastercells.sizing import SizingError, load, sized_capacitors
 
-from layouts import Nets, port_labels, read, region, schematic_devices, subcircuit_ports, um, written
+from layouts import Nets, TraceError, port_labels, read, region, schematic_devices, subcircuit_ports, um, written
 
 ROOT = pathlib.Path(__file__).parent.parent
 SCHEMATIC = ROOT / "schematic" / "lowpass2.spice"
@@ -315,6 +315,140 @@ def test_riser_meeting_a_track_in_a_channel_fails():
     router, channel = blocked_router([])
     with pytest.raises(ValueError, match="too near a channel"):
         router.riser("A", 1.0, 5.0, channel.level("A"), join=[channel], taps=[channel.bottom - 0.2])
+
+
+@pytest.mark.parametrize("block, expected", [(2.1, 1.615), (1.9, 2.385)])
+def test_bridge_keeps_its_via2_pads_clear(block, expected):
+    router, channel = blocked_router([block])
+    assert router.bridge("A", channel, (0.0, 4.0, 4.0, 4.3), 2.0) == expected
+
+
+# separation of IN from OUT
+METALS = ("met1", "met2", "met3", "met4")
+CUTS = {"via": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4")}
+
+# IN and OUT keep at least this far apart on the same or adjacent metals
+SEPARATION = 1.4
+
+
+def net_shapes(layout, names):
+    """Each metal's shapes of the nets that carry the given labels."""
+    def present(name):
+        return layout.find_layer(*tech.layer(name)) is not None
+
+    metals = [metal for metal in METALS if present(metal)]
+    cuts = {cut: pair for cut, pair in CUTS.items() if present(cut)}
+    labels = {f"{metal}_label": metal for metal in metals if present(f"{metal}_label")}
+    nets = Nets(layout, metals, cuts, labels)
+    shapes = {}
+    for index, (metal, _, piece) in enumerate(nets.pieces):
+        for name in nets.names.get(nets._find(index), ()):
+            if name in names:
+                shapes.setdefault(name, {}).setdefault(metal, kdb.Region()).insert(piece)
+    missing = [name for name in names if name not in shapes]
+    if missing:
+        raise TraceError(f"no metal carries {', '.join(missing)}")
+    return shapes
+
+
+def closer_than(layout, first, second, least):
+    """Each pair of the same or adjacent metals on which two nets come closer than least um, with their least distance."""
+    shapes = net_shapes(layout, (first, second))
+    found = []
+    for one, near in enumerate(METALS):
+        for other, far in enumerate(METALS):
+            if abs(one - other) > 1 or near not in shapes[first] or far not in shapes[second]:
+                continue
+            ours, theirs = shapes[first][near], shapes[second][far]
+            if not ours.interacting(theirs).is_empty():
+                found.append((near, far, 0.0))
+                continue
+            pairs = ours.separation_check(theirs, um(least), False, kdb.Metrics.Euclidian)
+            if not pairs.is_empty():
+                found.append((near, far, min(pair.distance() for pair in pairs.each()) / 1000))
+    return found
+
+
+def wires(folder, *drawn):
+    """A layout of labelled wires, each given as its net, metal and box."""
+    cell = gdstk.Cell("wires")
+    for net, metal, box in drawn:
+        rect(cell, metal, *box)
+        label(cell, metal, net, box)
+    path = folder / "wires.gds"
+    write_gds(cell, path)
+    return read(path)
+
+
+IN_WIRE = ("IN", "met2", (0.0, 0.0, 10.0, 0.3))
+
+
+def test_in_keeps_its_separation_from_out(layout):
+    assert closer_than(layout, "IN", "OUT", SEPARATION) == []
+
+
+def test_vss_runs_below_the_whole_in_trunk(layout):
+    shapes = net_shapes(layout, ("IN", "VSS"))
+    trunk = max((polygon.bbox() for polygon in shapes["IN"]["met1"].each()), key=lambda box: box.width())
+    middle = trunk.center().y - um(cell_module.PITCH)
+    strip = kdb.Region(kdb.Box(trunk.left, middle - um(0.1), trunk.right, middle + um(0.1)))
+    assert trunk.width() > um(100)
+    assert (strip - shapes["VSS"]["met1"]).is_empty()
+
+
+def test_in_crosses_out_on_met3_only(layout):
+    shapes = net_shapes(layout, ("IN", "OUT"))
+    assert "met3" in shapes["IN"]
+    assert not (shapes["IN"]["met3"] & shapes["OUT"]["met1"]).is_empty()
+
+
+@pytest.mark.parametrize("metal, gap, expected", [
+    ("met2", 1.395, [("met2", "met2", 1.395)]),
+    ("met2", 1.4, []),
+    ("met1", 1.395, [("met2", "met1", 1.395)]),
+    ("met1", 1.4, []),
+    ("met3", 1.395, [("met2", "met3", 1.395)]),
+    ("met4", 1.395, []),
+])
+def test_separation_past_its_limit(metal, gap, expected, tmp_path):
+    layout = wires(tmp_path, IN_WIRE, ("OUT", metal, (0.0, 0.3 + gap, 10.0, 0.6 + gap)))
+    assert closer_than(layout, "IN", "OUT", SEPARATION) == expected
+
+
+def test_distance_across_a_corner_is_euclidean(tmp_path):
+    layout = wires(tmp_path, IN_WIRE, ("OUT", "met1", (10.9, 1.5, 20.0, 1.8)))
+    assert closer_than(layout, "IN", "OUT", 2.0) == [("met2", "met1", 1.5)]
+
+
+@pytest.mark.parametrize("metal, expected", [
+    ("met1", [("met2", "met1", 0.0)]),
+    ("met3", [("met2", "met3", 0.0)]),
+    ("met4", []),
+])
+def test_crossing_counts_on_adjacent_metals_only(metal, expected, tmp_path):
+    layout = wires(tmp_path, IN_WIRE, ("OUT", metal, (4.0, -5.0, 4.3, 5.0)))
+    assert closer_than(layout, "IN", "OUT", SEPARATION) == expected
+
+
+@pytest.mark.parametrize("gaps", [(1.2, 1.3), (1.3, 1.2)])
+def test_separation_takes_the_nearer_wire(gaps, tmp_path):
+    outs = [("OUT", "met2", (20.0 * index, 0.3 + gap, 20.0 * index + 10.0, 0.6 + gap)) for index, gap in enumerate(gaps)]
+    layout = wires(tmp_path, ("IN", "met2", (0.0, 0.0, 30.0, 0.3)), *outs)
+    assert closer_than(layout, "IN", "OUT", SEPARATION) == [("met2", "met2", 1.2)]
+
+
+def test_separation_without_an_out_label_fails(tmp_path):
+    layout = wires(tmp_path, IN_WIRE, ("VSS", "met1", (0.0, 2.0, 10.0, 2.3)))
+    with pytest.raises(TraceError, match="no metal carries OUT"):
+        closer_than(layout, "IN", "OUT", SEPARATION)
+
+
+def test_separation_with_a_label_off_metal_fails(tmp_path):
+    layout = wires(tmp_path, IN_WIRE, ("OUT", "met1", (0.0, 2.0, 10.0, 2.3)))
+    stray = kdb.Text("OUT", kdb.Trans(kdb.Point(um(5.0), um(5.0))))
+    layout.top_cell().shapes(layout.find_layer(*tech.layer("met1_label"))).insert(stray)
+    with pytest.raises(TraceError, match="lies on no met1"):
+        closer_than(layout, "IN", "OUT", SEPARATION)
 
 
 # rings

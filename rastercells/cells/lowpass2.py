@@ -13,8 +13,9 @@ they drop into a channel from a device. Between the channels they rise in
 columns left of the mirrors, whose own tracks are met2, on met1 within a band
 and on met2 across a channel. S1 and S2 rise in a column of their own at the
 right, where they meet the array. VSS rises from the lower channel to the upper
-one for the taps of MX and MKN, and IBIAS leaves with the other signal ports
-above the top channel.
+one for the taps of MX and MKN and on to the top one, where it runs beside IN.
+IN's drop crosses the top channel on met3, so that IN meets OUT on no adjacent
+metal, and IBIAS leaves with the other signal ports above the top channel.
 """
 
 import gdstk
@@ -81,16 +82,25 @@ ROW = ("MX", "MKN", "MK0", "MK1", "MK2", "MD1", "MD2", "MKC0", "MKC1", "MU", "ML
 
 # channel trunks from the bottom
 # Nets that rise into the upper channel from below come first, so that their
-# risers end below the trunks that the top row drops onto.
+# risers end below the trunks that the top row drops onto. IN runs last in the
+# top channel, over a VSS trunk that reaches as far as IN's own. The shield is
+# VSS rather than VDD, so that it brings no supply ripple onto the log node.
 TRUNKS = {
     "lower": ("VSS", "VDD"),
     "upper": ("PK", "PL", "FB", "NC", "AC1", "AC0", "S2", "S1", "A0", "A1", "A2", "IB0", "NB", "VSS", "SHIFTED", "E2", "VDD"),
-    "top": ("PB", "PL", "SHIFTED", "E2", "FB", "PK", "NC", "OUT", "G2", "VDD", "IN", "IBIAS"),
+    "top": ("PB", "PL", "SHIFTED", "E2", "FB", "PK", "NC", "OUT", "G2", "VDD", "IBIAS", "VSS", "IN"),
 }
+
+# nets whose drops from the top row reach their trunk on met3
+# IN is the log node, which collapses at every zero crossing of the input, and
+# OUT and G2 are nodes of several MΩ. IN's drop therefore crosses their trunks
+# on met3, off the adjacent metals, and its riser and exit keep two columns and
+# two exits from OUT's.
+BRIDGED = ("IN",)
 
 # riser columns from the left, each named after the block on its right
 COLUMNS = {
-    "level": ("VSS", "IB0", "NB", "PB", "PK", "PL", "A0", "A1", "A2", "FB", "NC", "SHIFTED", "E2", "OUT", "IN", "IBIAS"),
+    "level": ("VSS", "IB0", "NB", "PB", "PK", "PL", "A0", "A1", "A2", "FB", "NC", "E2", "OUT", "SHIFTED", "IBIAS", "IN"),
     "copy": ("FB", "AC0", "AC1"),
     "sink": ("NC",),
     "right": ("S2", "S1"),
@@ -98,7 +108,7 @@ COLUMNS = {
 
 # port exits above the top trunks, from the bottom
 # An exit's riser passes the exits below it, so its column lies right of theirs.
-EXITS = ("SHIFTED", "OUT", "IN", "IBIAS")
+EXITS = ("OUT", "SHIFTED", "IBIAS", "IN")
 
 # channel wiring
 PITCH = 0.6
@@ -112,6 +122,9 @@ CLEARANCE = 0.6
 
 # The MiM array keeps this far from the deep n-well ring, whose n-well it must not cross.
 MIM_GAP = 1.0
+
+# met2 and met3 of a via2
+VIA2_PAD = tech.snap(tech.VIA2_SIZE + 2 * tech.MET2_VIA2_ENCLOSURE_ADJACENT)
 
 
 def sizes(cells=None):
@@ -231,9 +244,9 @@ class Router:
         self.channels = channels
         self.verticals = []
 
-    def _clear(self, net, x, low, high):
-        apart = VIA_PAD + tech.MET2_SPACING - 1e-9
-        for other, other_x, other_low, other_high in self.verticals:
+    def _clear(self, net, x, low, high, half=VIA_PAD / 2):
+        for other, other_x, other_low, other_high, other_half in self.verticals:
+            apart = half + other_half + tech.MET2_SPACING - 1e-9
             if other != net and abs(other_x - x) < apart and other_low < high + apart and low < other_high + apart:
                 return other, other_x
         return None
@@ -243,8 +256,21 @@ class Router:
         blocked = self._clear(net, x, low, high)
         if blocked:
             raise ValueError(f"met2 of {net} at x = {x} crosses met2 of {blocked[0]} at x = {blocked[1]}")
-        self.verticals.append((net, x, low, high))
+        self.verticals.append((net, x, low, high, VIA_PAD / 2))
         rect(self.cell, "met2", x - WIRE / 2, low - VIA_PAD / 2, x + WIRE / 2, high + VIA_PAD / 2)
+
+    def _place(self, net, pin, x, spans, half=VIA_PAD / 2):
+        first = tech.snap(pin[0] + VIA_PAD / 2)
+        last = tech.snap(pin[2] - VIA_PAD / 2)
+        if last < first:
+            first = last = tech.snap((pin[0] + pin[2]) / 2)
+        wanted = tech.snap((pin[0] + pin[2]) / 2 if x is None else min(max(x, first), last))
+        steps = int(round((last - first) / tech.GRID))
+        places = sorted((tech.snap(first + step * tech.GRID) for step in range(steps + 1)), key=lambda place: abs(place - wanted))
+        for place in places:
+            if not any(self._clear(net, place, low, high, half) for low, high in spans):
+                return place
+        raise ValueError(f"branch of {net} finds no free place along its pin {pin}")
 
     def branch(self, net, channel, pin, x=None):
         """A via on a device pin and a met2 drop from it to the net's trunk.
@@ -254,21 +280,28 @@ class Router:
         """
         y = tech.snap((pin[1] + pin[3]) / 2)
         level = channel.level(net)
-        first = tech.snap(pin[0] + VIA_PAD / 2)
-        last = tech.snap(pin[2] - VIA_PAD / 2)
-        if last < first:
-            first = last = tech.snap((pin[0] + pin[2]) / 2)
-        wanted = tech.snap((pin[0] + pin[2]) / 2 if x is None else min(max(x, first), last))
-        steps = int(round((last - first) / tech.GRID))
-        places = sorted((tech.snap(first + step * tech.GRID) for step in range(steps + 1)), key=lambda place: abs(place - wanted))
-        for place in places:
-            if not self._clear(net, place, min(y, level), max(y, level)):
-                break
-        else:
-            raise ValueError(f"branch of {net} finds no free place along its pin {pin}")
+        place = self._place(net, pin, x, [(min(y, level), max(y, level))])
         pin_via(self.cell, pin, place)
         self._vertical(net, place, y, level)
         via(self.cell, place, level)
+        channel.connect(net, place)
+        return place
+
+    def bridge(self, net, channel, pin, x=None):
+        """A branch whose drop is met3, so that it crosses the met1 trunks below its own with met2 between.
+
+        Only its two via stacks take met2, and the place along the pin is
+        chosen as a branch's is.
+        """
+        y = tech.snap((pin[1] + pin[3]) / 2)
+        level = channel.level(net)
+        place = self._place(net, pin, x, [(y, y), (level, level)], VIA2_PAD / 2)
+        pin_via(self.cell, pin, place)
+        via(self.cell, place, level)
+        for end in (y, level):
+            via2(self.cell, place, end)
+            self.verticals.append((net, place, end, end, VIA2_PAD / 2))
+        rect(self.cell, "met3", place - VIA2_PAD / 2, y - VIA2_PAD / 2, place + VIA2_PAD / 2, level + VIA2_PAD / 2)
         channel.connect(net, place)
         return place
 
@@ -326,6 +359,14 @@ def pin_via(cell, pin, x):
     rect(cell, "met2", x - half, y - half, x + half, y + half)
     across = max(tech.MET1_VIA_ENCLOSURE, int((top - bottom - tech.VIA_SIZE) / 2 / tech.GRID) * tech.GRID)
     cuts(cell, "via", box, tech.VIA_SIZE, tech.VIA_SPACING, (tech.MET1_VIA_ENCLOSURE_ADJACENT, tech.snap(across)))
+
+
+def via2(cell, x, y):
+    """A met2 to met3 via of one cut, centred on a point."""
+    box = (tech.snap(x - VIA2_PAD / 2), tech.snap(y - VIA2_PAD / 2), tech.snap(x + VIA2_PAD / 2), tech.snap(y + VIA2_PAD / 2))
+    rect(cell, "met2", *box)
+    rect(cell, "met3", *box)
+    cuts(cell, "via2", box, tech.VIA2_SIZE, tech.VIA2_SPACING, tech.MET2_VIA2_ENCLOSURE_ADJACENT)
 
 
 def track_exit(cell, part, net, side, x, which):
@@ -494,7 +535,7 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
     for net, terminal in (("A0", "D1"), ("A1", "D2"), ("A2", "D3")):
         exits[net] = track_exit(cell, level, terminal, "left", left[net], "high")
     level_gate = track_exit(cell, level, "G", "left", left["PB"], "high")
-    router.riser("VSS", left["VSS"], lower.level("VSS"), upper.level("VSS"), join=[lower, upper])
+    router.riser("VSS", left["VSS"], lower.level("VSS"), top.level("VSS"), join=[lower, upper, top])
     router.riser("PB", left["PB"], level_gate, top.level("PB"), join=[top])
     for net in ("PK", "PL"):
         router.riser(net, left[net], exits[net], top.level(net), join=[upper, top])
@@ -552,13 +593,17 @@ def lowpass2(kit=tech.KIT, cells=None, capacitors=None):
             body_net = "VDD" if tapped else None
         drain = straps.get(name, part.pin("D"))
         if drain_net != gate_net:
-            router.branch(gate_net, top, part.pin("G"))
+            drop = router.bridge if gate_net in BRIDGED else router.branch
+            drop(gate_net, top, part.pin("G"))
         router.branch(drain_net, top, drain, drain[2])
         source = part.pin("S")
         router.branch(source_net, upper, source, source[0])
         if body_net:
             tap = part.pin("B")
             router.branch(body_net, upper, tap, tap[2])
+
+    # VSS beside IN
+    top.connect("VSS", top.reach["IN"][1])
 
     # supply trunks
     ring_right = tech.snap(plan["width"] + tech.HV_NWELL_NTAP_ENCLOSURE)

@@ -82,6 +82,17 @@ islands. S1 lands on TOP1 beside the array, and S2 reaches TOP2 over the top
 of the array on met4. IN, OUT, SHIFTED and IBIAS leave on met2 at the left
 edge, above the top channel. VDD is the deep n-well ring's met1 and VSS the guard ring's.
 
+IN is the detector's log node, which collapses at every zero crossing of a
+rectified input, and OUT is a node of several MΩ, so we keep the two at least
+1.4 um apart on the same or adjacent metals. IN's trunk runs last in the top
+channel over a VSS trunk of its whole length, its drop to MU crosses the other
+trunks on met3, and its riser and exit lie two columns and two exits from
+OUT's. Magic's extraction gave 3.93 fF from IN to OUT before and gives 0.04 fF
+now (`signoff extract signoff/rms_detector.toml lowpass2`, 2026-12-23), and the
+detector's output ripple at 100 nA rms and 20 kHz on the extracted cells fell
+from 2.98% to 3.71% over the seven corners to 0.07% to 0.51% (`signoff run
+--only spec` of a scratch configuration with the ripple bench, 2026-12-23).
+
 ## Sign-off
 The rows below are in signoff/rms_detector.toml. Each binding row holds at all
 seven corners of the specification on the extracted netlist. The figures come
@@ -95,8 +106,12 @@ rows open.
 | lowpass2_q | lowpass2.q | 0.5196 to 0.6351 | 0.561 | 0.581 | ss_hot |
 | lowpass2_offset | lowpass2.offset_db | at most 0.3 dB | 0.040 | 0.262 | ff_hot at 3.6 V |
 
+After IN was moved away from OUT, the extracted cell gave an ω0 ratio of 0.957
+to 0.982, Q of 0.562 to 0.583 and the same offsets as the table (`signoff sim
+signoff/rms_detector.toml lowpass2`, 2026-12-23).
+
 The cell passes drc, lvs, pex and the ring check. Its area with both rings is
-48,471 um², and pex gives it 6,765 fF of wiring (`signoff run --only
+48,471 um², and pex gives it 6,798 fF of wiring (`signoff run --only
 drc,lvs,pex`, 2026-12-23), of which about 5 pF is the deep n-well between VDD
 and VSS.
 
