@@ -1,0 +1,34 @@
+* rms_detector reading of a full-wave rectified sine, long form
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vout out 0 {vout}
+Vfeed feed 0 {vdd}
+Ibias feed ibias {ibias}
+Bin feed in I = {irms} * sqrt(2) * abs(sin(2 * pi * {fin} * time))
+xdut in out ibias vdd vss rms_detector
+
+.csparam irms = {irms}
+
+.control
+set num_threads=1
+tran 1u 1.2m
+
+* reading over the sixth window
+meas tran reading avg i(Vout) from=1.0m to=1.2m
+meas tran highest max i(Vout) from=1.0m to=1.2m
+meas tran lowest min i(Vout) from=1.0m to=1.2m
+meas tran vdd_current avg i(Vdd) from=1.0m to=1.2m
+
+* A dead output would make the logarithm fail, so floor it at 1 fA.
+let reading = reading * (reading gt 1e-15) + 1e-15 * (reading le 1e-15)
+let gain_db = 20 * log10(reading / irms)
+let error_db = abs(gain_db)
+let supply_ua = (-vdd_current + @Ibias[dc]) * 1e6
+let ripple_pct = (highest - lowest) / reading * 100
+print error_db
+print gain_db
+print supply_ua
+print ripple_pct
+.endc
+.end

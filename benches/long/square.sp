@@ -1,0 +1,33 @@
+* rms_detector reading of a unipolar square wave of 50% duty, long form
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vout out 0 {vout}
+Vfeed feed 0 {vdd}
+Ibias feed ibias {ibias}
+* The edges take 0.1 us each, and the top is shortened by one edge, so that
+* the rms stays within 0.001 dB of irms.
+Iin feed in pulse(0 {irms * sqrt(2)} 0 0.1u 0.1u {0.5 / fin - 0.1u} {1 / fin})
+xdut in out ibias vdd vss rms_detector
+
+.csparam irms = {irms}
+
+.control
+set num_threads=1
+tran 1u 1.2m
+
+* reading over the sixth window
+meas tran reading avg i(Vout) from=1.0m to=1.2m
+meas tran highest max i(Vout) from=1.0m to=1.2m
+meas tran lowest min i(Vout) from=1.0m to=1.2m
+
+* A dead output would make the logarithm fail, so floor it at 1 fA.
+let reading = reading * (reading gt 1e-15) + 1e-15 * (reading le 1e-15)
+let gain_db = 20 * log10(reading / irms)
+let error_db = abs(gain_db)
+let ripple_pct = (highest - lowest) / reading * 100
+print error_db
+print gain_db
+print ripple_pct
+.endc
+.end
