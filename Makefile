@@ -16,7 +16,7 @@ TEST_STEPS := sizing ideal unit check-rings signoff comparison
 SIZING_INPUTS := rastercells/sizing.py rastercells/averaging.py rastercells/ideal.py rastercells/primitives/mos.py rastercells/primitives/guard_ring.py rastercells/primitives/dnw_ring.py signoff/rms_detector.limits.toml \
 	benches/characterise/devices.csv benches/characterise/leakage.csv
 
-.PHONY: all test layouts unit check-rings signoff comparison characterise sizing ideal study pictures
+.PHONY: all test layouts unit check-rings signoff comparison bench characterise sizing ideal study pictures
 
 # A sizing whose budgets fail is written but must not count as made.
 .DELETE_ON_ERROR:
@@ -78,6 +78,11 @@ ideal: $(VENV)/installed
 # The study rewrites its committed table in docs.
 study: $(VENV)/installed
 	$(PYTHON) -m rastercells.capacitor_study docs/filter_cap_open.md
+
+# long forms of the sine and square benches
+# The run rewrites the committed tables and plots in results.
+bench: $(VENV)/installed
+	$(PYTHON) -m rastercells.long_forms $(BUILD)/long results
 
 # pictures for the Primitives document
 PICTURES := matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1 mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 mim_array_s5_u4

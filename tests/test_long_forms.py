@@ -133,11 +133,10 @@ def test_sine_deck_on_a_detector_of_known_gain(tmp_path):
     figures = long_bench(tmp_path, "sine.sp", "gain=1.5 supply=2u", "irms=100n fin=10k")
 
     # A rectified sine averages to 2·√2/π of its rms, and it peaks at √2 times
-    # its rms and falls to 0 A, so the ripple is π/2. ngspice takes the mean of
-    # the V at each zero with its own integration, which reads 0.35% high
-    # here, and its time points miss the zeros by some 2% of the peak.
+    # its rms and falls to 0 A, so the ripple is π/2. The time points miss the
+    # zeros by some 2% of the peak.
     mean = 2 * math.sqrt(2) / math.pi
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(1.5 * mean), abs=0.05)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(1.5 * mean), abs=0.01)
     assert figures["error_db"] == pytest.approx(figures["gain_db"], abs=1e-5)
     assert figures["ripple_pct"] == pytest.approx(100 * math.pi / 2, rel=0.03)
     assert figures["supply_ua"] == pytest.approx(2 + 1.5 * 0.1 * mean + typical().ibias * 1e6, rel=0.005)
@@ -151,7 +150,7 @@ def test_sine_deck_reads_a_part_of_the_period_at_1_khz(tmp_path):
     # 0 A at the window's start.
     mean = math.sqrt(2) * (1 - math.cos(0.4 * math.pi)) / (0.4 * math.pi)
     peak = math.sqrt(2) * math.sin(0.4 * math.pi)
-    assert figures["gain_db"] == pytest.approx(20 * math.log10(mean), abs=0.03)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(mean), abs=0.01)
     assert figures["error_db"] == pytest.approx(-figures["gain_db"], abs=1e-5)
     assert figures["ripple_pct"] == pytest.approx(100 * peak / mean, rel=0.01)
 

@@ -17,11 +17,14 @@ set num_threads=1
 tran 1u 1.2m
 
 * reading over the sixth window
-meas tran reading avg i(Vout) from=1.0m to=1.2m
+* The mean comes from the integral, because meas avg ran 0.5% high on a
+* rectified sine sampled every microsecond.
+meas tran charge integ i(Vout) from=1.0m to=1.2m
 meas tran highest max i(Vout) from=1.0m to=1.2m
 meas tran lowest min i(Vout) from=1.0m to=1.2m
 
 * A dead output would make the logarithm fail, so floor it at 1 fA.
+let reading = charge / 200u
 let reading = reading * (reading gt 1e-15) + 1e-15 * (reading le 1e-15)
 let gain_db = 20 * log10(reading / irms)
 let error_db = abs(gain_db)
