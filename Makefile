@@ -16,7 +16,7 @@ TEST_STEPS := sizing ideal unit check-rings signoff
 SIZING_INPUTS := rastercells/sizing.py rastercells/averaging.py rastercells/ideal.py rastercells/primitives/mos.py rastercells/primitives/guard_ring.py rastercells/primitives/dnw_ring.py signoff/rms_detector.limits.toml \
 	benches/characterise/devices.csv benches/characterise/leakage.csv
 
-.PHONY: all test layouts unit check-rings signoff characterise sizing ideal study pictures
+.PHONY: all test layouts unit check-rings signoff characterise sizing ideal study pictures junctions
 
 # A sizing whose budgets fail is written but must not count as made.
 .DELETE_ON_ERROR:
@@ -50,6 +50,13 @@ $(VENV)/installed: pyproject.toml | $(PYTHON)
 layouts: $(VENV)/installed $(BUILD)/sizing.json
 	rm -rf $(BUILD)/gds $(BUILD)/spice
 	$(PYTHON) -m rastercells.build $(BUILD)
+
+# island junction lines of the detector decks
+# The run rewrites the committed decks' junction blocks from the island tables.
+DETECTOR_DECKS := benches/dc_transfer.sp benches/exponent.sp benches/sine.sp benches/ripple.sp benches/square.sp
+
+junctions: layouts
+	$(PYTHON) -m rastercells.junctions $(BUILD)/islands $(DETECTOR_DECKS)
 
 # unit tests
 unit: $(VENV)/installed $(BUILD)/sizing.json

@@ -14,6 +14,18 @@ x1 in ref vss vdd vss log_square
 x2 in filtered shifted ibias vdd vss lowpass2
 x3 filtered shifted out vdd vss root_exp
 
+* island junctions
+* rastercells.junctions writes these lines from the layouts' island tables.
+.include island_junction.spice
+Dx1_mi1 x1.mid vdd island_pw2dn area=110.27 pj=57.79
+Dx1_mr1 x1.rmid vdd island_pw2dn area=110.27 pj=57.79
+Dx2_mu x2.s2 vdd island_pw2dn area=32.87 pj=25.75
+Dx2_ml2 x2.s2 vdd island_pw2dn area=32.87 pj=25.75
+Dx2_mc x2.s2 vdd island_pw2dn area=32.87 pj=25.75
+Dx2_ma x2.s1 vdd island_pw2dn area=32.87 pj=25.75
+Dx2_ml1 x2.s1 vdd island_pw2dn area=32.87 pj=25.75
+Dx3_mq1 x3.mid vdd island_pw2dn area=110.27 pj=57.79
+
 .control
 set num_threads=1
 op

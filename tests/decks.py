@@ -1,4 +1,4 @@
-"""Running a bench deck at tt outside signoff, for the tests of its measures."""
+"""Running a bench deck at one corner outside signoff, for the tests of its measures."""
 
 import re
 import subprocess
@@ -13,6 +13,7 @@ BENCHES = ROOT / "benches"
 SCHEMATICS = ROOT / "schematic"
 CASES = Path(__file__).parent / "cases"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+INCLUDE = re.compile(r"^(\.include\s+)(\S+)[ \t]*$", re.M | re.I)
 
 
 def bench_devices(deck):
@@ -26,30 +27,55 @@ def bench_devices(deck):
     return found
 
 
-def typical():
+def corner_of(name="tt"):
+    """A corner of the limits by name, with its temperature, supply and bias."""
     corners, _ = sizing.read_limits()
-    return next(corner for corner in corners if corner.name == "tt")
+    found = [corner for corner in corners if corner.name == name]
+    if not found:
+        raise ValueError(f"the limits name no corner {name}")
+    return found[0]
+
+
+def kit_of(name="tt"):
+    """The cards that load the kit at a corner of the limits."""
+    found = [corner for corner in characterise.read_corners() if corner.name == name]
+    if not found:
+        raise ValueError(f"the limits name no corner {name}")
+    return characterise.kit(characterise.library(), found[0])
+
+
+def typical():
+    return corner_of("tt")
 
 
 def typical_kit():
-    corner = next(corner for corner in characterise.read_corners() if corner.name == "tt")
-    return characterise.kit(characterise.library(), corner)
+    return kit_of("tt")
 
 
-def simulate(tmp_path, deck, models, instance_params="", params="", edit=None):
-    """Run a bench at tt on the given subcircuit files, and return ngspice's exit code and log."""
-    corner = typical()
-    text = (BENCHES / deck).read_text()
+def resolve_includes(body, folder):
+    """The deck text with each relative .include made absolute from the deck's own folder."""
+    def absolute(match):
+        path = Path(match[2].strip("\"'"))
+        return f"{match[1]}{path if path.is_absolute() else (Path(folder) / path).resolve()}"
+    return INCLUDE.sub(absolute, body)
+
+
+def simulate(tmp_path, deck, models, instance_params="", params="", edit=None, corner="tt"):
+    """Run a bench at a corner (tt at 27 °C unless named) on the given subcircuit files, and return ngspice's exit code and log."""
+    source = BENCHES / deck
+    limits = corner_of(corner)
+    text = source.read_text()
     title, body = text.split("\n", 1)
+    body = resolve_includes(body, source.parent)
     if instance_params:
         body = re.sub(r"^(xdut .*)$", rf"\1 {instance_params}", body, count=1, flags=re.M)
     if edit:
         body = edit(body)
     includes = [f".include {CASES / model if isinstance(model, str) else model}" for model in models]
     header = "\n".join([
-        typical_kit(),
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g} ibias={corner.ibias:g} vout=1.65 {params}".rstrip(),
+        kit_of(corner),
+        f".temp {limits.temp:g}",
+        f".param vdd={limits.vdd:g} ibias={limits.ibias:g} vout=1.65 {params}".rstrip(),
         *includes,
     ])
     path = tmp_path / "bench.sp"
@@ -59,11 +85,11 @@ def simulate(tmp_path, deck, models, instance_params="", params="", edit=None):
     return result.returncode, result.stdout + result.stderr
 
 
-def run_bench(tmp_path, deck, models, instance_params="", params="", edit=None):
-    """Run a bench at tt on stand-ins or schematics, and return its printed figures."""
+def run_bench(tmp_path, deck, models, instance_params="", params="", edit=None, corner="tt"):
+    """Run a bench at a corner on stand-ins or schematics, and return its printed figures."""
     if isinstance(models, (str, Path)):
         models = [models]
-    code, log = simulate(tmp_path, deck, models, instance_params, params, edit)
+    code, log = simulate(tmp_path, deck, models, instance_params, params, edit, corner)
     assert code == 0, log[-2000:]
     assert "failed" not in log and "Error" not in log, log[-2000:]
     return {name: float(value) for name, value in FIGURE.findall(log)}

@@ -190,3 +190,25 @@ def fingers_by_net(drawn, array, nets):
             drawn_fingers[(drain, gate)] = drawn_fingers.get((drain, gate), 0) + array.placement.fingers
     wanted = {(frozenset([nodes[0]]), frozenset([nodes[1]])): params["m"] for _, _, nodes, params in drawn.netlist.instances}
     return drawn_fingers, wanted
+
+
+# isolated p-wells
+
+def isolated_pwells(layout):
+    """Each isolated p-well of a written layout, deep n-well that no n-well covers, as its box, area and perimeter in um."""
+    dbu = layout.dbu
+    found = []
+    for polygon in (region(layout, "dnwell") - region(layout, "nwell")).merged().each():
+        box = polygon.bbox()
+        corners = tuple(round(value * dbu, 3) for value in (box.left, box.bottom, box.right, box.top))
+        found.append((corners, round(polygon.area() * dbu * dbu, 6), round(polygon.perimeter() * dbu, 6)))
+    return sorted(found)
+
+
+def replace_layer(layout, name, shapes):
+    """Flatten the top cell and put a region in place of one layer's shapes."""
+    top = layout.top_cell()
+    top.flatten(True)
+    index = layout.layer(*tech.layer(name))
+    top.shapes(index).clear()
+    top.shapes(index).insert(shapes)

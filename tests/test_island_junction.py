@@ -6,13 +6,12 @@ from pathlib import Path
 
 import pytest
 
-from spice import Parameters, statements
+from spice import PW2DN as DIODE, Parameters, diode_model, junction_capacitance, statements
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "benches" / "primitives" / "island_junction.sh"
 DECK = ROOT / "benches" / "primitives" / "island_junction.sp"
 RUN_LOG = ROOT / "tests" / "cases" / "island_junction_tt_27.txt"
-DIODE = "sky130_fd_pr__model__parasitic__diode_pw2dn"
 FIGURES = ["iso1_dnw_ff", "iso2_dnw_ff", "iso1_area_ff", "iso2_area_ff"]
 
 
@@ -27,35 +26,6 @@ def table(stdout):
     lines = stdout.splitlines()
     assert lines[0].split() == ["corner", "temp", *FIGURES]
     return {(words[0], words[1]): dict(zip(FIGURES, map(float, words[2:]))) for words in map(str.split, lines[1:])}
-
-
-def diode_model(corner):
-    """The junction's model parameters as the kit's library section for the corner sets them."""
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
-    library = statements(combined / "sky130.lib.spice")
-    section = library[library.index(f".lib {corner}") + 1:library.index(f".endl {corner}")]
-
-    # Only the braced part of a corner value is kept. The Monte Carlo term after
-    # it is multiplied by MC_PR_SWITCH, which the section sets to 0.
-    parameters = Parameters()
-    models = []
-    for statement in section:
-        words = statement.split()
-        if words[0] == ".param":
-            parameters.assign(statement)
-        elif words[0] == ".include":
-            included = statements(combined / words[1])
-            models += included
-            for line in included:
-                if line.split()[0] == ".param":
-                    parameters.assign(line)
-    assert parameters["mc_pr_switch"] == 0
-
-    start = next(index for index, line in enumerate(models) if line.split()[:2] == [".subckt", DIODE])
-    model = next(line for line in models[start:] if line.startswith(".model"))
-    values = Parameters(parameters.items())
-    values.assign(model)
-    return {name: values[name] for name in ("cj", "mj", "pb", "cjsw", "mjsw", "php")}
 
 
 def deck_junctions():
@@ -73,13 +43,6 @@ def deck_junctions():
             sizes = dict(word.split("=") for word in words if "=" in word)
             junctions[words[0]] = (words[1], words[2], float(sizes["area"]), float(sizes["perim"]))
     return {name: (volts[anode] - volts[cathode], area, perimeter) for name, (anode, cathode, area, perimeter) in junctions.items()}
-
-
-def junction_capacitance(model, voltage, area, perimeter):
-    """Depletion capacitance in fF. The kit's cj is per um2 and cjsw per um, as the deck passes area and perimeter."""
-    bottom = model["cj"] * area * (1 - voltage / model["pb"]) ** -model["mj"]
-    sidewall = model["cjsw"] * perimeter * (1 - voltage / model["php"]) ** -model["mjsw"]
-    return (bottom + sidewall) * 1e15
 
 
 @pytest.fixture(scope="module")
