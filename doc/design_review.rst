@@ -2,8 +2,9 @@ Design review cases
 ===================
 
 The first review of the plan raised findings R1 to R10, a second review
-raised the cases numbered from 1, and a third review of the assembled loop
-raised R12 with R12a to R12c. Each row says in our words what the finding is,
+raised R11 and the cases numbered from 1, a review of the island junction fix
+raised R11a to R11e, and a third review of the assembled loop raised R12 with
+R12a to R12c. Each row says in our words what the finding is,
 what we ran to show where it stands, and what will close it where it is still
 open.
 
@@ -55,9 +56,13 @@ Findings of the first review
    * - R4
      - signoff measures no stretch row under a fault, so a fault aimed at the
        ripple row can never be caught.
-     - open
-     - The binding output_ripple row and the filter_cap_open_ripple entry land
-       with the detector's sine bench.
+     - closed
+     - The binding output_ripple row holds the ripple of a 100 nA, 20 kHz
+       rectified sine to 2% on the extracted cells, 0.068% to 0.434% at the
+       seven corners, and filter_cap_open_ripple is caught by it at 2.17% to
+       3.63% (the whole sign-off under ``make test``, 2026-12-23). The row
+       first failed at 2.98% to 3.71%, from 3.93 fF between IN and OUT in
+       lowpass2's wiring, and passed once the routing kept the two apart.
    * - R5
      - Opening one filter capacitor may leave a first-order filter that still
        settles, and opening the other may latch the state.
@@ -70,16 +75,22 @@ Findings of the first review
        2.00 windows, while a sine burst still settles in 0.81. The
        filter_cap_open_settling entry opens C1 in schematic and layout and is
        caught by lowpass2_omega0, 3.39 to 3.89 at all seven corners in the
-       whole sign-off of 2026-12-23. Its second entry on settling_pulse and
-       the ripple entry come with the detector's benches.
+       whole sign-off of 2026-12-23. The ripple entry is caught by
+       output_ripple (R4). Its second entry on a settling row comes with the
+       burst bench.
    * - R6
      - The model comparison needs figures at tt, rising and falling envelope
        samples, and an end to each burst.
-     - model built, comparison open
-     - The ideal model writes the envelope 0.25, 0.5, 1 and 1.5 windows after a
-       burst starts and after it stops, for every burst condition
-       (`make ideal`). The comparison against spec/values.csv comes with the
-       burst bench.
+     - readings and ripple closed, envelope open
+     - ``make test`` runs the comparison after the sign-off. It reads
+       spec/values.csv at tt and holds the sine readings at every level to the
+       ideal model within 1 dB and the 20 kHz ripple within 0.25 to 1.21 times
+       the model's. Tests on patched copies of the model show that a doubled
+       reading and a doubled or halved ω0 fail. In the whole sign-off of
+       2026-12-23 the readings were within 0.151 dB of the model's and the
+       ripple 0.261% against 0.474%. The ideal model also writes the envelope
+       0.25, 0.5, 1 and 1.5 windows after a burst starts and after it stops,
+       which the comparison takes up with the burst bench.
    * - R7
      - A fault or cell may join the configuration only where its target passes.
      - kept
@@ -97,19 +108,27 @@ Findings of the first review
    * - R8
      - The whole sign-off must fit CI's hour, also on two cores.
      - open
-     - The sizing adds about 5 s to `make test`, and the whole .ci/run took 85 s
-       on a clean clone of 2026-12-22. With lowpass2 and root_exp and their
-       two faults, the detector's sign-off alone took 4 min 2 s of wall time
-       and about 11 core-minutes (``signoff run``, 2026-12-23). docs/budget.md
-       and the timed extracted sine run come before the detector's benches.
+     - The detector's sign-off with the sine, ripple and square benches and
+       seven faults took 268 s of wall time and 20.3 core-minutes
+       (``signoff run`` under ``/usr/bin/time``, 2026-12-23). One 1.2 ms sine
+       run on the extracted cells takes 3.80 s and on the schematic 0.55 s.
+       The budget document counts runs times seconds for every bench and
+       projects the benches still to come at 36 core-minutes in all, but a
+       ground bounce bench clocked over a whole window would add about 70, so
+       that bench has to be cut down.
    * - R9 (not adopted)
      - The legacy mismatch file would need very large devices.
-     - budgeted, stretch met in the sizing
+     - budgeted, stretch row missed
      - With the combined library's σVth the sizing predicts a 3σ gain spread
        of 1.489 dB against the 1.5 dB stretch row (``make sizing``,
        2026-12-23). The feedback copy mirror, whose units have one finger so
        that its delay does not raise the filter's Q, carries the largest
-       share. The 40-sample run will show the real figure.
+       share. The 40 samples of the sine bench on the schematic gave a
+       standard deviation of 0.931 dB, 3σ = 2.79 dB (the whole sign-off of
+       2026-12-23). An instance with m = 13 takes one draw of a single
+       finger's mismatch in the kit's model, so the schematic overstates the
+       stacks' spread. On the extracted cells a scratch run gave 0.572 dB,
+       3σ = 1.72 dB, which still misses the stretch row.
    * - R10 (not adopted)
      - The slope factor of 2.2 looked inflated against the model's NFACTOR.
      - closed
@@ -117,6 +136,79 @@ Findings of the first review
        for the filter device at I0 over the seven corners, and log_stack gives
        2.154 to 2.181 after extraction in the whole sign-off run of
        2026-12-22 under `make test`.
+
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - finding
+     - what we found
+     - status
+     - shown by
+   * - R11
+     - No netlist held the p-well to deep n-well junction of the islands.
+     - closed on the schematic and the extracted cells
+     - Every detector bench (dc, exponent, sine, ripple, square and the long
+       forms) holds one element of our own junction model for each island
+       off the supplies, eight in all, written by ``make junctions`` from the
+       island tables that ``make layouts`` writes from each generator's
+       island list. Unit tests hold every deck's lines to the generator and
+       every table to the isolated p-wells of its GDS, and fail on a deck or
+       GDS copy with one island changed. The whole sign-off of 2026-12-23
+       ran every reading row with them. The Island junctions document gives
+       the elements.
+   * - R11a
+     - The kit's pw2dn subcircuit, with its reverse knee current of zero,
+       breaks the log stack's operating point in ngspice.
+     - closed
+     - Our model island_pw2dn takes the kit's capacitance, grading, potential,
+       temperature and saturation current terms and its corner parameters,
+       and leaves out ikr, ik, rs and the breakdown. With 10 nA DC at the
+       input, MID moved by at most 16.4 uV at tt and 27 °C and 35.7 uV at ff
+       and 85 °C over the operating point and a 200 us transient, against a
+       1 mV bound, while the kit's subcircuit in their place pulled MID to
+       0.7 mV at both (tests of 2026-12-23). The review's 0.765 V on MID was
+       measured on the first log stack and does not hold for today's.
+   * - R11b
+     - Island nets of the table do not exist under those names in the
+       hierarchical schematic, and an island on a port takes the parent's net.
+     - closed
+     - The elements sit at the top of each deck on hierarchical names such as
+       xdut.x1.mid, an island on a cell port takes the parent's net, and
+       islands on VDD or VSS get none, each with its own unit test. A name
+       that reaches no node makes a floating node without an error, so a test
+       holds every element's anode below 1.5 V at the operating point of the
+       schematic.
+   * - R11c
+     - A command bench loses signoff's corner parameters, probe renaming and
+       measure checks.
+     - closed
+     - The benches stay plain decks. signoff keeps a deck's own .model line
+       and inlines an .include given relative to the deck's folder, which we
+       saw in ``signoff sim`` run folders of 2026-12-23.
+   * - R11d
+     - Under a layout fault only nets labelled in the top cell keep their
+       names, so a deck that names an island net can lose its element.
+     - open for the detector layout
+     - The cells label none of MID, RMID, S1 and S2. Today's faults change the
+       schematic and the layout alike and LVS still matches, so the names
+       stay. In the filter_cap_open_ripple copy of 2026-12-23 the extracted
+       lowpass2 held s1 and s2. The detector layout must label every island
+       net that a deck names.
+   * - R11e
+     - A unit mistake in an element's area or perimeter passes without a
+       warning.
+     - closed
+     - A test holds the element of MI1's island at 2.9 V reverse to a hand
+       calculation from the kit's coefficients within 10%, 37.03 fF against
+       37.03 fF simulated at tt, and three planted lines with twice the area,
+       a unit prefix and no perimeter each fail it. Our model and the kit's
+       subcircuit gave the same capacitance within 0.01 fF at tt, ss and ff
+       at −40, 27 and 85 °C, 28.20 fF to 45.15 fF. Magic's linear capacitance
+       stays in the extracted netlist beside the elements, so the island's
+       capacitance is overstated by its 40% to 60%.
 
 Findings of the third review
 ----------------------------
@@ -194,7 +286,7 @@ Cases of the second review
    * - 1
      - The isolated p-well to deep n-well junction is only partly in the
        simulated netlist.
-     - open in part
+     - closed by R11
 
 Case 1: island junction to the deep n-well
 ------------------------------------------
@@ -222,5 +314,5 @@ crest rows of the detector are not built yet and stand on the pending list. The
 sizing now takes each island's capacitance from the kit junction's area and
 perimeter coefficients when it budgets the log node's recovery and the filter
 nodes, and adds its own estimate of the island leakage at 85 °C, 0.13% of I0 on
-the worse filter node. The junction elements in the detector's benches are
-still to come.
+the worse filter node. Every detector bench now holds the junction elements of
+R11 beside Magic's capacitance.

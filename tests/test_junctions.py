@@ -13,7 +13,7 @@ from rastercells.cells.wiring import Island
 
 from decks import BENCHES, CASES, resolve_includes, schematics, simulate
 from layouts import isolated_pwells, read, region, replace_layer, um
-from spice import diode_model, junction_capacitance
+from spice import diode_model, junction_capacitance, statements
 
 ROOT = Path(__file__).resolve().parent.parent
 JUNCTION_CASES = CASES / "junctions"
@@ -48,7 +48,8 @@ def generate(*args):
 
 def detector_decks():
     """The decks that the Makefile's junctions target writes."""
-    match = re.search(r"^DETECTOR_DECKS := (.+)$", (ROOT / "Makefile").read_text(), re.M)
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    match = re.search(r"^DETECTOR_DECKS := (.+)$", text, re.M)
     assert match, "the Makefile has no DETECTOR_DECKS"
     return match[1].split()
 
@@ -90,7 +91,15 @@ def check_copy(built, deck):
 # committed decks
 
 def test_detector_decks_are_listed():
-    assert set(detector_decks()) >= {f"benches/{name}.sp" for name in ("dc_transfer", "exponent", "sine", "ripple", "square")}
+    """Every deck that holds the detector, or its three cells together, is a detector bench."""
+    found = set()
+    for deck in sorted((ROOT / "benches").rglob("*.sp")):
+        cells = {line.split()[-1].lower() for line in statements(deck) if line.lower().startswith("x")}
+        if "rms_detector" in cells or {"log_square", "lowpass2", "root_exp"} <= cells:
+            found.add(str(deck.relative_to(ROOT)))
+
+    assert found >= {f"benches/{name}.sp" for name in ("dc_transfer", "exponent", "sine", "ripple", "square")}
+    assert set(detector_decks()) == found
 
 
 def test_committed_decks_pass_the_check(built):

@@ -8,6 +8,18 @@ Ibias feed ibias {ibias}
 Bin feed in I = {irms} * sqrt(2) * abs(sin(2 * pi * {fin} * time))
 xdut in out ibias vdd vss rms_detector
 
+* island junctions
+* rastercells.junctions writes these lines from the layouts' island tables.
+.include ../island_junction.spice
+Dxdut_x1_mi1 xdut.x1.mid vdd island_pw2dn area=110.27 pj=57.79
+Dxdut_x1_mr1 xdut.x1.rmid vdd island_pw2dn area=110.27 pj=57.79
+Dxdut_x2_mu xdut.x2.s2 vdd island_pw2dn area=32.87 pj=25.75
+Dxdut_x2_ml2 xdut.x2.s2 vdd island_pw2dn area=32.87 pj=25.75
+Dxdut_x2_mc xdut.x2.s2 vdd island_pw2dn area=32.87 pj=25.75
+Dxdut_x2_ma xdut.x2.s1 vdd island_pw2dn area=32.87 pj=25.75
+Dxdut_x2_ml1 xdut.x2.s1 vdd island_pw2dn area=32.87 pj=25.75
+Dxdut_x3_mq1 xdut.x3.mid vdd island_pw2dn area=110.27 pj=57.79
+
 .csparam irms = {irms}
 
 .control

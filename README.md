@@ -15,9 +15,11 @@ averages it in a second-order log-domain lowpass, and root_exp halves and
 exponentiates the result. The squared signal never exists as a current, so the
 input range is not halved. The three cells are built, each with a document of
 its own in docs/, and pass drc, lvs, pex and their own cell rows. The detector
-that joins them is assembled in schematic and held to its static loop error
-and its squaring exponent, and its layout and transient benches are still to
-come, so its sign-off stays open. The sizing script gives every capacitor,
+that joins them is assembled in schematic and held to its static loop error,
+its squaring exponent, its reading and supply current with a rectified sine,
+its output ripple and its reading of a square wave, with the junction of every
+isolated p-well in each of its benches. Its layout and its pulse, burst and
+supply benches are still to come, so its sign-off stays open. The sizing script gives every capacitor,
 current and device size of the detector from the averaging function and the
 kit's devices, and an ODE model of the ideal detector gives the readings that
 the benches will be held to.
@@ -42,11 +44,14 @@ signoff/pending, which lists what is not met yet.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ and runs the sign-off |
-| `make test` | runs the sizing, the ideal model, the unit tests, the ring check and the whole sign-off |
+| `make test` | runs the sizing, the ideal model, the unit tests, the ring check, the whole sign-off and the model comparison |
 | `make sizing` | sizes the detector, checks its budgets and writes build/sizing.json |
 | `make check-rings` | checks that every cell of the detector sits in a closed guard ring and a deep n-well ring |
 | `make pictures` | draws the pictures of the Primitives document from the built layouts with KLayout |
 | `make ideal` | runs the ideal detector for every condition of the specification into build/ideal.json |
+| `make comparison` | holds the sign-off's sine readings and ripple at tt to the ideal detector |
+| `make junctions` | rewrites the island junction lines of the detector's benches from the layouts' island tables |
+| `make bench` | runs the long forms of the sine and square benches at tt and rewrites the tables and plots in results/ |
 | `make characterise` | sweeps the kit's devices at every corner and rewrites the tables in benches/characterise |
 | `make study` | runs the filter with each capacitor opened and rewrites docs/filter_cap_open.md |
 
@@ -68,12 +73,13 @@ sign-off runs in the program, so the module's version moves none of its figures.
 
 | path | contents |
 |---|---|
-| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, registry.py, build.py, variants.py, averaging.py, sizing.py, ideal.py, characterise.py, capacitor_study.py |
+| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, registry.py, build.py, variants.py, averaging.py, sizing.py, ideal.py, comparison.py, junctions.py, long_forms.py, characterise.py, capacitor_study.py |
 | rastercells/primitives/ | the layout primitives |
 | rastercells/cells/ | the detector's cells |
 | rastercells/views/ | hand-over views |
 | schematic/ | hand-written SPICE of every cell, the LVS reference |
-| benches/ | ngspice decks that the sign-off runs, and in characterise/ the device sweeps with their generated tables |
+| benches/ | ngspice decks that the sign-off runs with the island junction model, in long/ the long forms that `make bench` runs, and in characterise/ the device sweeps with their generated tables |
+| results/ | the tables and plots of `make bench` |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | rules/ | our own rule checks, so far the ring check |
 | docs/ | design notes, with the pictures that `make pictures` draws in docs/images/ |

@@ -81,8 +81,9 @@ MID) in `signoff extract` of the three-finger cell. The kit junction of the same
 area and perimeter (62.4 um² and 34.8 um) gives 17.7 fF at ff and 85 °C and
 26.0 fF at ss and −40 °C at 2.5 V reverse bias, from the characterisation run
 of 2026-12-22, so Magic's value is 40% to 55% of it. Extraction draws no
-junction diode, so island leakage is not simulated, and the sizing carries it
-as its own estimate.
+junction diode. Every detector bench adds one for each island off the
+supplies, as the Island junctions document describes, and the sizing carries
+the island leakage as its own estimate.
 
 ## Sign-off
 

@@ -103,12 +103,12 @@ rows open.
 | row | figure | limit | least | greatest | worst corner |
 |---|---|---|---|---|---|
 | lowpass2_omega0 | lowpass2.omega0_ratio | 0.9 to 1.1 | 0.957 | 0.982 | ff_cold |
-| lowpass2_q | lowpass2.q | 0.5196 to 0.6351 | 0.561 | 0.581 | ss_hot |
+| lowpass2_q | lowpass2.q | 0.5196 to 0.6351 | 0.562 | 0.583 | ss_hot |
 | lowpass2_offset | lowpass2.offset_db | at most 0.3 dB | 0.040 | 0.262 | ff_hot at 3.6 V |
 
-After IN was moved away from OUT, the extracted cell gave an ω0 ratio of 0.957
-to 0.982, Q of 0.562 to 0.583 and the same offsets as the table (`signoff sim
-signoff/rms_detector.toml lowpass2`, 2026-12-23).
+Before IN was moved away from OUT, Q was 0.561 to 0.581 and the other figures
+were the same to the table's digits (the whole run under `make test` of the
+same day before the change).
 
 The cell passes drc, lvs, pex and the ring check. Its area with both rings is
 48,471 um², and pex gives it 6,798 fF of wiring (`signoff run --only

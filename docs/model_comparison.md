@@ -45,6 +45,15 @@ each value, and the one that lies farthest toward its band's edge decides.
 The comparison finds the model's record for a value among the records that
 its row names, by the record's frequency and irms.
 
+## Results
+
+In the whole sign-off under `make test` of 2026-12-23, with the island
+junctions in every bench, the readings at tt were 0.151, 0.065, 0.037 and
+0.146 dB from 10 nA to 300 nA, and the ripple at 20 kHz was 0.2606%, 0.550
+of the model's. All five conditions passed. The sections below use the
+scratch run of the same day, which had no island junctions and gave nearly
+the same figures.
+
 ## Why the bands have their widths
 
 The reading band is the reading budget of the architecture. That budget gives

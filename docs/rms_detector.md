@@ -140,34 +140,92 @@ exponent over 10 nA to 300 nA. The pulse peaks at 949 nA, where the stack's n
 is lower, and the log node recovers after each gap. The pulse bench will hold
 it to the crest_error row.
 
+## Readings of a rectified sine and a square wave
+
+benches/sine.sp feeds IN with a full-wave rectified sine of irms at fin and
+holds OUT at vout. The reading is the mean of I(OUT) over the sixth 200 us
+window, taken from the integral of I(OUT), because ngspice's meas avg read a
+sampled rectified sine 0.5% high. The bench prints error_db, the magnitude of
+20·log10(reading/irms), gain_db with its sign, supply_ua, the mean current from
+VDD over the window plus IBIAS, and ripple_pct, the peak-to-peak I(OUT) over
+the window as a share of the reading. A dead output is floored at 1 fA, so
+that it fails its row rather than voiding the run. benches/ripple.sp is the
+same stimulus and ripple figure, and benches/square.sp drives a unipolar square
+of 50% duty, crest factor 1.41, with edges of 0.1 us and prints error_db,
+gain_db and ripple_pct. Tests run the three decks on stand-ins that pass the
+input straight to the output, where the reading of a sine is 2·√2/π of its rms
+and its ripple π/2, and the reading of the square 1/√2 of its rms.
+
+Every detector bench carries the p-well to deep n-well junction of each
+island off the supplies, eight elements generated from the layouts' island
+tables, as the Island junctions document describes. `make bench` runs long
+forms of the sine and square benches at six levels from 10 nA to 300 nA and
+five frequencies from 1 kHz to 20 kHz, on the schematic at tt, into the
+tables and plots of results/.
+
 ## Sign-off
 
-The rows below are in signoff/rms_detector.toml. Until the detector is drawn,
-both of its decks wire the three cells as its schematic does, so that each row
-holds their extracted netlists at all seven corners. A unit test holds the
-decks' wiring to the schematic. signoff fails a row whose cell has no layout,
-even where its schematic meets it, so the decks cannot hold the detector's
-own schematic until its layout exists.
+The rows below are in signoff/rms_detector.toml and hold at all seven
+corners. The specification's rows name the detector, so the sine bench holds
+it as xdut. Until the detector is drawn, signoff holds its schematic to each
+such row in an item of its own, ROW/schematic, and the row's layout item
+stays on the pending list. Our own binding rows may have no pending row, so
+their decks, like the dc and exponent decks, wire the three cells as the
+detector's schematic does, and the rows hold the cells' extracted netlists. A
+unit test holds the decks' wiring to the schematic.
 
-| row | figure | limit | conditions |
+| row | figure | limit | conditions | netlist |
+|---|---|---|---|---|
+| reading_error | sine.error_db | at most 1 dB | 10, 30, 100 and 300 nA at 10 kHz | schematic |
+| supply_current | sine.supply_ua | at most 5 uA | the same | schematic |
+| mismatch_spread (stretch) | sine.gain_db | 3σ at most 1.5 dB | 40 samples at tt, 100 nA at 10 kHz | schematic |
+| ripple (stretch) | sine.ripple_pct | at most 2% | 100 nA at 20 kHz | schematic |
+| output_ripple | ripple.ripple_pct | at most 2% | 100 nA at 20 kHz | extracted cells |
+| square_error | square.error_db | at most 1 dB | 30 and 300 nA at 10 kHz | extracted cells |
+| dc_error | dc.dc_error_db | at most 0.5 dB | 10, 30, 100 and 300 nA, OUT at 1.0, 1.65 and 2.3 V, VDD at 3.0, 3.3 and 3.6 V | extracted cells |
+| dc_error_low (stretch) | dc.dc_error_db | at most 0.5 dB | 3 nA, the same OUT and VDD | extracted cells |
+| dc_error_high (stretch) | dc.dc_error_db | at most 0.5 dB | 1 uA, the same OUT and VDD | extracted cells |
+| squaring_exponent | exponent.exponent | 1.98 to 2.02 | | extracted cells |
+
+The whole run `signoff run signoff/rms_detector.toml` under `make test` of
+2026-12-23, with the island junctions in every detector bench, gave the
+figures below.
+
+| row | least | greatest | worst point |
 |---|---|---|---|
-| dc_error | dc.dc_error_db | at most 0.5 dB | 10, 30, 100 and 300 nA, OUT at 1.0, 1.65 and 2.3 V, VDD at 3.0, 3.3 and 3.6 V |
-| dc_error_low (stretch) | dc.dc_error_db | at most 0.5 dB | 3 nA, the same OUT and VDD |
-| dc_error_high (stretch) | dc.dc_error_db | at most 0.5 dB | 1 uA, the same OUT and VDD |
-| squaring_exponent | exponent.exponent | 1.98 to 2.02 | |
+| reading_error | 0.0001 dB | 0.375 dB | ff_hot, 10 nA |
+| supply_current | 0.151 uA | 0.885 uA | ff_hot, 300 nA |
+| mismatch_spread | | 2.656 dB | missed at tt, the mean plus 3σ |
+| ripple | 0.196% | 0.772% | ff_cold |
+| output_ripple | 0.068% | 0.434% | tt_cold |
+| square_error | 0.005 dB | 0.264 dB | ss_cold, 300 nA |
+| dc_error | 0.0005 dB | 0.436 dB | ff_hot, 10 nA, 3.6 V, OUT at 1.0 V |
+| dc_error_low | 0.025 dB | 2.717 dB | missed at ff_hot, 3 nA, 3.6 V, OUT at 1.0 V |
+| dc_error_high | 0.143 dB | 0.293 dB | ss_hot, 1 uA, 3.0 V, OUT at 2.3 V |
+| squaring_exponent | 2.0047 | 2.0083 | ss_hot |
 
-In the whole run `signoff run signoff/rms_detector.toml` under `make test` of
-2026-12-23, on the extracted cells, dc_error gave 0.001 to 0.430 dB with the
-worst at ff_hot with 10 nA, 3.6 V and OUT at 1.0 V, and squaring_exponent
-2.0048 to 2.0085 with the worst at ss_hot. dc_error_low missed its 0.5 dB at
-2.71 dB, and dc_error_high gave 0.150 to 0.298 dB.
+The 40 mismatch samples of the same run gave a mean gain of −0.138 dB and a
+standard deviation of 0.931 dB, so 3σ is 2.79 dB, and signoff's figure, the
+mean plus 3σ, is 2.656 dB against the stretch row's 1.5 dB. They took 22
+core-seconds. The schematic overstates the spread of its multi-finger devices. The
+kit scales each device's threshold mismatch by 1/√(W·L·mult), and an instance
+with m = 13 keeps mult = 1, so thirteen fingers share one draw of a single
+finger's spread. The extracted cells draw every finger on its own, and a
+scratch run of the three extracted cells with the same stimulus gave a
+standard deviation of 0.572 dB, 3σ = 1.72 dB (`signoff sim` of a scratch
+configuration at tt, 2026-12-23, before the island junctions and the lowpass2
+routing of the same day). Both miss the stretch row, so the detector's
+matching stays open.
 
-benches/dc_transfer.sp drives IN with a DC current, holds OUT at vout and
-prints dc_gain_db, the signed 20·log10 of I(OUT) against the input, its
-magnitude dc_error_db and supply_ua, the current from VDD and IBIAS together.
-The input and IBIAS come from a supply of their own, so that their currents
-stay out of VDD's. A dead output is floored at 1 fA. Tests run it on a
-stand-in of known gain and supply current.
+The model comparison holds the tt readings and the 20 kHz ripple of this run
+to the ideal detector, as the Model comparison document describes. The
+readings were 0.151, 0.065, 0.037 and 0.146 dB from 10 nA to 300 nA, and the
+ripple 0.261% against the model's 0.474%.
+
+The filter_cap_open_ripple fault, the opened filter capacitor, was caught by
+output_ripple at 2.17% to 3.63% at all seven corners, and the second
+mirror_double_width entry by reading_error's schematic item at 5.57 to
+6.20 dB, in the same run.
 
 We ran the dc and exponent benches once outside CI at the crossings, ss at
 −40 °C with the resistor and cap corners low and ff at 85 °C and 3.0 V with
@@ -176,3 +234,11 @@ of a copy of the configuration with those corners, 2026-12-23). dc_error was
 at most 0.138 dB and 0.378 dB, and the exponent 2.006 and 2.005. The cell rows
 held there too, root_gain within −0.098 and 0.132 dB and lowpass2_offset at
 most 0.252 dB.
+
+We ran the sine, ripple and square benches once at the same two crossings
+too (`signoff run --only spec` of a scratch configuration with those corners,
+2026-12-23). At 10 nA and 100 nA the reading was within
+0.093 dB at the cold crossing and 0.350 dB at the hot one, the supply current
+at most 0.429 uA, the ripple of the schematic at most 0.654% and that of the
+extracted cells at most 0.608%, both at 20 kHz and 100 nA at the cold
+crossing. square_error was at most 0.270 dB.
