@@ -25,6 +25,14 @@ def schematic_devices(path):
     return devices
 
 
+def kit_params(w, l, count):
+    """A kit device's parameters in the schematics, with mult beside m where it has several fingers."""
+    params = {"W": w, "L": l, "m": count}
+    if count > 1:
+        params["mult"] = count
+    return params
+
+
 def subcircuit_ports(path):
     header = next(line for line in path.read_text().splitlines() if line.startswith(".subckt"))
     return header.split()[2:]

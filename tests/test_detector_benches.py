@@ -1,5 +1,7 @@
 import math
+import os
 import re
+from pathlib import Path
 
 import pytest
 
@@ -38,6 +40,23 @@ def test_detector_deck_wires_the_cells_as_the_schematic(deck):
 
     assert cells == instances(schematic)
     assert len(cells) == 3
+
+
+# The schematics give mult beside m only because the kit's mismatch terms
+# divide by the square root of W·L·mult, and m leaves mult at 1.
+@pytest.mark.parametrize("model, library", [
+    ("sky130_fd_pr__nfet_g5v0d10v5", "models_fet.spice"),
+    ("sky130_fd_pr__pfet_g5v0d10v5", "models_fet.spice"),
+    ("sky130_fd_pr__cap_mim_m3_1", "models_capacitors.spice"),
+])
+def test_kit_scales_its_mismatch_by_mult(model, library):
+    lines = (Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous" / library).read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", model])
+    stop = next(index for index, line in enumerate(lines[start:], start) if line.startswith(".ends"))
+    body = [line for line in lines[start:stop] if not line.startswith("*")]
+
+    assert "mult=1" in body[0].split()
+    assert any("AGAUSS" in line and "mult)" in line for line in body)
 
 
 # dc bench
@@ -126,7 +145,7 @@ def test_exponent_fails_with_a_stack_of_another_length(tmp_path):
     # At W = 2 um the exponent barely moves between L = 1 um and 4 um
     # (2.002 and 1.997 at tt), so the case takes L = 0.5 um.
     stack = tmp_path / "log_square.spice"
-    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=2 L=1.5 m=13", "W=2 L=0.5 m=13"))
+    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=2 L=1.5 m=13 mult=13", "W=2 L=0.5 m=13 mult=13"))
     figures = run_bench(tmp_path, "exponent.sp", [stack, *schematics(*DETECTOR[1:])])
 
     assert figures["exponent"] < 1.98
@@ -134,7 +153,7 @@ def test_exponent_fails_with_a_stack_of_another_length(tmp_path):
 
 def test_exponent_fails_with_the_first_stack(tmp_path):
     stack = tmp_path / "log_square.spice"
-    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=2 L=1.5 m=13", "W=10 L=1 m=3"))
+    stack.write_text((SCHEMATICS / "log_square.spice").read_text().replace("W=2 L=1.5 m=13 mult=13", "W=10 L=1 m=3 mult=3"))
     figures = run_bench(tmp_path, "exponent.sp", [stack, *schematics(*DETECTOR[1:])])
 
     assert figures["exponent"] < 1.98

@@ -7,7 +7,7 @@ from rastercells import tech
 from rastercells.cells import log_square as cell_module
 from rastercells.sizing import SizingError, load
 
-from layouts import Nets, port_labels, region, schematic_devices, subcircuit_ports, um, written
+from layouts import Nets, kit_params, port_labels, region, schematic_devices, subcircuit_ports, um, written
 
 SCHEMATIC = pathlib.Path(__file__).parent.parent / "schematic" / "log_square.spice"
 
@@ -59,7 +59,7 @@ def test_schematic_carries_the_sizing():
     assert sorted(devices) == sorted(sizing)
     for name, (_, _, params) in devices.items():
         expected = sizing[name]
-        assert params == {"W": expected["w"], "L": expected["l"], "m": expected["fingers"]}, name
+        assert params == kit_params(expected["w"], expected["l"], expected["fingers"]), name
 
 
 def test_generator_draws_the_sizing(sized):

@@ -13,7 +13,7 @@ from rastercells.draw import label, rect, write_gds
 from rastercells.primitives.mos import mos
 from rastercells.sizing import SizingError, load, sized_capacitors
 
-from layouts import Nets, TraceError, port_labels, read, region, schematic_devices, subcircuit_ports, um, written
+from layouts import Nets, TraceError, kit_params, port_labels, read, region, schematic_devices, subcircuit_ports, um, written
 
 ROOT = pathlib.Path(__file__).parent.parent
 SCHEMATIC = ROOT / "schematic" / "lowpass2.spice"
@@ -91,14 +91,14 @@ def test_schematic_carries_the_sizing():
     assert sorted(transistors) == sorted(sizing)
     for name, (_, _, params) in transistors.items():
         expected = sizing[name]
-        assert params == {"W": expected["w"], "L": expected["l"], "m": expected["fingers"] * expected["units"]}, name
+        assert params == kit_params(expected["w"], expected["l"], expected["fingers"] * expected["units"]), name
 
 
 def test_schematic_carries_the_capacitor_counts():
     side, units = sized_capacitors()
     devices = schematic_devices(SCHEMATIC)
     for name, count in zip(("C1", "C2"), units):
-        assert devices[name][2] == {"W": side, "L": side, "m": count}, name
+        assert devices[name][2] == kit_params(side, side, count), name
 
 
 def test_generator_draws_the_sizing():

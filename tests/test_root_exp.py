@@ -13,7 +13,7 @@ from rastercells.cells import root_exp as cell_module
 from rastercells.primitives.mos import mos
 from rastercells.sizing import SizingError, load
 
-from layouts import Nets, island_holds, port_labels, region, schematic_devices, subcircuit_ports, um, written
+from layouts import Nets, island_holds, kit_params, port_labels, region, schematic_devices, subcircuit_ports, um, written
 
 ROOT = pathlib.Path(__file__).parent.parent
 SCHEMATIC = ROOT / "schematic" / "root_exp.spice"
@@ -97,7 +97,7 @@ def test_schematic_carries_the_sizing():
     for name, (_, model, params) in devices.items():
         expected = sizing[name]
         assert model == tech.DEVICES[expected["device"]]["model"], name
-        assert params == {"W": expected["w"], "L": expected["l"], "m": expected["fingers"] * expected["units"]}, name
+        assert params == kit_params(expected["w"], expected["l"], expected["fingers"] * expected["units"]), name
 
 
 def test_generator_draws_the_sizing(sized):

@@ -195,7 +195,7 @@ figures below.
 |---|---|---|---|
 | reading_error | 0.0001 dB | 0.375 dB | ff_hot, 10 nA |
 | supply_current | 0.151 uA | 0.885 uA | ff_hot, 300 nA |
-| mismatch_spread | | 2.656 dB | missed at tt, the mean plus 3σ |
+| mismatch_spread | | 1.440 dB | met by signoff at tt, the mean plus 3σ, see below |
 | ripple | 0.196% | 0.772% | ff_cold |
 | output_ripple | 0.068% | 0.434% | tt_cold |
 | square_error | 0.005 dB | 0.264 dB | ss_cold, 300 nA |
@@ -204,18 +204,19 @@ figures below.
 | dc_error_high | 0.143 dB | 0.293 dB | ss_hot, 1 uA, 3.0 V, OUT at 2.3 V |
 | squaring_exponent | 2.0047 | 2.0083 | ss_hot |
 
-The 40 mismatch samples of the same run gave a mean gain of −0.138 dB and a
-standard deviation of 0.931 dB, so 3σ is 2.79 dB, and signoff's figure, the
-mean plus 3σ, is 2.656 dB against the stretch row's 1.5 dB. They took 22
-core-seconds. The schematic overstates the spread of its multi-finger devices. The
-kit scales each device's threshold mismatch by 1/√(W·L·mult), and an instance
-with m = 13 keeps mult = 1, so thirteen fingers share one draw of a single
-finger's spread. The extracted cells draw every finger on its own, and a
-scratch run of the three extracted cells with the same stimulus gave a
-standard deviation of 0.572 dB, 3σ = 1.72 dB (`signoff sim` of a scratch
-configuration at tt, 2026-12-23, before the island junctions and the lowpass2
-routing of the same day). Both miss the stretch row, so the detector's
-matching stays open.
+Every kit device of several fingers in the schematics gives mult beside m.
+The kit scales each device's threshold and MiM mismatch by 1/√(W·L·mult),
+and ngspice's m leaves mult at 1, so without it thirteen fingers would share
+one draw of a single finger's spread. The nominal figures do not depend on
+mult, and LVS still matches. The 40 mismatch samples of the same run gave a
+mean gain of −0.102 dB and a standard deviation of 0.514 dB, so 3σ is
+1.542 dB, and the samples ran from −1.429 dB to 1.210 dB. signoff judges the
+stretch row met at 1.440 dB, the mean plus 3σ, and prints the mean minus 3σ,
+−1.644 dB, beside it. By the specification's words, 3σ at most 1.5 dB, the
+row is missed by 0.04 dB, so the detector's matching stays open. The 40
+samples took 22 core-seconds. Before mult was given, the same samples gave a
+standard deviation of 0.931 dB (the whole run under `make test` of the same
+day before the change).
 
 The model comparison holds the tt readings and the 20 kHz ripple of this run
 to the ideal detector, as the Model comparison document describes. The
