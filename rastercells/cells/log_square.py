@@ -61,7 +61,11 @@ def sizes(cells=None):
 
 def islands(cells=None):
     """Every isolated p-well that the cell draws, as its device, its net and its box in um."""
-    return [Island(name, ISLAND_NETS[name], box) for name, (_, box, _) in _floorplan(*sizes(cells)).items() if name in ISLAND_NETS]
+    return _islands(_floorplan(*sizes(cells)))
+
+
+def _islands(plan):
+    return [Island(name, ISLAND_NETS[name], box) for name, (_, box, _) in plan.items() if name in ISLAND_NETS]
 
 
 def _floorplan(stack_size, mirror_size):
@@ -95,7 +99,7 @@ def log_square(kit=tech.KIT, cells=None):
     plan = _floorplan(*sizes(cells))
     devices = {name: Placed(drawn, *origin) for name, (drawn, _, origin) in plan.items()}
     boxes = {name: box for name, (_, box, _) in plan.items()}
-    island_boxes = [boxes[name] for name in ISLAND_NETS]
+    island_boxes = [entry.box for entry in _islands(plan)]
     inner_width = max(box[2] for box in boxes.values())
     inner_height = max(box[3] for box in boxes.values())
 

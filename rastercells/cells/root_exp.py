@@ -101,7 +101,11 @@ def sizes(cells=None):
 
 def islands(cells=None):
     """Every isolated p-well that the cell draws, as its device, its net and its box in um."""
-    return [Island(name, SINGLES[name][2], box) for name, _, box, _ in _band(sizes(cells)).devices if SINGLES[name][0] == NFET]
+    return _islands(_band(sizes(cells)))
+
+
+def _islands(band):
+    return [Island(name, SINGLES[name][2], box) for name, _, box, _ in band.devices if SINGLES[name][0] == NFET]
 
 
 def _band(size):
@@ -169,7 +173,7 @@ def root_exp(kit=tech.KIT, cells=None):
     # bottom band
     band = _band(size)
     devices = {name: Placed(drawn, *origin) for name, drawn, _, origin in band.devices}
-    island_boxes = [box for name, _, box, _ in band.devices if SINGLES[name][0] == NFET]
+    island_boxes = [entry.box for entry in _islands(band)]
     band_right = max(box[2] for _, _, box, _ in band.devices)
     band_top = max(box[3] for _, _, box, _ in band.devices)
 
