@@ -13,7 +13,7 @@ CONFIGS := primitives rms_detector
 TEST_STEPS := sizing ideal unit check-rings signoff comparison
 
 # what the sizing reads
-SIZING_INPUTS := rastercells/sizing.py rastercells/averaging.py rastercells/ideal.py rastercells/primitives/mos.py rastercells/primitives/guard_ring.py rastercells/primitives/dnw_ring.py signoff/rms_detector.limits.toml \
+SIZING_INPUTS := rastercells/sizing.py rastercells/averaging.py rastercells/units.py rastercells/ideal.py rastercells/primitives/mos.py rastercells/primitives/guard_ring.py rastercells/primitives/dnw_ring.py signoff/rms_detector.limits.toml \
 	benches/characterise/devices.csv benches/characterise/leakage.csv
 
 .PHONY: all test layouts unit check-rings signoff comparison bench characterise sizing ideal study pictures junctions

@@ -203,7 +203,8 @@ Findings of the second review
      - closed
      - A test holds the element of MI1's island at 2.9 V reverse to a hand
        calculation from the kit's coefficients within 10%, 37.03 fF against
-       37.03 fF simulated at tt, and three planted lines with twice the area,
+       37.03 fF simulated at tt (tests/test_junctions.py, 2026-12-23), and
+       three planted lines with twice the area,
        a unit prefix and no perimeter each fail it. Our model and the kit's
        subcircuit gave the same capacitance within 0.01 fF at tt, ss and ff
        at −40, 27 and 85 °C, 28.20 fF to 45.15 fF. Magic's linear capacitance

@@ -5,9 +5,10 @@ import csv
 import json
 import math
 import pathlib
-import re
 import sys
 from dataclasses import dataclass
+
+from rastercells.units import spice_number
 
 # bands
 READING_BAND_DB = 1.0
@@ -88,18 +89,6 @@ def share(figure, measured, model):
 
 
 # values.csv
-
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
-
-
-def spice_number(text):
-    match = SPICE_NUMBER.fullmatch(text)
-    if not match:
-        raise ValueError(f"{text!r} is not a number")
-    scale = SUFFIXES[match.group(2).lower()] if match.group(2) else 1.0
-    return float(match.group(1)) * scale
-
 
 def _number(text):
     try:

@@ -15,6 +15,7 @@ from xml.sax.saxutils import escape
 
 from rastercells import ideal
 from rastercells.averaging import WINDOW
+from rastercells.units import NUMBER, PREFIXES, UnitError, spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/long/long.toml"
@@ -51,10 +52,7 @@ STEPS = (0.05, 0.1, 0.2, 0.5, 1.0, 2.0, 5.0, 10.0, 20.0, 50.0)
 MOST_TICKS = 8
 
 # printed lines
-PREFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SCALES = sorted([*PREFIXES.items(), ("", 1.0)], key=lambda item: -item[1])
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-SPICE_NUMBER = re.compile(rf"({NUMBER.pattern})(meg|[tgkmunpf])?", re.I)
 HEADER = re.compile(r"(?P<bench>\S+) (?P<corner>\S+)(?P<where>(?: [^\s=:]+=[^\s:]+)*): (?P<text>.*)")
 FIGURE = re.compile(r"(\w+)=(\S*)")
 PRINT = re.compile(r"^\s*print\s+(\w+)\s*$", re.M | re.I)
@@ -88,10 +86,10 @@ def spice_text(value):
 
 def spice_value(text):
     """A number as signoff prints a parameter, with or without a SPICE prefix."""
-    match = SPICE_NUMBER.fullmatch(text)
-    if not match:
-        raise LongFormError(f"{text!r} is not a number")
-    return float(match[1]) * PREFIXES.get((match[2] or "").lower(), 1.0)
+    try:
+        return spice_number(text)
+    except UnitError as error:
+        raise LongFormError(str(error)) from None
 
 
 def _figure_value(text):

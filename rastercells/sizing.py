@@ -19,6 +19,7 @@ from rastercells.averaging import WINDOW, averaging
 from rastercells.primitives.dnw_ring import dnw_ring
 from rastercells.primitives.guard_ring import guard_ring
 from rastercells.primitives.mos import footprint, island, junctions
+from rastercells.units import UnitError, spice_number
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rms_detector.limits.toml"
@@ -151,11 +152,10 @@ def frequency(row):
 
 
 def _si(text):
-    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)(meg|[munpfk]?)", str(text).strip().lower())
-    if not match:
-        raise SizingError(f"{text!r} is not a number with an SI prefix")
-    scale = {"": 1, "k": 1e3, "meg": 1e6, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}[match.group(2)]
-    return float(match.group(1)) * scale
+    try:
+        return spice_number(text)
+    except UnitError:
+        raise SizingError(f"{text!r} is not a number with an SI prefix") from None
 
 
 # characterisation tables

@@ -7,7 +7,7 @@ import pytest
 
 from rastercells import sizing
 
-from decks import BENCHES, CASES, SCHEMATICS, bench_devices, run_bench, schematics, simulate, typical
+from decks import BENCHES, SCHEMATICS, bench_devices, run_bench, schematics, simulate, typical
 from spice import statements
 
 DETECTOR = ("log_square", "lowpass2", "root_exp")
@@ -174,19 +174,11 @@ def test_exponent_bench_without_the_cells_fails(tmp_path):
 # swings from 0 to gain times the peak.
 
 RECTIFIED_MEAN = 2 * math.sqrt(2) / math.pi
+STAND_IN = "detector_stand_in.spice"
 
 # With steps of up to 1 us, the sampled minimum misses the cusp at 0 A by up
 # to 4% of the peak at 20 kHz.
 RIPPLE_TOLERANCE = 0.05
-
-
-def stand_in(tmp_path, gain=1, supply="1u"):
-    """The stand-in cells with root_exp's gain and supply set, for decks that reach them through xdut."""
-    text = (CASES / "detector_gain.spice").read_text()
-    assert "gain=1 supply=1u" in text
-    path = tmp_path / "detector_gain.spice"
-    path.write_text(text.replace("gain=1 supply=1u", f"gain={gain} supply={supply}"))
-    return [path, SCHEMATICS / "rms_detector.spice"]
 
 
 def test_sine_bench_holds_the_detector():
@@ -197,7 +189,7 @@ def test_sine_bench_holds_the_detector():
 
 @pytest.mark.parametrize("gain", [1.0, 2.0])
 def test_sine_bench_matches_a_hand_calculation(tmp_path, gain):
-    figures = run_bench(tmp_path, "sine.sp", stand_in(tmp_path, gain, "2u"), params="irms=100n fin=10k")
+    figures = run_bench(tmp_path, "sine.sp", STAND_IN, instance_params=f"gain={gain} supply=2u", params="irms=100n fin=10k")
 
     assert figures["gain_db"] == pytest.approx(20 * math.log10(gain * RECTIFIED_MEAN), abs=0.01)
     assert figures["error_db"] == pytest.approx(abs(figures["gain_db"]), abs=1e-5)
@@ -206,13 +198,13 @@ def test_sine_bench_matches_a_hand_calculation(tmp_path, gain):
 
 
 def test_sine_bench_prints_a_dead_output(tmp_path):
-    figures = run_bench(tmp_path, "sine.sp", stand_in(tmp_path, gain=0), params="irms=100n fin=10k")
+    figures = run_bench(tmp_path, "sine.sp", STAND_IN, instance_params="gain=0", params="irms=100n fin=10k")
 
     assert figures["error_db"] == pytest.approx(160, abs=0.01)
 
 
 def test_sine_bench_without_its_input_level_fails(tmp_path):
-    code, log = simulate(tmp_path, "sine.sp", stand_in(tmp_path), params="fin=10k")
+    code, log = simulate(tmp_path, "sine.sp", [STAND_IN], params="fin=10k")
 
     assert code != 0 or "rror" in log
     assert "error_db = " not in log

@@ -73,7 +73,7 @@ sign-off runs in the program, so the module's version moves none of its figures.
 
 | path | contents |
 |---|---|
-| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, registry.py, build.py, variants.py, averaging.py, sizing.py, ideal.py, comparison.py, junctions.py, long_forms.py, characterise.py, capacitor_study.py |
+| rastercells/ | the package: tech.py (layers, devices and rules), netlist.py, draw.py, registry.py, build.py, variants.py, units.py, averaging.py, sizing.py, ideal.py, comparison.py, junctions.py, long_forms.py, characterise.py, capacitor_study.py |
 | rastercells/primitives/ | the layout primitives |
 | rastercells/cells/ | the detector's cells |
 | rastercells/views/ | hand-over views |

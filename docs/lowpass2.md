@@ -83,7 +83,8 @@ of the array on met4. IN, OUT, SHIFTED and IBIAS leave on met2 at the left
 edge, above the top channel. VDD is the deep n-well ring's met1 and VSS the guard ring's.
 
 IN is the detector's log node, which collapses at every zero crossing of a
-rectified input, and OUT is a node of several MΩ, so we keep the two at least
+rectified input, and OUT is a node of about 9 MΩ, n·UT/I0 at an I0 of
+6.25 nA, so we keep the two at least
 1.4 um apart on the same or adjacent metals. IN's trunk runs last in the top
 channel over a VSS trunk of its whole length, its drop to MU crosses the other
 trunks on met3, and its riser and exit lie two columns and two exits from

@@ -145,7 +145,8 @@ it to the crest_error row.
 benches/sine.sp feeds IN with a full-wave rectified sine of irms at fin and
 holds OUT at vout. The reading is the mean of I(OUT) over the sixth 200 us
 window, taken from the integral of I(OUT), because ngspice's meas avg read a
-sampled rectified sine 0.5% high. The bench prints error_db, the magnitude of
+sampled rectified sine 0.5% high (the sine deck on the stand-in of its tests,
+2026-12-23). The bench prints error_db, the magnitude of
 20·log10(reading/irms), gain_db with its sign, supply_ua, the mean current from
 VDD over the window plus IBIAS, and ripple_pct, the peak-to-peak I(OUT) over
 the window as a share of the reading. A dead output is floored at 1 fA, so
@@ -214,7 +215,7 @@ mean gain of −0.102 dB and a standard deviation of 0.514 dB, so 3σ is
 stretch row met at 1.440 dB, the mean plus 3σ, and prints the mean minus 3σ,
 −1.644 dB, beside it. By the specification's words, 3σ at most 1.5 dB, the
 row is missed by 0.04 dB, so the detector's matching stays open. The 40
-samples took 22 core-seconds. Before mult was given, the same samples gave a
+samples take 22 core-seconds, as the Sign-off time budget document counts. Before mult was given, the same samples gave a
 standard deviation of 0.931 dB (the whole run under `make test` of the same
 day before the change).
 
