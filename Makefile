@@ -53,7 +53,7 @@ layouts: $(VENV)/installed $(BUILD)/sizing.json
 
 # island junction lines of the detector decks
 # The run rewrites the committed decks' junction blocks from the island tables.
-DETECTOR_DECKS := benches/dc_transfer.sp benches/exponent.sp benches/sine.sp benches/ripple.sp benches/square.sp \
+DETECTOR_DECKS := benches/dc_transfer.sp benches/exponent.sp benches/sine.sp benches/ripple.sp benches/square.sp benches/pulse.sp benches/burst.sp \
 	benches/long/sine.sp benches/long/square.sp
 
 junctions: layouts
