@@ -3,11 +3,14 @@ import os
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
+from scipy import signal
 
-from rastercells import sizing
+from rastercells import ideal, sizing
+from rastercells.averaging import WINDOW
 
-from decks import BENCHES, SCHEMATICS, bench_devices, run_bench, schematics, simulate, typical
+from decks import BENCHES, FIGURE, SCHEMATICS, bench_devices, run_bench, schematics, simulate, typical
 from spice import statements
 
 DETECTOR = ("log_square", "lowpass2", "root_exp")
@@ -244,3 +247,196 @@ def test_square_bench_without_its_input_level_fails(tmp_path):
 
     assert code != 0 or "rror" in log
     assert "error_db = " not in log
+
+
+# pulse bench
+# At equal rms the pulse edges of 0.1 us add a third of an edge to each
+# pulse's charge. Through the stand-in that lifts the pulse reading by 0.03 dB
+# at 10 kHz, so crest_db is -9.060 dB and not the -9.088 dB of square pulses.
+
+PULSE_EDGE = 0.1e-6
+
+
+def pulse_mean(frequency):
+    """Mean of the decks' 10% pulse train as a share of its rms."""
+    return (0.1 + PULSE_EDGE * frequency / 3) / math.sqrt(0.1)
+
+
+@pytest.mark.parametrize("gain", [1.0, 2.0])
+def test_pulse_bench_matches_a_hand_calculation(tmp_path, gain):
+    figures = run_bench(tmp_path, "pulse.sp", STAND_IN, instance_params=f"gain={gain}", params="irms=100n fin=10k")
+    crest = 20 * math.log10(pulse_mean(10e3) / RECTIFIED_MEAN)
+
+    assert figures["pulse_gain_db"] == pytest.approx(20 * math.log10(gain * pulse_mean(10e3)), abs=0.01)
+    assert figures["sine_gain_db"] == pytest.approx(20 * math.log10(gain * RECTIFIED_MEAN), abs=0.01)
+    assert figures["crest_db"] == pytest.approx(crest, abs=0.01)
+    assert figures["crest_error_db"] == pytest.approx(abs(figures["crest_db"]), abs=1e-5)
+
+
+@pytest.mark.parametrize("deck, frequency", [("pulse.sp", "10k"), ("burst.sp", "20k")])
+def test_pulse_and_burst_benches_without_their_input_level_fail(tmp_path, deck, frequency):
+    code, log = simulate(tmp_path, deck, [STAND_IN], params=f"fin={frequency}")
+
+    assert code != 0 or "rror" in log
+    assert not FIGURE.findall(log)
+
+
+@pytest.mark.parametrize("deck, frequency", [("pulse.sp", "10k"), ("burst.sp", "20k")])
+def test_pulse_and_burst_benches_without_the_detector_fail(tmp_path, deck, frequency):
+    code, log = simulate(tmp_path, deck, ["detector_gain.spice"], params=f"irms=100n fin={frequency}")
+
+    assert code != 0 or "rror" in log
+    assert not FIGURE.findall(log)
+
+
+# burst bench
+# burst.sp holds the burst from 1 ms to 2.2 ms and runs to 2.6 ms, as
+# ideal.burst_timing gives, and signoff runs it at 20 kHz.
+
+BURST_START, BURST_STOP, BURST_END = ideal.burst_timing()
+BURST_LENGTH = ideal.BURST_WINDOWS[1]
+BURST_LEVEL = 100e-9
+BURST_FREQUENCY = 20e3
+BURST_PARAMS = f"irms={BURST_LEVEL:g} fin={BURST_FREQUENCY:g}"
+SHAPES = ("sine", "pulse")
+OFFSETS = [f"{round(100 * offset):03d}" for offset in ideal.ENVELOPE_WINDOWS]
+LOWPASS = "detector_lowpass_stand_in.spice"
+RESONANT = "detector_resonant_stand_in.spice"
+
+# The deck takes the last sample outside the band, up to one 1 us step before
+# the crossing that the ideal module interpolates.
+SETTLE_TOLERANCE = 1.2e-6 / WINDOW
+ENVELOPE_TOLERANCE = 1e-3
+
+
+def lowpass(tau):
+    return [1], [tau, 1]
+
+
+def resonant(omega, quality):
+    return [1], [1 / omega**2, 1 / (quality * omega), 1]
+
+
+def deck_bursts():
+    """The sine and pulse bursts as burst.sp drives them, on a grid that holds every pulse corner."""
+    step = PULSE_EDGE / 3
+    time = np.arange(round(BURST_END / step) + 1) * step
+    period = 1 / BURST_FREQUENCY
+    on = (time >= BURST_START) & (time < BURST_STOP)
+    sine = math.sqrt(2) * BURST_LEVEL * np.abs(np.sin(2 * math.pi * BURST_FREQUENCY * time)) * on
+    corners = [0, PULSE_EDGE, 0.1 * period + PULSE_EDGE / 3, 0.1 * period + 4 * PULSE_EDGE / 3, period]
+    pulse = BURST_LEVEL / math.sqrt(0.1) * np.interp(np.mod(time - BURST_START, period), corners, [0, 1, 1, 0, 0]) * on
+    return time, {"sine": sine, "pulse": pulse}
+
+
+def burst_output(system, shape):
+    """Output of a filter for one of the deck's bursts, with the burst's own reading."""
+    time, currents = deck_bursts()
+    # The first-order hold is exact for an input that is linear between samples.
+    numerator, denominator, _ = signal.cont2discrete(system, time[1] - time[0], method="foh")
+    output = signal.lfilter(np.ravel(numerator), denominator, currents[shape])
+    return time, output, ideal.reading(time, output, BURST_STOP - WINDOW, stimulus_start=BURST_START)
+
+
+def burst_figures(system, shape):
+    """The deck's settling and envelope figures for a burst through a filter, by the ideal module's definitions."""
+    time, output, own = burst_output(system, shape)
+    figures = {f"settle_{shape}_windows": ideal.settle_windows(time, output, BURST_START, BURST_STOP, own)}
+    for offset, label in zip(ideal.ENVELOPE_WINDOWS, OFFSETS):
+        for edge, at in (("rise", BURST_START), ("fall", BURST_STOP)):
+            figures[f"{shape}_{edge}_{label}"] = ideal.envelope(time, output, at + offset * WINDOW, 1 / BURST_FREQUENCY) / own
+    return figures
+
+
+def last_excursion(system, shape):
+    """The side of the band on which a burst's output last lies outside it."""
+    time, output, own = burst_output(system, shape)
+    band = 10 ** (ideal.BAND_DB / 20)
+    during = (time >= BURST_START) & (time <= BURST_STOP)
+    outside = np.flatnonzero(during & ((output > own * band) | (output < own / band)))
+    return "high" if output[outside[-1]] > own else "low"
+
+
+def assert_burst_figures(figures, expected):
+    for name, value in expected.items():
+        tolerance = SETTLE_TOLERANCE if name.startswith("settle") else ENVELOPE_TOLERANCE
+        assert figures[name] == pytest.approx(value, abs=tolerance), name
+
+
+# The sine touches 0 A every half period, so the straight output never stays
+# in the band. The first envelope period at 20 kHz ends 0.25 windows after the
+# start, so every rising share is 1 and every falling one 0.
+
+def test_burst_bench_on_the_straight_stand_in(tmp_path):
+    figures = run_bench(tmp_path, "burst.sp", STAND_IN, params=BURST_PARAMS)
+
+    assert figures["sine_burst_gain_db"] == pytest.approx(20 * math.log10(RECTIFIED_MEAN), abs=0.01)
+    assert figures["pulse_burst_gain_db"] == pytest.approx(20 * math.log10(pulse_mean(BURST_FREQUENCY)), abs=0.01)
+    for shape in SHAPES:
+        assert figures[f"settle_{shape}_windows"] == pytest.approx(BURST_LENGTH, abs=1e-4)
+        for offset in OFFSETS:
+            assert figures[f"{shape}_rise_{offset}"] == pytest.approx(1, abs=ENVELOPE_TOLERANCE)
+            assert figures[f"{shape}_fall_{offset}"] == pytest.approx(0, abs=ENVELOPE_TOLERANCE)
+
+
+def test_burst_bench_prints_a_dead_output(tmp_path):
+    figures = run_bench(tmp_path, "burst.sp", STAND_IN, instance_params="gain=0", params=BURST_PARAMS)
+
+    for shape in SHAPES:
+        assert figures[f"{shape}_burst_gain_db"] == pytest.approx(-160, abs=0.01)
+        assert figures[f"settle_{shape}_windows"] == pytest.approx(BURST_LENGTH, abs=1e-4)
+        assert figures[f"{shape}_rise_150"] == 0
+
+
+def test_burst_tolerances_tell_a_doubled_time_constant_and_swapped_edges():
+    nominal = burst_figures(lowpass(40e-6), "sine")
+    doubled = burst_figures(lowpass(80e-6), "sine")
+
+    assert doubled["settle_sine_windows"] - nominal["settle_sine_windows"] > SETTLE_TOLERANCE
+    assert nominal["sine_rise_025"] - doubled["sine_rise_025"] > ENVELOPE_TOLERANCE
+    for offset in OFFSETS:
+        assert abs(nominal[f"sine_rise_{offset}"] - nominal[f"sine_fall_{offset}"]) > ENVELOPE_TOLERANCE
+
+
+# At 40 us the pulse burst's ripple stays outside the band, and at 300 us both
+# bursts settle.
+
+@pytest.mark.parametrize("tau", [40e-6, 300e-6])
+def test_burst_bench_matches_a_first_order_lowpass(tmp_path, tau):
+    figures = run_bench(tmp_path, "burst.sp", LOWPASS, instance_params=f"tau={tau:g}", params=BURST_PARAMS)
+
+    for shape in SHAPES:
+        assert_burst_figures(figures, burst_figures(lowpass(tau), shape))
+
+
+@pytest.mark.parametrize("frequency, quality, sides", [
+    (2e3, 1.5, {"sine": "high", "pulse": "low"}),
+    (3e3, 2.0, {"sine": "low", "pulse": "high"}),
+])
+def test_burst_bench_matches_a_ringing_lowpass(tmp_path, frequency, quality, sides):
+    system = resonant(2 * math.pi * frequency, quality)
+    figures = run_bench(tmp_path, "burst.sp", RESONANT, instance_params=f"omega={2 * math.pi * frequency:.8g} quality={quality}", params=BURST_PARAMS)
+
+    for shape in SHAPES:
+        assert last_excursion(system, shape) == sides[shape]
+        assert_burst_figures(figures, burst_figures(system, shape))
+
+
+# Through a lowpass of about 200 us the pulse burst's output decays through
+# each period and ends the burst at its lowest. At 180 us it ends 0.1 dB
+# outside the band, and at 220 us it ends 0.1 dB inside and settles in 4.25
+# windows.
+
+@pytest.mark.parametrize("tau, outside", [(180e-6, True), (220e-6, False)])
+def test_burst_bench_settling_just_past_the_band(tmp_path, tau, outside):
+    time, output, own = burst_output(lowpass(tau), "pulse")
+    margin = abs(20 * math.log10(np.interp(BURST_STOP, time, output) / own)) - ideal.BAND_DB
+    figures = run_bench(tmp_path, "burst.sp", LOWPASS, instance_params=f"tau={tau:g}", params=BURST_PARAMS)
+
+    assert 0.05 < (margin if outside else -margin) < 0.2
+    if outside:
+        assert figures["settle_pulse_windows"] == pytest.approx(BURST_LENGTH, abs=1e-4)
+    else:
+        settle = burst_figures(lowpass(tau), "pulse")["settle_pulse_windows"]
+        assert figures["settle_pulse_windows"] == pytest.approx(settle, abs=SETTLE_TOLERANCE)
+        assert settle < BURST_LENGTH - 1
