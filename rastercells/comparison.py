@@ -1,6 +1,7 @@
-"""Holds the sign-off's tt sine readings and ripple to the ODE model of the ideal detector."""
+"""Holds the sign-off's tt sine readings, ripple and burst envelopes to the ODE model of the ideal detector."""
 
 import argparse
+import bisect
 import csv
 import json
 import math
@@ -20,6 +21,17 @@ READING_BAND_DB = 1.0
 RIPPLE_OMEGA0_LOW = 0.5
 RIPPLE_OMEGA0_HIGH = 1.1
 
+# The envelope band is a band in time. A sample passes when the model's
+# envelope on its edge comes within ENVELOPE_BAND_SHARE of the measured share
+# at some time within ENVELOPE_BAND_WINDOWS of the sample's. The time band sits
+# by ratio midway between the detector's farthest sample, 0.29 windows off,
+# and the farthest sample of the model at twice its ω0, 0.90 windows off. The
+# share tolerance holds the 1.009 peak of a filter at the top of lowpass2's Q
+# row against the model's 1.002, where the envelope is flat and time says
+# nothing.
+ENVELOPE_BAND_WINDOWS = 0.5
+ENVELOPE_BAND_SHARE = 0.01
+
 CORNER = "tt"
 HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -30,16 +42,44 @@ class Row:
     figure: str
     unit: str
     records: tuple
+    edge: str = None
+    windows: float = None
 
+
+# envelope rows
+ENVELOPE_SAMPLES = (0.25, 0.5, 1.0, 1.5)
+ENVELOPE_EDGES = {"rise": "rising", "fall": "falling"}
+
+ENVELOPE_ROWS = tuple(
+    Row(
+        f"envelope_{shape}_{edge}_{round(100 * windows):03d}",
+        "envelope_share",
+        "",
+        (f"burst_{shape}_20k_10n", f"burst_{shape}_20k_300n"),
+        ENVELOPE_EDGES[edge],
+        windows,
+    )
+    for shape in ("sine", "pulse")
+    for edge in ENVELOPE_EDGES
+    for windows in ENVELOPE_SAMPLES
+)
 
 ROWS = (
     Row("reading_error", "error_db", "dB", ("sine_10k_10n", "sine_10k_30n", "sine_10k_100n", "sine_10k_300n")),
     Row("ripple", "ripple_pct", "%", ("sine_20k_100n",)),
+    *ENVELOPE_ROWS,
 )
 
 
 class ComparisonError(ValueError):
     pass
+
+
+@dataclass
+class Model:
+    records: dict
+    envelope_windows: list
+    curve_windows: list
 
 
 @dataclass
@@ -86,6 +126,51 @@ def share(figure, measured, model):
         edge = RIPPLE_OMEGA0_HIGH if measured >= model else RIPPLE_OMEGA0_LOW
         return math.log(measured / model) / math.log(edge**2)
     raise ComparisonError(f"{figure} is no figure that the comparison holds to the model")
+
+
+def curve_at(windows, curve, time):
+    """The curve at a time, linear between its points and held at its first point before it."""
+    if time <= windows[0]:
+        return curve[0]
+    index = min(bisect.bisect_right(windows, time), len(windows) - 1)
+    t0, t1 = windows[index - 1], windows[index]
+    return curve[index - 1] + (time - t0) / (t1 - t0) * (curve[index] - curve[index - 1])
+
+
+def envelope_band(windows, curve, at):
+    """Lowest and highest measured share that agrees with the model's envelope curve at a sample time.
+
+    windows and at are in windows after the edge.
+    """
+    start, stop = at - ENVELOPE_BAND_WINDOWS, at + ENVELOPE_BAND_WINDOWS
+    shares = [share for time, share in zip(windows, curve) if start < time < stop]
+    shares += [curve_at(windows, curve, start), curve_at(windows, curve, stop)]
+    return min(shares) - ENVELOPE_BAND_SHARE, max(shares) + ENVELOPE_BAND_SHARE
+
+
+def envelope_share(measured, windows, curve, at):
+    """How far in time a measured share lies from the model's envelope, as a share of ENVELOPE_BAND_WINDOWS.
+
+    The distance runs from the sample to the nearest point at which the curve
+    lies within ENVELOPE_BAND_SHARE of the measured share, and is infinite
+    when the curve never comes that close.
+    """
+    low, high = measured - ENVELOPE_BAND_SHARE, measured + ENVELOPE_BAND_SHARE
+    nearest = math.inf
+    if low <= curve[0] <= high and at <= windows[0]:
+        nearest = 0.0
+    for t0, t1, e0, e1 in zip(windows, windows[1:], curve, curve[1:]):
+        if e0 == e1:
+            if not low <= e0 <= high:
+                continue
+            first, last = t0, t1
+        else:
+            crossings = [t0 + (bound - e0) / (e1 - e0) * (t1 - t0) for bound in (low, high)]
+            first, last = max(t0, min(crossings)), min(t1, max(crossings))
+            if first > last:
+                continue
+        nearest = min(nearest, max(first - at, at - last, 0.0))
+    return nearest / ENVELOPE_BAND_WINDOWS
 
 
 # values.csv
@@ -144,9 +229,14 @@ def read_values(path):
         except ValueError as error:
             raise ComparisonError(f"{path} line {number}: {error}") from None
         if unit != row.unit:
-            raise ComparisonError(f"{path} line {number} gives {name} in {unit!r}, not in {row.unit}")
+            expected = f"not in {row.unit}" if row.unit else "and the row has no unit"
+            raise ComparisonError(f"{path} line {number} gives {name} in {unit!r}, {expected}")
         if not netlist.strip():
             raise ComparisonError(f"{path} line {number} names no netlist")
+        if value < 0 and row.edge:
+            raise ComparisonError(
+                f"{path} line {number} gives {name} as {text}, and a share of the burst's reading is not negative"
+            )
         if value < 0 or (row.figure == "ripple_pct" and value == 0):
             raise ComparisonError(f"{path} line {number} gives {name} as {text}, and {row.figure} is a positive magnitude")
         if corner == CORNER:
@@ -159,8 +249,38 @@ def read_values(path):
 
 # ideal.json
 
+def _numbers(path, name, value, length=None):
+    if (
+        not isinstance(value, list)
+        or not value
+        or any(isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item) for item in value)
+    ):
+        raise ComparisonError(f"{path}: {name} is not a list of finite numbers")
+    if length is not None and len(value) != length:
+        raise ComparisonError(f"{path}: {name} holds {len(value)} numbers, not {length}")
+    return value
+
+
+def _envelope_windows(path, result):
+    samples = _numbers(path, "envelope_windows", result.get("envelope_windows"))
+    for row in ENVELOPE_ROWS:
+        if not any(_same(sample, row.windows) for sample in samples):
+            raise ComparisonError(f"{path}: envelope_windows holds no sample at {row.windows:g} windows")
+
+    times = _numbers(path, "envelope_curve_windows", result.get("envelope_curve_windows"))
+    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ComparisonError(f"{path}: envelope_curve_windows does not rise from point to point")
+    latest = max(ENVELOPE_SAMPLES) + ENVELOPE_BAND_WINDOWS
+    if times[0] > 0 or times[-1] < latest * (1 - 1e-9):
+        raise ComparisonError(
+            f"{path}: envelope_curve_windows runs from {times[0]:g} to {times[-1]:g} windows, "
+            f"and the envelope band needs 0 to {latest:g}"
+        )
+    return samples, times
+
+
 def read_model(path):
-    """The model's records of the compared conditions, by name."""
+    """The model's records of the compared conditions, by name, with its envelope times."""
     path = pathlib.Path(path)
     try:
         result = json.loads(path.read_text(encoding="utf-8"))
@@ -179,20 +299,25 @@ def read_model(path):
                 raise ComparisonError(f"{path} holds the record {record['name']} twice")
             names[record["name"]] = record
 
+    samples, times = _envelope_windows(path, result)
     records = {}
     for row in ROWS:
         for name in row.records:
             if name not in names:
                 raise ComparisonError(f"{path} has no record {name}")
             record = names[name]
-            for field in (row.figure, "irms", "frequency"):
+            fields = ("irms", "frequency") if row.edge else (row.figure, "irms", "frequency")
+            for field in fields:
                 value = record.get(field)
                 if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                     raise ComparisonError(f"{path}: {name}.{field} = {value!r} is not a finite number")
-            if record[row.figure] < 0 or (row.figure == "ripple_pct" and record[row.figure] == 0):
+            if row.edge:
+                _numbers(path, f"{name}.{row.edge}_share", record.get(f"{row.edge}_share"), len(samples))
+                _numbers(path, f"{name}.{row.edge}_curve", record.get(f"{row.edge}_curve"), len(times))
+            elif record[row.figure] < 0 or (row.figure == "ripple_pct" and record[row.figure] == 0):
                 raise ComparisonError(f"{path}: {name}.{row.figure} = {record[row.figure]!r} is not a positive magnitude")
             records[name] = record
-    return records
+    return Model(records, samples, times)
 
 
 # comparison
@@ -213,8 +338,25 @@ def _record_of(value, records):
     raise ComparisonError(f"values.csv line {value.line}: the model has no record for {value.row.name} at {value.where!r}")
 
 
-def compare(values, records):
+def _judge(row, record, model):
+    """The model's figure, the band's edges and the measure of a value's distance from the model."""
+    if not row.edge:
+        figure = record[row.figure]
+        return (figure, *band(row.figure, figure), lambda value: share(row.figure, value, figure))
+    index = next(index for index, sample in enumerate(model.envelope_windows) if _same(sample, row.windows))
+    curve = record[f"{row.edge}_curve"]
+    low, high = envelope_band(model.curve_windows, curve, row.windows)
+    return (
+        record[f"{row.edge}_share"][index],
+        low,
+        high,
+        lambda value: envelope_share(value, model.curve_windows, curve, row.windows),
+    )
+
+
+def compare(values, model):
     """One verdict for each compared condition, on the worst of its values."""
+    records = model.records
     groups = {}
     for value in values:
         groups.setdefault((value.row.name, _record_of(value, records)), []).append(value)
@@ -229,25 +371,24 @@ def compare(values, records):
                     f"values.csv has no {row.name} value at {CORNER} with fin = {record['frequency']:g} Hz "
                     f"and irms = {record['irms']:g} A"
                 )
-            model = records[name][row.figure]
-            low, high = band(row.figure, model)
-            worst = max(group, key=lambda value: share(row.figure, value.value, model))
-            verdicts.append(Verdict(row, group[0].where, model, low, high, worst, len(group)))
+            figure, low, high, measure = _judge(row, records[name], model)
+            worst = max(group, key=lambda value: measure(value.value))
+            verdicts.append(Verdict(row, group[0].where, figure, low, high, worst, len(group)))
     return verdicts
 
 
 def table(verdicts):
-    lines = [f"{'condition':38} {'netlist':22} {'measured':>11} {'model':>11} {'band':>22}  verdict"]
+    lines = [f"{'condition':46} {'netlist':22} {'measured':>11} {'model':>11} {'band':>22}  verdict"]
     for verdict in verdicts:
         unit = verdict.row.unit
         netlist = verdict.worst.netlist
         if verdict.count > 1:
             netlist += f", worst of {verdict.count}"
-        measured = f"{verdict.worst.value:.4f} {unit}"
-        model = f"{verdict.model:.4f} {unit}"
-        band_text = f"{verdict.low:.4f} to {verdict.high:.4f} {unit}"
+        measured = f"{verdict.worst.value:.4f} {unit}".rstrip()
+        model = f"{verdict.model:.4f} {unit}".rstrip()
+        band_text = f"{verdict.low:.4f} to {verdict.high:.4f} {unit}".rstrip()
         lines.append(
-            f"{verdict.row.name + ' ' + verdict.where:38} {netlist:22} {measured:>11} {model:>11} {band_text:>22}  "
+            f"{verdict.row.name + ' ' + verdict.where:46} {netlist:22} {measured:>11} {model:>11} {band_text:>22}  "
             f"{'pass' if verdict.inside else 'FAIL'}"
         )
     return "\n".join(lines)

@@ -18,6 +18,10 @@ STIMULUS_WINDOWS = 5
 BURST_WINDOWS = (5, 6, 2)
 ENVELOPE_WINDOWS = (0.25, 0.5, 1.0, 1.5)
 
+# The model comparison reads the envelope between the samples from a curve
+# taken every hundredth of a window, from the edge to the end of the bench.
+ENVELOPE_CURVE_WINDOWS = tuple(step / 100 for step in range(100 * BURST_WINDOWS[2] + 1))
+
 # integration and sampling
 STEPS_PER_PERIOD = 20
 POINTS_PER_PERIOD = 200
@@ -622,15 +626,15 @@ def burst(waveform, window=WINDOW, *, omega0=None, q=None, t1=None, t2=None):
     time, output = trace.time, trace.output
 
     own = reading(time, output, stop - window, window, stimulus_start=start)
-    rising = [envelope(time, output, start + offset * window, waveform.period) for offset in ENVELOPE_WINDOWS]
-    falling = [envelope(time, output, stop + offset * window, waveform.period) for offset in ENVELOPE_WINDOWS]
+    figures = {"reading": own, "settle_windows": settle_windows(time, output, start, stop, own, window)}
+    for edge, at in (("rising", start), ("falling", stop)):
+        values = [envelope(time, output, at + offset * window, waveform.period) for offset in ENVELOPE_WINDOWS]
+        curve = [envelope(time, output, at + offset * window, waveform.period) for offset in ENVELOPE_CURVE_WINDOWS]
+        figures[edge] = values
+        figures[f"{edge}_share"] = [value / own for value in values]
+        figures[f"{edge}_curve"] = [value / own for value in curve]
     return {
-        "reading": own,
-        "settle_windows": settle_windows(time, output, start, stop, own, window),
-        "rising": rising,
-        "rising_share": [value / own for value in rising],
-        "falling": falling,
-        "falling_share": [value / own for value in falling],
+        **figures,
         "band_excursion_db": band_excursion_db(time, output, stop - window, stop, own),
         "ratios": current_ratios(trace, stop - window, stop),
     }
@@ -707,6 +711,7 @@ def model(window=WINDOW):
         "window": window,
         "burst": {"start": start, "stop": stop, "end": end},
         "envelope_windows": list(ENVELOPE_WINDOWS),
+        "envelope_curve_windows": list(ENVELOPE_CURVE_WINDOWS),
         "conditions": conditions(window),
     }
 

@@ -289,6 +289,22 @@ def test_factor_of_two_in_omega0_moves_the_rising_envelope(nominal_burst):
     assert nominal - slower > 0.1
 
 
+def test_envelope_curve_runs_through_the_samples(nominal_burst):
+    curve_windows = list(ideal.ENVELOPE_CURVE_WINDOWS)
+    assert curve_windows[0] == 0.0
+    assert curve_windows[-1] == ideal.BURST_WINDOWS[2]
+    assert np.allclose(np.diff(curve_windows), 0.01)
+    for edge in ("rising", "falling"):
+        curve = nominal_burst[f"{edge}_curve"]
+        assert len(curve) == len(curve_windows)
+        for offset, share in zip(ideal.ENVELOPE_WINDOWS, nominal_burst[f"{edge}_share"]):
+            assert curve[curve_windows.index(offset)] == pytest.approx(share, rel=1e-12)
+    assert nominal_burst["rising_curve"][0] == pytest.approx(0.0, abs=1e-9)
+    assert nominal_burst["falling_curve"][0] == pytest.approx(1.0, abs=1e-3)
+    assert nominal_burst["rising_curve"][-1] == pytest.approx(1.0, abs=0.005)
+    assert nominal_burst["falling_curve"][-1] == pytest.approx(0.0, abs=0.005)
+
+
 def test_swapped_rise_and_fall_does_not_match(nominal_burst):
     rising = np.array(nominal_burst["rising_share"])
     falling = np.array(nominal_burst["falling_share"])
@@ -368,6 +384,7 @@ def test_writer(tmp_path, capsys):
     assert result["t1"] * result["t2"] == pytest.approx(1 / result["omega0"] ** 2)
     assert result["window"] == WINDOW
     assert result["burst"] == pytest.approx({"start": 5 * WINDOW, "stop": 11 * WINDOW, "end": 13 * WINDOW})
+    assert result["envelope_curve_windows"] == list(ideal.ENVELOPE_CURVE_WINDOWS)
 
     records = {record["name"]: record for record in result["conditions"]}
     assert set(records) == NAMES
@@ -380,7 +397,10 @@ def test_writer(tmp_path, capsys):
             "sine": ["reading", "error_db", "gain_db", "ripple_pct"],
             "pulse": ["pulse_reading", "sine_reading", "crest_error_db"],
             "square": ["reading", "error_db"],
-            "burst": ["reading", "settle_windows", "rising", "rising_share", "falling", "falling_share", "band_excursion_db", "ratios"],
+            "burst": [
+                "reading", "settle_windows", "rising", "rising_share", "rising_curve", "falling", "falling_share", "falling_curve",
+                "band_excursion_db", "ratios",
+            ],
             "startup": ["reading", "settle_windows"],
         }[record["bench"]]
         assert set(figures) <= set(record), name
