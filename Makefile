@@ -54,7 +54,7 @@ layouts: $(VENV)/installed $(BUILD)/sizing.json
 # island junction lines of the detector decks
 # The run rewrites the committed decks' junction blocks from the island tables.
 DETECTOR_DECKS := benches/dc_transfer.sp benches/exponent.sp benches/sine.sp benches/ripple.sp benches/square.sp benches/pulse.sp benches/burst.sp \
-	benches/long/sine.sp benches/long/square.sp
+	benches/long/sine.sp benches/long/square.sp benches/long/burst.sp
 
 junctions: layouts
 	$(PYTHON) -m rastercells.junctions $(BUILD)/islands $(DETECTOR_DECKS)
@@ -87,10 +87,11 @@ ideal: $(VENV)/installed
 study: $(VENV)/installed
 	$(PYTHON) -m rastercells.capacitor_study docs/filter_cap_open.md
 
-# long forms of the sine and square benches
+# long forms of the sine, square and burst benches
 # The run rewrites the committed tables and plots in results.
 bench: $(VENV)/installed
 	$(PYTHON) -m rastercells.long_forms $(BUILD)/long results
+	$(PYTHON) -m rastercells.burst_forms $(BUILD)/long results
 
 # pictures for the Primitives document
 PICTURES := matched_pair_nfet_g5v0d10v5_w10_l1_f2_u1 mirror_pfet_g5v0d10v5_w5_l2_f2_1x4 mim_array_s5_u4

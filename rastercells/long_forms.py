@@ -55,6 +55,7 @@ MOST_TICKS = 8
 SCALES = sorted([*PREFIXES.items(), ("", 1.0)], key=lambda item: -item[1])
 HEADER = re.compile(r"(?P<bench>\S+) (?P<corner>\S+)(?P<where>(?: [^\s=:]+=[^\s:]+)*): (?P<text>.*)")
 FIGURE = re.compile(r"(\w+)=(\S*)")
+SPAN = re.compile(rf"({NUMBER.pattern})\.\.({NUMBER.pattern})")
 PRINT = re.compile(r"^\s*print\s+(\w+)\s*$", re.M | re.I)
 
 
@@ -93,6 +94,10 @@ def spice_value(text):
 
 
 def _figure_value(text):
+    """A printed figure, or the lowest and highest value of one that the deck printed more than once, as signoff gives it."""
+    span = SPAN.fullmatch(text)
+    if span:
+        return float(span[1]), float(span[2])
     if not NUMBER.fullmatch(text):
         raise LongFormError(f"{text!r} is not a number")
     return float(text)
@@ -100,17 +105,17 @@ def _figure_value(text):
 
 # decks and configuration
 
-def bench_decks(config):
-    """The deck of each long bench, from the configuration."""
+def bench_decks(config, names=tuple(BENCHES.values())):
+    """The deck of each named long bench, from the configuration."""
     try:
         benches = tomllib.loads(pathlib.Path(config).read_text()).get("bench", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise LongFormError(f"{config} can't be read: {error}") from error
     decks = {bench.get("name"): bench.get("deck") for bench in benches}
-    missing = [name for name in BENCHES.values() if not decks.get(name)]
+    missing = [name for name in names if not decks.get(name)]
     if missing:
         raise LongFormError(f"{config} has no deck for {', '.join(missing)}")
-    return {name: decks[name] for name in BENCHES.values()}
+    return {name: decks[name] for name in names}
 
 
 def printed(deck):
@@ -150,7 +155,7 @@ def collect(output, bench, figures, levels, frequencies, corner=CORNER):
     """Every figure that signoff printed for a bench, by level and frequency.
 
     A run that failed, a line that does not parse, a point of the sweep with no
-    run and a figure missing from a run each raise.
+    run, and a figure that a run left out or printed more than once each raise.
     """
     found = {}
     for line in output.splitlines():
@@ -190,6 +195,9 @@ def collect(output, bench, figures, levels, frequencies, corner=CORNER):
             missing = [name for name in figures if name not in values]
             if missing:
                 raise LongFormError(f"the run of {bench} at {where} printed no {', '.join(missing)}")
+            repeated = [name for name in figures if isinstance(values[name], tuple)]
+            if repeated:
+                raise LongFormError(f"the run of {bench} at {where} printed {', '.join(repeated)} more than once")
             collected[(level, frequency)] = values
     return collected
 

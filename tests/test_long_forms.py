@@ -1,11 +1,14 @@
 import math
+import re
 import subprocess
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from rastercells import ideal, long_forms
+from rastercells import burst_forms, ideal, long_forms
+from rastercells.averaging import WINDOW
 from rastercells.long_forms import LongFormError, Row
 
 from decks import BENCHES, run_bench, typical
@@ -19,6 +22,14 @@ FREQUENCIES = (1e3, 10e3)
 COMMAND = "python -m rastercells.long_forms build/long results"
 DATE = "2026-12-23"
 SVG = "{http://www.w3.org/2000/svg}"
+
+# long burst form
+BURST_OUTPUT = (CASES / "long_burst_output.txt").read_text()
+BURST_LEVELS = (10e-9, 300e-9)
+BURST_FREQUENCY = 20e3
+BURST_COMMAND = "python -m rastercells.burst_forms build/long results"
+BURST_START, BURST_STOP, BURST_END = ideal.burst_timing()
+SHAPES = ("sine", "pulse")
 
 
 def collect(output=OUTPUT, figures=SINE_FIGURES):
@@ -69,6 +80,10 @@ def test_configuration_names_both_long_decks():
     }
 
 
+def test_configuration_names_the_long_burst_deck():
+    assert long_forms.bench_decks(long_forms.ROOT / long_forms.CONFIG, ("long_burst",)) == {"long_burst": "benches/long/burst.sp"}
+
+
 def test_configuration_without_a_long_deck_fails(tmp_path):
     config = tmp_path / "long.toml"
     config.write_text('[[bench]]\nname = "long_sine"\ndeck = "benches/long/sine.sp"\n')
@@ -95,14 +110,14 @@ def test_deck_that_prints_nothing_fails(tmp_path):
         long_forms.printed(deck)
 
 
-@pytest.mark.parametrize("deck", ["sine.sp", "square.sp"])
+@pytest.mark.parametrize("deck", ["sine.sp", "square.sp", "burst.sp"])
 def test_long_deck_holds_the_detector(deck):
     instances = [line.split() for line in statements(BENCHES / "long" / deck) if line.lower().startswith("x")]
 
     assert instances == [["xdut", "in", "out", "ibias", "vdd", "vss", "rms_detector"]]
 
 
-@pytest.mark.parametrize("deck", ["sine.sp", "square.sp"])
+@pytest.mark.parametrize("deck", ["sine.sp", "square.sp", "burst.sp"])
 def test_long_deck_leaves_a_blank_line_after_the_detector(deck):
     lines = (BENCHES / "long" / deck).read_text().splitlines()
     index = next(index for index, line in enumerate(lines) if line.startswith("xdut "))
@@ -110,13 +125,14 @@ def test_long_deck_leaves_a_blank_line_after_the_detector(deck):
     assert lines[index + 1] == ""
 
 
-@pytest.mark.parametrize("deck", ["sine.sp", "square.sp"])
+@pytest.mark.parametrize("deck", ["sine.sp", "square.sp", "burst.sp"])
 def test_long_deck_has_the_short_forms_sources_and_measures(deck):
+    # The long burst deck also writes its output waveforms, and nothing else.
     def sources_and_measures(path):
         lines = statements(path)
         start, stop = lines.index(".control"), lines.index(".endc")
-        sources = [line for line in lines[:start] if line[0].upper() in "VIB" or line.startswith(".csparam")]
-        return sources, lines[start:stop + 1]
+        sources = [line for line in lines[:start] if line[0].upper() in "VIB" or line.startswith((".param", ".csparam"))]
+        return sources, [line for line in lines[start:stop + 1] if not line.startswith("wrdata ")]
 
     assert sources_and_measures(BENCHES / "long" / deck) == sources_and_measures(BENCHES / deck)
 
@@ -186,6 +202,30 @@ def test_collector_keeps_to_its_bench():
     collected = long_forms.collect(OUTPUT, "long_square", ("gain_db",), (10e-9,), (1e3,))
 
     assert collected == {(10e-9, 1e3): {"reading": 9e-09, "highest": 1.4e-08, "lowest": 1e-10, "error_db": 0.9, "gain_db": -0.9, "ripple_pct": 150.0}}
+
+
+def burst_collect(figures, output=BURST_OUTPUT):
+    return long_forms.collect(output, "long_burst", figures, BURST_LEVELS, (BURST_FREQUENCY,))
+
+
+def test_collector_keeps_a_repeated_figure_as_its_range():
+    values = burst_collect(("sine_burst_gain_db",))[(10e-9, BURST_FREQUENCY)]
+
+    assert values["burst_charge"] == (1.8521e-12, 2.0232e-12)
+    assert values["sine_burst_gain_db"] == 0.10002
+
+
+def test_collector_fails_on_a_wanted_figure_that_a_run_printed_more_than_once():
+    with pytest.raises(LongFormError, match="printed burst_charge more than once"):
+        burst_collect(("sine_burst_gain_db", "burst_charge"))
+
+
+@pytest.mark.parametrize("value", ["1.8521e-12..", "..2.0232e-12", "1e-12..2e-12..3e-12", "1e-12..nan"])
+def test_collector_fails_on_a_garbled_range(value):
+    output = BURST_OUTPUT.replace("burst_charge=1.8521e-12..2.0232e-12", f"burst_charge={value}", 1)
+
+    with pytest.raises(LongFormError, match="burst_charge.*does not parse"):
+        burst_collect(("sine_burst_gain_db",), output)
 
 
 def test_collector_fails_on_a_missing_figure():
@@ -436,4 +476,296 @@ def test_runner_fails_when_signoff_exits_with_an_error(tmp_path, monkeypatch):
 
     with pytest.raises(LongFormError, match="exited with 1"):
         long_forms.run(tmp_path / "build", tmp_path / "results", COMMAND, DATE)
+    assert not (tmp_path / "results").exists()
+
+
+# long burst deck
+
+def burst_deck_text():
+    return (BENCHES / "long" / "burst.sp").read_text()
+
+
+def test_burst_signoff_command_runs_the_bench_at_tt_at_both_levels():
+    command = burst_forms.signoff_command("build/long/burst")
+
+    assert command[:4] == ["signoff", "sim", "benches/long/long.toml", "long_burst"]
+    assert command[command.index("--corner") + 1] == "tt"
+    assert "--schematic" in command
+    assert command[command.index("--out") + 1] == "build/long/burst"
+    assert "irms=10n,300n" in command
+    assert "fin=20k" in command
+
+
+def test_long_burst_deck_runs_the_models_burst():
+    words = [line.split() for line in statements(BENCHES / "long" / "burst.sp")]
+    values = {line[1]: line[3] for line in words if line[0] in (".param", "let") and len(line) == 4 and line[2] == "="}
+
+    assert long_forms.spice_value(values["burst_start"]) == pytest.approx(BURST_START)
+    assert long_forms.spice_value(values["burst_stop"]) == pytest.approx(BURST_STOP)
+    assert long_forms.spice_value(values["window"]) == pytest.approx(WINDOW)
+
+
+def test_long_burst_deck_prints_the_figures_that_the_form_reads():
+    text = burst_deck_text()
+
+    assert re.findall(r"^foreach offset (.*)$", text, re.M) == [" ".join(burst_forms.offsets())] * 2
+    for shape in SHAPES:
+        gain, settle, *_ = burst_forms.figure_names(shape)
+        assert f"print {gain}\n" in text and f"print {settle}\n" in text
+        for edge in burst_forms.EDGES.values():
+            assert f"print {shape}_{edge}_$offset\n" in text
+
+
+def test_long_burst_deck_writes_each_waveform_where_the_form_reads_it():
+    commands = [line.split() for line in statements(BENCHES / "long" / "burst.sp") if line.startswith("wrdata ")]
+
+    assert commands == [["wrdata", f"{shape}_output.txt", "i(Vout)"] for shape in SHAPES]
+    assert burst_forms.waveform_path("build/long/burst", "sine", 10e-9) == Path("build/long/burst/spec/long_burst/tt_fin_20k_irms_10n/sine_output.txt")
+    assert "runs in build/long/burst/spec" in BURST_OUTPUT
+
+
+def test_long_burst_deck_writes_the_output_that_it_measures(tmp_path):
+    figures = run_bench(tmp_path, "long/burst.sp", "detector_stand_in.spice", instance_params="gain=1.5", params="irms=100n fin=20k")
+
+    for shape in SHAPES:
+        time, current = burst_forms.read_waveform(tmp_path / f"{shape}_output.txt", BURST_END)
+        reading = 100e-9 * 10 ** (figures[f"{shape}_burst_gain_db"] / 20)
+        assert ideal.reading(time, current, BURST_STOP - WINDOW, stimulus_start=BURST_START) == pytest.approx(reading, rel=1e-3)
+        rise = ideal.envelope(time, current, BURST_START + WINDOW, 1 / BURST_FREQUENCY) / reading
+        assert rise == pytest.approx(figures[f"{shape}_rise_100"], abs=1e-3)
+
+
+# waveform reader
+
+WAVEFORM = (CASES / "long_burst_waveform.txt").read_text()
+
+
+def test_waveform_reader_reads_what_ngspice_wrote():
+    time, current = burst_forms.read_waveform(CASES / "long_burst_waveform.txt")
+
+    assert time.size == current.size == 12
+    assert time[2] == 1e-3
+    assert current[0] == 4.8446988088e-10
+    assert current[-1] == 5.0778570237e-10
+
+
+def test_waveform_reader_fails_on_a_missing_file(tmp_path):
+    path = tmp_path / "sine_output.txt"
+
+    with pytest.raises(LongFormError, match=f"the waveform {re.escape(str(path))} is missing"):
+        burst_forms.read_waveform(path)
+
+
+def test_waveform_reader_fails_on_an_empty_file(tmp_path):
+    path = tmp_path / "sine_output.txt"
+    path.write_text("")
+
+    with pytest.raises(LongFormError, match=f"the waveform {re.escape(str(path))} holds no samples"):
+        burst_forms.read_waveform(path)
+
+
+def test_waveform_reader_fails_on_a_single_sample(tmp_path):
+    path = tmp_path / "sine_output.txt"
+    path.write_text(WAVEFORM.splitlines()[0] + "\n")
+
+    with pytest.raises(LongFormError, match="holds one sample, not a run"):
+        burst_forms.read_waveform(path)
+
+
+@pytest.mark.parametrize("line", [
+    " 1.0001060267e-03  nan ",
+    " 1.0001060267e-03 ",
+    " 1.0001060267e-03  4.8934267749e-10  4.8934267749e-10 ",
+    " 1.0001060267e-03  4.89342677A9e-10 ",
+    "time i(vout)",
+    "",
+])
+def test_waveform_reader_fails_on_a_garbled_line(tmp_path, line):
+    lines = WAVEFORM.splitlines()
+    lines[7] = line
+    path = tmp_path / "sine_output.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(LongFormError, match=f"line 8 of the waveform {re.escape(str(path))} does not parse"):
+        burst_forms.read_waveform(path)
+
+
+def test_waveform_reader_fails_when_time_falls(tmp_path):
+    lines = WAVEFORM.splitlines()
+    lines[7], lines[8] = lines[8], lines[7]
+    path = tmp_path / "sine_output.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(LongFormError, match="time falls at line 9"):
+        burst_forms.read_waveform(path)
+
+
+def test_waveform_reader_fails_on_a_waveform_that_stops_before_the_run_ends():
+    with pytest.raises(LongFormError, match=r"stops at 0\.00100\d* s, before the run's end at 0\.0026 s"):
+        burst_forms.read_waveform(CASES / "long_burst_waveform.txt", BURST_END)
+
+
+# detector and model figures
+
+MODEL_FIGURES = {
+    "sine": burst_forms.Figures(-0.0, 0.741, (0.249, 0.627, 0.931, 0.996), (0.956, 0.772, 0.361, 0.085)),
+    "pulse": burst_forms.Figures(-0.001, 0.594, (0.434, 0.736, 0.958, 1.0), (0.887, 0.671, 0.282, 0.029)),
+}
+
+
+def burst_values():
+    names = [name for shape in SHAPES for name in burst_forms.figure_names(shape)]
+    return burst_collect(names)
+
+
+def test_detector_figures_of_a_run():
+    figures = burst_forms.detector_figures("pulse", burst_values()[(300e-9, BURST_FREQUENCY)])
+
+    assert figures == burst_forms.Figures(-0.50965, 0.56987, (0.41877, 0.7587, 0.96745, 1.0002), (0.88363, 0.67237, 0.31794, 0.12342))
+
+
+def test_model_of_a_burst_is_the_ideal_modules():
+    figures = ideal.burst(ideal.pulse(10e-9, BURST_FREQUENCY))
+
+    modelled, (time, share) = burst_forms.model("pulse", 10e-9)
+
+    assert modelled.gain_db == ideal.gain_db(figures["reading"], 10e-9)
+    assert modelled.settle_windows == figures["settle_windows"]
+    assert modelled.rising == tuple(figures["rising_share"])
+    assert modelled.falling == tuple(figures["falling_share"])
+    assert ideal.reading(time, share, BURST_STOP - WINDOW, stimulus_start=BURST_START) == pytest.approx(1, rel=1e-9)
+    assert burst_forms.model("pulse", 300e-9)[0].rising == pytest.approx(modelled.rising, rel=1e-9)
+
+
+# burst table
+
+def known_burst_rows():
+    values = burst_values()
+    return [
+        burst_forms.Row(shape, level, burst_forms.detector_figures(shape, values[(level, BURST_FREQUENCY)]), MODEL_FIGURES[shape])
+        for shape in SHAPES for level in BURST_LEVELS
+    ]
+
+
+def test_burst_table_of_a_known_input():
+    text = burst_forms.document(known_burst_rows(), BURST_COMMAND, DATE)
+    lines = text.splitlines()
+
+    assert text == (CASES / "long_burst_table.md").read_text()
+    assert "| pulse | 10 | 0.621 | 0.594 | -0.667 | -0.001 |" in lines
+    assert "| sine | 300 | 0.696 | 0.741 | -0.157 | -0.000 |" in lines
+    assert "| sine | 300 | falling | detector | 0.950 | 0.763 | 0.381 | 0.155 |" in lines
+    assert "| sine | 300 | falling | model | 0.956 | 0.772 | 0.361 | 0.085 |" in lines
+    assert "| burst | level (nA) | edge | source | 0.25 | 0.5 | 1 | 1.5 |" in lines
+    assert text.startswith(f"<!-- Generated by {BURST_COMMAND}. Do not edit. -->\n")
+    assert DATE in text
+
+
+# burst plot
+
+def flat(share):
+    return np.array([0.0, BURST_END]), np.array([share, share])
+
+
+def known_burst_plot():
+    return burst_forms.plot("sine", {300e-9: flat(1.0), 10e-9: flat(0.5)}, flat(0.0), BURST_COMMAND, DATE)
+
+
+def test_burst_plot_of_a_known_input():
+    svg = ElementTree.fromstring(known_burst_plot().split("\n", 1)[1])
+    polylines = list(svg.iter(f"{SVG}polyline"))
+
+    # The axis runs from 0 to 1 in steps of 0.2, and from one window before the
+    # burst to the run's end in hundredths of a window.
+    assert [(line.get("data-source"), line.get("data-level")) for line in polylines] == [("detector", "1e-08"), ("detector", "3e-07"), ("model", None)]
+    points = [line.get("points").split() for line in polylines]
+    assert [len(line) for line in points] == [901] * 3
+    assert points[0][0] == "70.0,195.0" and points[0][-1] == "500.0,195.0"
+    assert set(points[1]) == {point.split(",")[0] + ",50.0" for point in points[1]}
+    assert {point.split(",")[1] for point in points[2]} == {"340.0"}
+    assert len(list(svg.iter(f"{SVG}line"))) == 6 + 10 + 2 + 4
+    texts = [text.text for text in svg.iter(f"{SVG}text")]
+    assert {"10 nA", "300 nA", "model", "1 dB band"} <= set(texts)
+    assert {"-1", "0", "8", "0.2", "1"} <= set(texts)
+
+
+def test_burst_plot_says_it_is_generated():
+    assert known_burst_plot().splitlines()[1] == f"<!-- Generated by {BURST_COMMAND} from the run of {DATE}. Do not edit. -->"
+
+
+@pytest.mark.parametrize("detector, model", [
+    ({}, flat(0.0)),
+    ({10e-9: flat(math.nan)}, flat(0.0)),
+    ({10e-9: flat(1.0)}, flat(math.inf)),
+    ({10e-9: flat(1e6)}, flat(0.0)),
+])
+def test_burst_plot_refuses_what_it_cannot_draw(detector, model):
+    with pytest.raises(LongFormError):
+        burst_forms.plot("pulse", detector, model, BURST_COMMAND, DATE)
+
+
+@pytest.mark.parametrize("shares, expected", [
+    ((0.0, 1.0), (0.0, 1.0, 0.2)),
+    ((0.2, 0.9), (0.0, 1.0, 0.2)),
+    ((-0.005, 1.0002), (-0.2, 1.2, 0.2)),
+    ((0.0, 3.0), (0.0, 3.0, 0.5)),
+])
+def test_share_axis(shares, expected):
+    assert burst_forms.share_range(shares) == pytest.approx(expected)
+
+
+# burst runner
+
+def fake_burst_signoff(monkeypatch, waveforms=True):
+    """Stands in for signoff sim's process with the case output, writing a step at the burst's start for each waveform."""
+    commands = []
+
+    def run(command, **options):
+        commands.append(command)
+        out = Path(command[command.index("--out") + 1])
+        time = np.linspace(0.0, BURST_END, 2601)
+        for shape in SHAPES:
+            for level in BURST_LEVELS:
+                if not waveforms:
+                    continue
+                path = burst_forms.waveform_path(out, shape, level)
+                path.parent.mkdir(parents=True, exist_ok=True)
+                current = np.where(time >= BURST_START, level, 0.0)
+                path.write_text("".join(f" {at:.10e}  {value:.10e} \n" for at, value in zip(time, current)))
+        return subprocess.CompletedProcess(command, 0, stdout=BURST_OUTPUT, stderr="")
+
+    monkeypatch.setattr(burst_forms.shutil, "which", lambda name: f"/bin/{name}")
+    monkeypatch.setattr(burst_forms.subprocess, "run", run)
+    return commands
+
+
+def test_burst_runner_writes_the_table_and_plots(tmp_path, monkeypatch):
+    commands = fake_burst_signoff(monkeypatch)
+
+    rows, _ = burst_forms.run(tmp_path / "build", tmp_path / "results", BURST_COMMAND, DATE)
+
+    assert len(commands) == 1
+    assert sorted(path.name for path in (tmp_path / "results").iterdir()) == ["burst.md", "burst_pulse.svg", "burst_sine.svg"]
+    assert (tmp_path / "build" / "burst.log").read_text().startswith("long_burst tt fin=20k irms=10n:")
+    found = {(row.shape, row.level): row for row in rows}
+    assert found[("sine", 10e-9)].detector.settle_windows == 0.73575
+    assert found[("pulse", 300e-9)].model.settle_windows == ideal.burst(ideal.pulse(300e-9, BURST_FREQUENCY))["settle_windows"]
+    assert DATE in (tmp_path / "results" / "burst.md").read_text()
+
+
+def test_burst_runner_fails_on_a_missing_waveform(tmp_path, monkeypatch):
+    fake_burst_signoff(monkeypatch, waveforms=False)
+
+    with pytest.raises(LongFormError, match="the waveform .*/spec/long_burst/tt_fin_20k_irms_10n/sine_output.txt is missing"):
+        burst_forms.run(tmp_path / "build", tmp_path / "results", BURST_COMMAND, DATE)
+    assert not (tmp_path / "results").exists()
+
+
+def test_burst_runner_fails_without_signoff_on_the_path(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+
+    code = burst_forms.main([str(tmp_path / "build"), str(tmp_path / "results")])
+
+    assert code == 1
+    assert "signoff is not on PATH" in capsys.readouterr().err
     assert not (tmp_path / "results").exists()
