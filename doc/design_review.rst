@@ -22,23 +22,30 @@ Findings of the first review
      - A 10% pulse burst through the ideal 200 us filter dips close to the 1 dB
        band, and with a constant IBIAS the cold corners run fast enough to
        break it.
-     - closed in the sizing, open in the detector
+     - closed on the schematic, open for the layout
      - The sizing's corner check runs the ideal model at the slowest and
        fastest ω0 over the corners, the fastest with its tails 8.3% high. The
        pulse burst settles in 0.777 windows at the slowest and dips 0.361 dB at
        the fastest, against 1.3 windows and 0.8 dB (`make sizing`,
-       2026-12-22). The settling_pulse row stays pending until the burst bench
-       runs on the detector.
+       2026-12-22). The burst bench on the detector schematic settled a
+       20 kHz pulse burst in 0.532 to 0.764 windows and a sine burst in 0.596
+       to 0.841 at the seven corners (``signoff run`` of 2026-12-23). The
+       layout items of settling_sine and settling_pulse stay pending until
+       the detector is drawn.
    * - R2
      - The log stack could leave weak inversion at the 949 nA pulse peak, while
        a large stack recovers slowly after a 0 A gap.
-     - closed in the sizing, open in the detector
+     - closed on the schematic, open for the layout
      - The sizing holds every loop device to an inversion coefficient of 0.1
        from the kit's own sweeps and the log node's recovery to a tenth of the
        pulse bench's pulse. With the stacks at thirteen fingers of W = 2 um
        and L = 1.5 um for the squaring exponent (R12c), MI1 reaches 0.051 at
        ss_cold and the recovery 0.934 us against 1 us (`make sizing`,
-       2026-12-23). The crest_error row stays pending until the pulse bench.
+       2026-12-23). On the detector schematic the crest_error row gave 0.050
+       to 0.371 dB at the seven corners (``signoff run`` of 2026-12-23), and
+       MI1 reached 90% of a 30 nA pulse 0.57 to 0.87 us after its edge
+       (``signoff sim`` of a copy with a 0 V source in MI1's drain, the same
+       day). The row's layout item stays pending until the detector is drawn.
    * - R3
      - A filter capacitor on the source of a substrate-bodied nfet integrates
        with UT instead of n·UT.
@@ -66,7 +73,7 @@ Findings of the first review
    * - R5
      - Opening one filter capacitor may leave a first-order filter that still
        settles, and opening the other may latch the state.
-     - closed for the ω0 row, open for settling and ripple
+     - closed
      - The filter's node 2 now has a tail, which removes the latch that the
        thesis' form showed at the top rail, and C1/C2 = Q². The capacitor
        study (``make study``, 2026-12-23) names C1. Opened, it leaves a
@@ -76,8 +83,11 @@ Findings of the first review
        filter_cap_open_settling entry opens C1 in schematic and layout and is
        caught by lowpass2_omega0, 3.39 to 3.89 at all seven corners in the
        whole sign-off of 2026-12-23. The ripple entry is caught by
-       output_ripple (R4). Its second entry on a settling row comes with the
-       burst bench.
+       output_ripple (R4). The filter_cap_open_settling_pulse entry is caught
+       by settling_pulse's schematic item. Run once before it went in, the
+       patched schematic settled a 300 nA pulse burst in 1.503 to 2.00
+       windows or never at every corner, while a sine burst still settled in
+       0.69 to 0.95 windows (``signoff sim`` of a patched copy, 2026-12-23).
    * - R6
      - The model comparison needs figures at tt, rising and falling envelope
        samples, and an end to each burst.

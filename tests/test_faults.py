@@ -20,7 +20,8 @@ def entries():
 def test_the_detector_lists_its_faults():
     assert {name for _, name, _ in entries()} >= {"gate_short", "well_spacing_cut", "ring_segment_deleted",
                                                  "mirror_double_width", "filter_cap_open_settling",
-                                                 "mirror_double_width_reading", "filter_cap_open_ripple"}
+                                                 "mirror_double_width_reading", "filter_cap_open_ripple",
+                                                 "filter_cap_open_settling_pulse"}
 
 
 @pytest.mark.parametrize("config, name, patch", entries())

@@ -17,9 +17,10 @@ input range is not halved. The three cells are built, each with a document of
 its own in docs/, and pass drc, lvs, pex and their own cell rows. The detector
 that joins them is assembled in schematic and held to its static loop error,
 its squaring exponent, its reading and supply current with a rectified sine,
-its output ripple and its reading of a square wave, with the junction of every
-isolated p-well in each of its benches. Its layout and its pulse, burst and
-supply benches are still to come, so its sign-off stays open. The sizing script gives every capacitor,
+its output ripple, its reading of a square wave and of a 10% duty pulse train,
+and its settling after sine and pulse bursts, with the junction of every
+isolated p-well in each of its benches. Its layout and its supply benches are
+still to come, so its sign-off stays open. The sizing script gives every capacitor,
 current and device size of the detector from the averaging function and the
 kit's devices, and an ODE model of the ideal detector gives the readings that
 the benches will be held to.
@@ -49,7 +50,7 @@ signoff/pending, which lists what is not met yet.
 | `make check-rings` | checks that every cell of the detector sits in a closed guard ring and a deep n-well ring |
 | `make pictures` | draws the pictures of the Primitives document from the built layouts with KLayout |
 | `make ideal` | runs the ideal detector for every condition of the specification into build/ideal.json |
-| `make comparison` | holds the sign-off's sine readings and ripple at tt to the ideal detector |
+| `make comparison` | holds the sign-off's sine readings, ripple and burst envelopes at tt to the ideal detector |
 | `make junctions` | rewrites the island junction lines of the detector's benches from the layouts' island tables |
 | `make bench` | runs the long forms of the sine and square benches at tt and rewrites the tables and plots in results/ |
 | `make characterise` | sweeps the kit's devices at every corner and rewrites the tables in benches/characterise |

@@ -137,8 +137,8 @@ A rough transient of the schematic at tt, a 10% pulse train of 300 nA rms at
 sixth window, gave −0.572 dB on the first assembly and −0.341 dB now (`signoff
 sim` of a scratch bench, 2026-12-23). The rest of that gap is not the
 exponent over 10 nA to 300 nA. The pulse peaks at 949 nA, where the stack's n
-is lower, and the log node recovers after each gap. The pulse bench will hold
-it to the crest_error row.
+is lower, and the log node recovers after each gap. The pulse bench holds
+it to the crest_error row, as the next section but one describes.
 
 ## Readings of a rectified sine and a square wave
 
@@ -164,6 +164,72 @@ forms of the sine and square benches at six levels from 10 nA to 300 nA and
 five frequencies from 1 kHz to 20 kHz, on the schematic at tt, into the
 tables and plots of results/.
 
+## Pulse trains and bursts
+
+benches/pulse.sp reads a 10% duty pulse train of irms at fin, crest factor
+3.16, against a rectified sine of the same RMS value. Both inputs run in one
+ngspice run, the pulse train first and then, after `alterparam` and `reset`,
+the sine, so that both readings come from the same devices and the same
+mismatch sample. Each reading is the mean of I(OUT) over the sixth window. The
+pulse edges take 0.1 us each and the top is shortened by two thirds of an
+edge, so that the train's RMS value equals irms. The bench prints
+crest_error_db as a magnitude, crest_db with its sign, and the gain of each
+reading.
+
+benches/burst.sp drives a rectified sine burst and then, in the same run, a
+10% duty pulse burst, each after five windows at 0 A. A burst lasts six
+windows and is followed by two windows at 0 A. The sine burst starts and
+stops on zero crossings. The burst's own reading is the mean of I(OUT) over
+its last window. The settling figure is the last time in the burst that
+I(OUT) lies outside 1 dB of that reading, counted from the burst's start in
+windows. An output that never stays inside the band gives the whole burst, six
+windows, so a broken detector fails its row instead of voiding the run. The
+envelope is the mean of I(OUT) over the one input period that ends 0.25,
+0.5, 1 and 1.5 windows after the burst starts and after it stops, printed as a
+share of the burst's reading. Its sixteen stretch rows at tt feed the model
+comparison, which holds them to the ideal detector.
+
+| row | figure | limit | conditions | least | greatest | worst point |
+|---|---|---|---|---|---|---|
+| crest_error | pulse.crest_error_db | at most 1 dB | 30 and 300 nA at 10 kHz | 0.050 dB | 0.371 dB | ff_cold, 300 nA |
+| settling_sine | burst.settle_sine_windows | at most 1.5 windows | 10 and 300 nA at 20 kHz | 0.596 | 0.841 | ss_hot, 10 nA |
+| settling_pulse | burst.settle_pulse_windows | at most 1.5 windows | 10 and 300 nA at 20 kHz | 0.532 | 0.764 | ss_cold, 10 nA |
+
+The figures are from the detector schematic in `signoff run
+signoff/rms_detector.toml` of 2026-12-23, the run that the Sign-off time
+budget document times. The ideal detector settles a sine burst in 0.74
+windows and a pulse burst in 0.59. The pulse train reads low against the sine
+at every corner, by 0.05 to 0.07 dB at 30 nA and 0.30 to 0.37 dB at 300 nA.
+At 300 nA the pulse peaks at 949 nA, where the stack's slope factor is lower
+than over the range that the squaring_exponent row measures.
+
+A pulse after the 90 us gap has to recharge the log node, the gates on it and
+the island junction of MI1 before MI1 carries the pulse. We measured the time
+from a pulse's leading edge in the sixth window until MI1 carries 90% of the
+peak, on a copy of the log_square schematic with a 0 V source in MI1's drain,
+through `signoff sim` of the pulse stimulus at all seven corners (2026-12-23).
+At 30 nA it took 0.57 us to 0.87 us, the longest at ss_hot, against the pulse
+width of 10 us. The sizing's recovery model gives 0.934 us at ss_hot. At
+300 nA it took at most 0.15 us. The same run at tt with a time step of at most
+10 ns gave 0.77 us at 30 nA against 0.81 us with the bench's steps.
+
+At 10 nA a burst after 1 ms at 0 A starts late, because the log node and the
+filter's nodes have fallen far and recover first. The rising envelope at tt
+is 0.07 of the reading a quarter window in, against the model's 0.25, and
+catches up by half a window. After a burst the output falls more slowly than
+the ideal model's in the last half window, 0.15 to 0.20 of the reading 1.5
+windows after the stop against the model's 0.085. The model's linear filter
+reaches zero in finite time, which a log-domain filter whose currents stay
+positive cannot follow. The late start adds about 0.04 windows to the
+settling figure at tt, and the slow fall comes after the burst, where the
+settling figure does not look.
+
+`make bench` runs a long form of the burst bench at tt on the schematic at
+10 nA and 300 nA, which writes the output's waveform, and draws it beside the
+ideal model's into results/. With 0 A in, before the burst, the output sits
+at about 0.48 nA, 0.048 of the 10 nA reading (the long burst bench's run of
+2026-12-23).
+
 ## Sign-off
 
 The rows below are in signoff/rms_detector.toml and hold at all seven
@@ -183,6 +249,10 @@ unit test holds the decks' wiring to the schematic.
 | ripple (stretch) | sine.ripple_pct | at most 2% | 100 nA at 20 kHz | schematic |
 | output_ripple | ripple.ripple_pct | at most 2% | 100 nA at 20 kHz | extracted cells |
 | square_error | square.error_db | at most 1 dB | 30 and 300 nA at 10 kHz | extracted cells |
+| crest_error | pulse.crest_error_db | at most 1 dB | 30 and 300 nA at 10 kHz | schematic |
+| settling_sine | burst.settle_sine_windows | at most 1.5 windows | 10 and 300 nA at 20 kHz | schematic |
+| settling_pulse | burst.settle_pulse_windows | at most 1.5 windows | 10 and 300 nA at 20 kHz | schematic |
+| envelope rows (stretch) | burst.sine_rise_025 and the others | 0 to 1.1 | tt, 10 and 300 nA at 20 kHz | schematic |
 | dc_error | dc.dc_error_db | at most 0.5 dB | 10, 30, 100 and 300 nA, OUT at 1.0, 1.65 and 2.3 V, VDD at 3.0, 3.3 and 3.6 V | extracted cells |
 | dc_error_low (stretch) | dc.dc_error_db | at most 0.5 dB | 3 nA, the same OUT and VDD | extracted cells |
 | dc_error_high (stretch) | dc.dc_error_db | at most 0.5 dB | 1 uA, the same OUT and VDD | extracted cells |
@@ -223,11 +293,27 @@ The model comparison holds the tt readings and the 20 kHz ripple of this run
 to the ideal detector, as the Model comparison document describes. The
 readings were 0.151, 0.065, 0.037 and 0.146 dB from 10 nA to 300 nA, and the
 ripple 0.261% against the model's 0.474%.
+The comparison also holds the burst envelopes at tt to the model, in time
+rather than in share. In the whole sign-off under `make test` of 2026-12-23
+with the burst bench, all 37 conditions passed, and the envelope sample
+farthest from the model, the 10 nA pulse fall 1.5 windows after the stop,
+lay 0.29 windows away against a band of 0.5.
 
 The filter_cap_open_ripple fault, the opened filter capacitor, was caught by
 output_ripple at 2.17% to 3.63% at all seven corners, and the second
 mirror_double_width entry by reading_error's schematic item at 5.57 to
 6.20 dB, in the same run.
+
+The filter_cap_open_settling_pulse entry applies the same opened capacitor to
+the pulse burst, and settling_pulse's schematic item caught it. We ran the
+patched schematic once before the entry went in (`signoff sim` of the burst
+bench on a patched copy, 2026-12-23). At 300 nA the pulse burst settled in
+2.00 windows at the three tt corners, 1.503 at ss_cold, 1.75 at ss_hot and
+never at ff_cold and ff_hot, where it printed 6, so the row is out of band at
+every corner. At 10 nA it settled in 1.03 to 1.28 windows, except 1.51 at
+ff_cold. The sine burst still settled in 0.69 to 0.95 windows, as the
+capacitor study predicts. The ss_cold figure at 300 nA lies only 0.003
+windows past the row's limit.
 
 We ran the dc and exponent benches once outside CI at the crossings, ss at
 −40 °C with the resistor and cap corners low and ff at 85 °C and 3.0 V with
@@ -244,3 +330,9 @@ too (`signoff run --only spec` of a scratch configuration with those corners,
 at most 0.429 uA, the ripple of the schematic at most 0.654% and that of the
 extracted cells at most 0.608%, both at 20 kHz and 100 nA at the cold
 crossing. square_error was at most 0.270 dB.
+
+The pulse and burst benches ran once at the same two crossings too (`signoff
+sim` of a scratch configuration with those corners, 2026-12-23).
+settling_sine was at most 0.841 windows and settling_pulse at most 0.658, both
+at the hot crossing with 10 nA, and crest_error at most 0.370 dB at the cold
+crossing with 300 nA. Nothing failed.
