@@ -91,16 +91,22 @@ Findings of the first review
    * - R6
      - The model comparison needs figures at tt, rising and falling envelope
        samples, and an end to each burst.
-     - readings and ripple closed, envelope open
+     - closed
      - ``make test`` runs the comparison after the sign-off. It reads
        spec/values.csv at tt and holds the sine readings at every level to the
        ideal model within 1 dB and the 20 kHz ripple within 0.25 to 1.21 times
        the model's. Tests on patched copies of the model show that a doubled
        reading and a doubled or halved ω0 fail. In the whole sign-off of
        2026-12-23 the readings were within 0.151 dB of the model's and the
-       ripple 0.261% against 0.474%. The ideal model also writes the envelope
-       0.25, 0.5, 1 and 1.5 windows after a burst starts and after it stops,
-       which the comparison takes up with the burst bench.
+       ripple 0.261% against 0.474%. The burst bench ends each burst and
+       prints the envelope 0.25, 0.5, 1 and 1.5 windows after it starts and
+       after it stops, and the comparison holds these at tt to the model
+       within 0.5 windows in time. In the whole sign-off under ``make test``
+       of 2026-12-23 the farthest sample lay 0.29 windows away. Tests show
+       that the model with its ω0 doubled or halved, the model with rise and
+       fall swapped, and a missing sample fail. A detector that lags the
+       model by 0.4 windows on both edges still passes, and stays in as a
+       listed miss.
    * - R7
      - A fault or cell may join the configuration only where its target passes.
      - kept
