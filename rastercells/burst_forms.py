@@ -1,13 +1,9 @@
 """Long form of the detector's burst bench, run at tt on the schematics beside the ideal model."""
 
-import argparse
 import datetime
 import math
 import pathlib
-import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from xml.sax.saxutils import escape
 
@@ -24,9 +20,6 @@ TITLE = "Long burst bench"
 # sweep
 LEVELS = ideal.BURST_LEVELS
 FREQUENCY = ideal.BURST_FREQUENCY
-
-# Both levels run at once, each a deck of two transients.
-CORES = 2
 
 # burst shapes and the deck's names for their edges
 SHAPES = {"sine": ideal.sine, "pulse": ideal.pulse}
@@ -288,18 +281,11 @@ def plot(shape, detector, modelled, command, date):
 # run
 
 def signoff_command(out):
-    return [
-        "signoff", "sim", long_forms.CONFIG, BENCH,
-        "--schematic", "--corner", CORNER, "--samples", "0", "-j", str(CORES), "--out", str(out),
-        "--at", "irms=" + ",".join(spice_text(level) for level in LEVELS),
-        "--at", f"fin={spice_text(FREQUENCY)}",
-    ]
+    return long_forms.sim_command(out, (BENCH,), LEVELS, (FREQUENCY,))
 
 
 def run(build, results, command, date=None):
     """Runs the long burst bench through signoff and writes its table and plots beside the model's."""
-    if shutil.which("signoff") is None:
-        raise LongFormError("signoff is not on PATH")
     date = date or datetime.date.today().isoformat()
     long_forms.bench_decks(long_forms.ROOT / long_forms.CONFIG, (BENCH,))
     build = pathlib.Path(build).resolve()
@@ -309,19 +295,10 @@ def run(build, results, command, date=None):
     out = build / "burst"
     build.mkdir(parents=True, exist_ok=True)
     log = build / "burst.log"
-    began = time.monotonic()
-    result = subprocess.run(signoff_command(out), cwd=long_forms.ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    seconds = time.monotonic() - began
-    output = result.stdout + result.stderr
-    log.write_text(output)
-
     names = [name for shape in SHAPES for name in figure_names(shape)]
-    try:
-        collected = long_forms.collect(output, BENCH, names, LEVELS, (FREQUENCY,))
-    except LongFormError as error:
-        raise LongFormError(f"{error} (signoff's output is in {log})") from error
-    if result.returncode != 0:
-        raise LongFormError(f"signoff sim exited with {result.returncode}, see {log}")
+    collected, seconds = long_forms.simulate(
+        signoff_command(out), log, lambda output: long_forms.collect(output, BENCH, names, LEVELS, (FREQUENCY,))
+    )
 
     # detector and model
     # The model scales with its input, so the plot draws its trace at one level for both.
@@ -360,18 +337,13 @@ def summary(rows, seconds):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Runs the long burst bench at tt and writes its table and plots beside the ideal model's.")
-    parser.add_argument("build", help="folder for signoff's runs, for example build/long")
-    parser.add_argument("results", help="folder for the table and plots, for example results")
-    args = parser.parse_args(argv)
-    command = f"python -m rastercells.burst_forms {args.build} {args.results}"
-    try:
-        rows, seconds = run(args.build, args.results, command)
-    except (LongFormError, ideal.IdealError) as error:
-        print(f"burst_forms: {error}", file=sys.stderr)
-        return 1
-    print(summary(rows, seconds))
-    return 0
+    return long_forms.command_line(
+        "rastercells.burst_forms",
+        "Runs the long burst bench at tt and writes its table and plots beside the ideal model's.",
+        run,
+        summary,
+        argv,
+    )
 
 
 if __name__ == "__main__":

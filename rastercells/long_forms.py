@@ -376,19 +376,44 @@ def plot(waveform, table, command, date):
 
 # run
 
-def signoff_command(out):
+def sim_command(out, benches, levels, frequencies):
+    """signoff sim of long benches at tt on the schematics, at every level and frequency."""
     return [
-        "signoff", "sim", CONFIG, *BENCHES.values(),
+        "signoff", "sim", CONFIG, *benches,
         "--schematic", "--corner", CORNER, "--samples", "0", "-j", str(CORES), "--out", str(out),
-        "--at", "irms=" + ",".join(spice_text(level) for level in LEVELS),
-        "--at", "fin=" + ",".join(spice_text(frequency) for frequency in FREQUENCIES),
+        "--at", "irms=" + ",".join(spice_text(level) for level in levels),
+        "--at", "fin=" + ",".join(spice_text(frequency) for frequency in frequencies),
     ]
+
+
+def signoff_command(out):
+    return sim_command(out, BENCHES.values(), LEVELS, FREQUENCIES)
+
+
+def simulate(command, log, reader):
+    """Runs signoff sim from the project's root, keeps its output in log, and gives what reader takes from it with the seconds it took.
+
+    A figure that reader cannot find is reported before a failed exit, since it names the run that failed.
+    """
+    if shutil.which("signoff") is None:
+        raise LongFormError("signoff is not on PATH")
+    start = time.monotonic()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - start
+    output = result.stdout + result.stderr
+    log.write_text(output)
+
+    try:
+        found = reader(output)
+    except LongFormError as error:
+        raise LongFormError(f"{error} (signoff's output is in {log})") from error
+    if result.returncode != 0:
+        raise LongFormError(f"signoff sim exited with {result.returncode}, see {log}")
+    return found, seconds
 
 
 def run(build, results, command, date=None):
     """Runs both long benches through signoff and writes their tables and plots."""
-    if shutil.which("signoff") is None:
-        raise LongFormError("signoff is not on PATH")
     date = date or datetime.date.today().isoformat()
     decks = bench_decks(ROOT / CONFIG)
     figures = {bench: printed(ROOT / deck) for bench, deck in decks.items()}
@@ -399,18 +424,9 @@ def run(build, results, command, date=None):
     out = build / "signoff"
     build.mkdir(parents=True, exist_ok=True)
     log = build / "signoff.log"
-    start = time.monotonic()
-    result = subprocess.run(signoff_command(out), cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    seconds = time.monotonic() - start
-    output = result.stdout + result.stderr
-    log.write_text(output)
-
-    try:
-        collected = {waveform: collect(output, bench, figures[bench], LEVELS, FREQUENCIES) for waveform, bench in BENCHES.items()}
-    except LongFormError as error:
-        raise LongFormError(f"{error} (signoff's output is in {log})") from error
-    if result.returncode != 0:
-        raise LongFormError(f"signoff sim exited with {result.returncode}, see {log}")
+    collected, seconds = simulate(signoff_command(out), log, lambda output: {
+        waveform: collect(output, bench, figures[bench], LEVELS, FREQUENCIES) for waveform, bench in BENCHES.items()
+    })
 
     tables = {waveform: rows(waveform, values) for waveform, values in collected.items()}
     results.mkdir(parents=True, exist_ok=True)
@@ -431,19 +447,26 @@ def summary(tables, seconds):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Runs the long sine and square benches at tt and writes their tables and plots.")
+def command_line(module, description, runner, summary, argv=None):
+    """The command line of a long form: it runs the module's runner into a build and a results folder and prints its summary."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("build", help="folder for signoff's runs, for example build/long")
     parser.add_argument("results", help="folder for the tables and plots, for example results")
     args = parser.parse_args(argv)
-    command = f"python -m rastercells.long_forms {args.build} {args.results}"
+    name = module.rsplit(".", 1)[-1]
     try:
-        tables, seconds = run(args.build, args.results, command)
+        found, seconds = runner(args.build, args.results, f"python -m {module} {args.build} {args.results}")
     except (LongFormError, ideal.IdealError) as error:
-        print(f"long_forms: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    print(summary(tables, seconds))
+    print(summary(found, seconds))
     return 0
+
+
+def main(argv=None):
+    return command_line(
+        "rastercells.long_forms", "Runs the long sine and square benches at tt and writes their tables and plots.", run, summary, argv
+    )
 
 
 if __name__ == "__main__":

@@ -734,8 +734,8 @@ def fake_burst_signoff(monkeypatch, waveforms=True):
                 path.write_text("".join(f" {at:.10e}  {value:.10e} \n" for at, value in zip(time, current)))
         return subprocess.CompletedProcess(command, 0, stdout=BURST_OUTPUT, stderr="")
 
-    monkeypatch.setattr(burst_forms.shutil, "which", lambda name: f"/bin/{name}")
-    monkeypatch.setattr(burst_forms.subprocess, "run", run)
+    monkeypatch.setattr(long_forms.shutil, "which", lambda name: f"/bin/{name}")
+    monkeypatch.setattr(long_forms.subprocess, "run", run)
     return commands
 
 
