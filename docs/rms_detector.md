@@ -198,7 +198,7 @@ comparison, which holds them to the ideal detector.
 The figures are from the detector schematic in `signoff run
 signoff/rms_detector.toml` of 2026-12-23, the run that the Sign-off time
 budget document times. The ideal detector settles a sine burst in 0.74
-windows and a pulse burst in 0.59. The pulse train reads low against the sine
+windows and a pulse burst in 0.59 (`make ideal`, 2026-12-23). The pulse train reads low against the sine
 at every corner, by 0.05 to 0.07 dB at 30 nA and 0.30 to 0.37 dB at 300 nA.
 At 300 nA the pulse peaks at 949 nA, where the stack's slope factor is lower
 than over the range that the squaring_exponent row measures.
