@@ -35,7 +35,7 @@ Findings of the first review
    * - R2
      - The log stack could leave weak inversion at the 949 nA pulse peak, while
        a large stack recovers slowly after a 0 A gap.
-     - closed on the schematic, open for the layout
+     - open at 10 nA rms and for the layout
      - The sizing holds every loop device to an inversion coefficient of 0.1
        from the kit's own sweeps and the log node's recovery to a tenth of the
        pulse bench's pulse. With the stacks at thirteen fingers of W = 2 um
@@ -46,6 +46,9 @@ Findings of the first review
        MI1 reached 90% of a 30 nA pulse 0.57 to 0.87 us after its edge
        (``signoff sim`` of a copy with a 0 V source in MI1's drain, the same
        day). The row's layout item stays pending until the detector is drawn.
+       At 10 nA rms, which the row does not name, a pulse train from a source
+       with capacitance at IN fails it, as the Pulse trains and bursts
+       section of the rms_detector document says.
    * - R3
      - A filter capacitor on the source of a substrate-bodied nfet integrates
        with UT instead of n·UT.

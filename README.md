@@ -17,13 +17,14 @@ input range is not halved. The three cells are built, each with a document of
 its own in docs/, and pass drc, lvs, pex and their own cell rows. The detector
 that joins them is assembled in schematic and held to its static loop error,
 its squaring exponent, its reading and supply current with a rectified sine,
-its output ripple, its reading of a square wave and of a 10% duty pulse train,
-and its settling after sine and pulse bursts, with the junction of every
-isolated p-well in each of its benches. Its layout and its supply benches are
-still to come, so its sign-off stays open. The sizing script gives every capacitor,
-current and device size of the detector from the averaging function and the
-kit's devices, and an ODE model of the ideal detector gives the readings that
-the benches will be held to.
+its output ripple, its reading of a square wave and of a 10% duty pulse train
+at 30 nA and 300 nA rms (at 10 nA rms it fails the crest row, as the
+rms_detector document says), and its settling after sine and pulse bursts,
+with the junction of every isolated p-well in each of its benches. Its layout
+and its supply benches are still to come, so its sign-off stays open. The
+sizing script gives every capacitor, current and device size of the detector
+from the averaging function and the kit's devices, and an ODE model of the
+ideal detector gives the readings that the benches will be held to.
 
 ## Tools
 

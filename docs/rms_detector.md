@@ -12,7 +12,7 @@ layout is not drawn yet.
 
 | port | direction | normal level | function |
 |---|---|---|---|
-| IN | current in | 0 to 1 uA | the rectified input, flowing into the pin |
+| IN | current in | 0 to 1 uA | the rectified input, flowing into the pin. The benches drive it from an ideal current source, and capacitance at IN makes a pulse train read low. |
 | OUT | current out | 10 nA to 300 nA | the reading, into a load held between 1.0 V and 2.3 V |
 | IBIAS | current in | 100 nA at 27 °C | PTAT reference current sunk by the block |
 | VDD | supply | 3.0 V to 3.6 V | deep n-well, n-well and pfet sources |
@@ -200,6 +200,11 @@ signoff/rms_detector.toml` of 2026-12-23, the run that the Sign-off time
 budget document times. The ideal detector settles a sine burst in 0.74
 windows and a pulse burst in 0.59 (`make ideal`, 2026-12-23). The pulse train reads low against the sine
 at every corner, by 0.05 to 0.07 dB at 30 nA and 0.30 to 0.37 dB at 300 nA.
+At 10 nA rms, which the row does not name, the pulse peaks at 31.6 nA and
+spends much of each pulse recharging the log node after its gap, so the pulse
+train fails the crest_error limit once IN carries the capacitance of an
+ordinary source. On the extracted cells a 10 nA rms pulse train at 20 kHz
+fails it with no capacitance at IN.
 At 300 nA the pulse peaks at 949 nA, where the stack's slope factor is lower
 than over the range that the squaring_exponent row measures.
 
